@@ -1,17 +1,10 @@
-* sadmpd test harness: supplies, bias, reference, photodiode and ADC load
+* sadmpd harness: fixture with steady supplies and logic pins
 .param vddd=1.2 iph=5u en_v=1 code=0
 .param tsgn={code < 0 ? 1 : 0} tmag={abs(code)}
+.include fixture.inc
 
 vavdd  avdd  0 {vdd}
 vdvdd  dvdd  0 {vddd}
-vbsup  bsup  0 {vdd}
-ibias  bsup  ibias 10u
-rbias  bsup  ibias 10Meg
-vref   refs  0 1.2
-rref   refs  ref 10k
-iph    pd    0 {iph}
-cpd    pd    0 10p
-cadc   out   0 2p
 
 * logic pins through 1 kOhm
 ven    ens   0 {en_v*vddd}
@@ -28,5 +21,3 @@ vt1    t1s   0 {(floor(tmag/2)-2*floor(tmag/4))*vddd}
 rt1    t1s   trim1 1k
 vt0    t0s   0 {(tmag-2*floor(tmag/2))*vddd}
 rt0    t0s   trim0 1k
-
-xdut avdd 0 dvdd ibias ref pd out en trim5 trim4 trim3 trim2 trim1 trim0 sadmpd

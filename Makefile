@@ -1,0 +1,40 @@
+# sadmpd build, tests and sign-off
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIG := signoff/sadmpd.toml
+
+.PHONY: all setup tables size build test signoff margins ci-time cases clean
+
+all: build
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+tables: build/sizing/tables.npz
+
+build/sizing/tables.npz: sizing/tables.py
+	$(PYTHON) sizing/tables.py
+
+size: tables
+	$(PYTHON) sizing/size.py
+
+build: size
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+signoff: setup build
+	signoff run $(CONFIG) -j $(JOBS)
+
+margins: setup
+	$(PYTHON) sizing/margins.py
+
+ci-time:
+	$(PYTHON) benches/ci_time.py build/signoff/sadmpd/report.json
+
+cases:
+	$(PYTHON) tests/cases/make_trim_tables.py
+
+clean:
+	rm -rf build spec

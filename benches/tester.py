@@ -1,0 +1,149 @@
+"""The channel on a simulated tester: one power-up, trim pins stepped inside the run.
+
+ngspice runs as a shared library, so that the trim procedure can pick each code
+from the readings before it. Pins are DC sources altered between stops; 1 kOhm
+and 1 pF of tester capacitance give each step a real edge of a few ns.
+"""
+
+import ctypes
+import os
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SETTLE_S = 4e-6
+POWER_UP_S = 30e-6
+BAD_LOG = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient op started|"
+                     r"singular matrix|is not a valid .* line|undefined parameter|unable to open")
+
+DECK = """* sadmpd on the trim tester
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/sadmpd.spice"
+.param iph=0
+.include "{root}/benches/fixture.inc"
+
+* supplies and enable ramp once
+vavdd  avdd  0 dc {{vdd}} pwl 0 0 {ramp} {{vdd}}
+vdvdd  dvdd  0 dc {{vddd}} pwl 0 0 {ramp} {{vddd}}
+ven    ens   0 dc {{vddd}} pwl 0 0 {ramp} {{vddd}}
+ren    ens   en 1k
+cen    en    0 1p
+{pins}
+.tran 20n 5m
+.end
+"""
+PIN = "vt{bit} t{bit}s 0 dc 0\nrt{bit} t{bit}s trim{bit} 1k\nct{bit} trim{bit} 0 1p"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("realdata", ctypes.POINTER(ctypes.c_double)), ("compdata", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+def code_levels(code, vddd):
+    """Pin voltages of trim5..trim0 for a signed code."""
+    if not -31 <= code <= 31 or code != int(code):
+        raise ValueError(f"code {code} is outside -31..+31")
+    magnitude = abs(int(code))
+    bits = [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in range(4, -1, -1)]
+    return dict(zip(range(5, -1, -1), (bit * vddd for bit in bits)))
+
+
+class Tester:
+    def __init__(self, folder, header, netlist, vddd):
+        self.folder, self.vddd, self.log = Path(folder), float(vddd), []
+        self._lib = ctypes.CDLL("libngspice.so")
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        data = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+        init = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        self._callbacks = [text(self._take), status(lambda *_: 0), leave(self._exit), data(lambda *_: 0),
+                           init(lambda *_: 0), running(lambda *_: 0)]
+        if self._lib.ngSpice_Init(*self._callbacks, None) != 0:
+            raise SimulationError("libngspice did not start")
+        # the shared library reads no start-up file, so replay signoff's
+        init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+        if not init.is_file():
+            raise SimulationError(f"no ngspice start-up file at {init}")
+        for line in init.read_text().splitlines():
+            if line.strip() and not line.lstrip().startswith("*"):
+                self._command(line)
+        pins = "\n".join(PIN.format(bit=bit) for bit in range(5, -1, -1))
+        deck = self.folder / "tester.sp"
+        deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, ramp="5u", pins=pins))
+        self._command(f"source {deck}")
+        self.code, self.time = 0, 0.0
+
+    def _take(self, message, _ident, _user):
+        line = message.decode(errors="replace")
+        line = re.sub(r"^std(out|err) ", "", line)
+        self.log.append(line)
+        return 0
+
+    def _exit(self, status, _unload, _quit, _ident, _user):
+        self.log.append(f"ngspice exit {status}")
+        return 0
+
+    def _command(self, text):
+        start = len(self.log)
+        if self._lib.ngSpice_Command(text.encode()) != 0:
+            raise SimulationError(f"ngspice refused '{text}'")
+        bad = [line for line in self.log[start:] if BAD_LOG.search(line)]
+        if bad:
+            raise SimulationError(f"'{text}': {bad[0].strip()}")
+
+    def _last(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length < 1:
+            raise SimulationError(f"no vector {name}")
+        return info.contents.realdata[info.contents.length - 1]
+
+    def _run_until(self, time):
+        self._command("delete all")
+        self._command(f"stop when time > {time:.9g}")
+        self._command("resume" if self.time else "run")
+        self.time = self._last("time")
+        if self.time < time:
+            raise SimulationError(f"the transient stopped at {self.time:.4g} s, short of {time:.4g} s")
+
+    def power_up(self):
+        self._run_until(POWER_UP_S)
+        return self.offset()
+
+    def offset(self):
+        return self._last("out") - self._last("ref")
+
+    def apply(self, code):
+        """Set the trim pins, let the channel settle, return out - ref in volts."""
+        for bit, level in code_levels(code, self.vddd).items():
+            self._command(f"alter vt{bit} dc = {level:.6g}")
+        self.code = code
+        self._run_until(self.time + SETTLE_S)
+        return self.offset()
+
+    def operating_point(self, temp):
+        """out - ref from an operating point at another temperature, pins as now."""
+        self._command("delete all")
+        self._command(f"option temp = {temp}")
+        self._command("op")
+        if f"TEMP = {float(temp):.6f}" not in "".join(self.log[-40:]):
+            raise SimulationError(f"the operating point did not run at {temp} C")
+        return self.offset()
+
+    def save_log(self):
+        (self.folder / "tester.log").write_text("".join(line if line.endswith("\n") else line + "\n" for line in self.log))
+
+
+def from_signoff():
+    """A Tester on the netlist and corner that signoff hands a command bench."""
+    folder = os.environ["SIGNOFF_DIR"]
+    return Tester(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDDD"])
