@@ -11,9 +11,9 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-tables: build/sizing/tables.npz
+tables: build/sizing/gmid_pmos_ff_105.csv
 
-build/sizing/tables.npz: sizing/tables.py
+build/sizing/gmid_pmos_ff_105.csv: sizing/tables.py
 	$(PYTHON) sizing/tables.py
 
 size: tables

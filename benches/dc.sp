@@ -2,9 +2,22 @@
 .include ../cells/sadmpd.spice
 .include channel.inc
 .dc iph 0.5u 50u 0.5u
+
 .control
 run
-let vo = v(out)
-print vo[0] vo[99]
+let x = "i-sweep"
+let y = v(out)
+let last = length(y) - 1
+
+* least-squares slope
+let dx = x - mean(x)
+let dy = y - mean(y)
+let gain_kohm = mean(dx * dy) / mean(dx * dx) / 1000
+
+* distance from the end-point line, in % of the span
+let line = y[0] + (y[last] - y[0]) * (x - x[0]) / (x[last] - x[0])
+let inl_pct = 100 * vecmax(abs(y - line)) / (y[last] - y[0])
+
+print gain_kohm inl_pct
 .endc
 .end

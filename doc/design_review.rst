@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan of sadmpd was reviewed before any netlist was written. The reviewers had
+only the specification and the plan, worked concrete cases by hand, and reported
+faults they could show. A second reading of the plan added one more case. Each
+finding is listed below with the case that fails, how serious it is, the fix, and
+the test or run that now covers it. "Schematic" means the transistor netlists in
+cells/, simulated by the named bench through ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - ref on the input that raises o1 and pd on the other. With the inverting
+       output stage a rise on pd then raises out and pulls pd further up, so
+       the loop is positive. An operating point, DC sweep or AC run still
+       converges on the balance point and hides it.
+     - Blocks every row
+     - pd and the feedback network go to inp (the gate whose NMOS mirror sinks
+       directly from o1), ref to inn, and current into iup raises out.
+     - Sign of ``dc.gain_kohm``, ``stb`` at five corners, the ``startup``
+       transient
+     - Fixed
+   * - R2
+     - The phase budget left out the Miller right-half-plane zero
+       (gm_out / Cc at 22 to 26 MHz, on top of the output pole) and the mirror
+       poles, which put the margin at 51 to 54 degrees instead of 62.
+     - Blocks phase_margin
+     - An rppd nulling resistor above 1/gm_out at every corner is part of
+       sadmpd_out, the mirror poles sit 7 times above unity gain, and the
+       budget lists every pole and zero.
+     - ``stb`` at five corners and both currents, on the schematic until the
+       OTA and output stage are drawn
+     - Fixed on the schematic, extracted pending
+   * - R3
+     - A sign-only binary search ends on the last code short of zero. With a
+       0.44 mV step and +1.30 mV offset it stops at -2 with 420 uV left where
+       -3 leaves 20 uV, and an offset beyond the range was returned as trimmed.
+     - Blocks trimmed_offset
+     - The procedure also reads the code past zero and keeps the nearer one,
+       and it reports a failing trim when the end code has not crossed zero or
+       the best residual exceeds 250 uV.
+     - tests/test_trim.py (nearer code past zero, both orders, beyond range,
+       missing and garbled readings), the ``trim`` bench
+     - Fixed
+   * - R4
+     - The paper's equation 6 with per-device mismatch constants is low by
+       sqrt(K(K+1)). At K = 2 the prediction would be 1.36 mV against a true
+       2.25 mV.
+     - Blocks sigma_prediction
+     - The sizing script uses the mirror copy-error term derived for
+       per-device constants, and K = 1.
+     - tests/test_sizing.py (hand-computed term), the ``offset`` bench's
+       ``offset_norm``
+     - Fixed
+   * - R5
+     - A dc deck that reads device operating points fails on extracted
+       netlists, where devices are renumbered, and takes the gain and INL
+       figures with it.
+     - Blocks three rows after layout
+     - Benches read node voltages and source currents only. Saturation
+       margins are printed by ``make margins`` on the schematic.
+     - Every deck in benches/
+     - Fixed
+   * - R6
+     - With en low o1 floats and the out pull-down drags it down through the
+       Miller capacitor, so the output PMOS turns on hard into the pull-down.
+     - Blocks power-down
+     - sadmpd_out pulls o1 to avdd in power-down.
+     - ``idle.ipd_ua`` at 50 uA photocurrent (project goal 1 uA)
+     - Fixed
+   * - R7
+     - With avdd up and dvdd absent every level-shifter latch settles on its
+       own imbalance and can enable the channel with a random code, and a
+       later loss of dvdd keeps the last state.
+     - Blocks a defined off state
+     - A dvdd-valid detector in the avdd domain holds en_h low and the code at
+       0 until dvdd is up.
+     - ``startup.off_iavdd_ua`` in both supply orders (project goal)
+     - Fixed
+   * - R8
+     - A 20.15 kOhm feedback resistor reaches 22.5 kOhm at ss_hot (wcs sheet
+       and 105 C) and fails the every-corner transimpedance row.
+     - Thin margin
+     - Rf is drawn to 20.0 kOhm with its heads, within 19.8 to 20.1 kOhm.
+     - ``dc.gain_kohm`` at five corners
+     - Fixed
+   * - R9
+     - A fresh power-up for every trim reading, offset at five corners and
+       faults at every corner come to about 870 transients, beyond the
+       30-minute CI aim.
+     - CI time at risk
+     - One power-up a seed with the code stepped inside the run (ngspice as a
+       shared library), .op only where every latch is forced, and
+       ``make ci-time`` records the bench times.
+     - ``make ci-time`` in every CI run
+     - Fixed
+   * - R10
+     - The budget claimed a step error of 1.08 LSB at every code, which the
+       midscale step (sqrt(31) units of error) does not meet.
+     - Minor
+     - The budget holds the step error to 5% up to code 8 and 10% at midscale.
+     - ``range.lsb_uv``, ``trim.offset_uv``
+     - Fixed
+   * - S1
+     - The startup bench took "final" as wherever out ended up. A level
+       shifter too weak to flip at ss_cold (dvdd 1.08 V) leaves out at avss,
+       which is also its final value, so the row passes a channel that never
+       starts, and a trim bit stuck at power-up passes the same way.
+     - Blocks startup
+     - The startup bench checks that each sequence ends at the value that an
+       independent operating point with the same driven code gives, and runs
+       the two sequences with complementary nonzero codes.
+     - ``startup.settle_us`` at five corners
+     - Fixed

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Offset of one run over the sigma that size.py predicts at its corner."""
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+PREDICTION = Path("build") / "sizing" / "prediction.json"
+FIGURE = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$")
+
+
+class NormError(Exception):
+    pass
+
+
+def read_offset(log_text):
+    values = [match.group(1) for line in log_text.splitlines() if (match := FIGURE.match(line))]
+    if len(values) != 1:
+        raise NormError(f"expected one offset_mv line in the log, found {len(values)}")
+    try:
+        offset = float(values[0])
+    except ValueError:
+        raise NormError(f"offset_mv is not a number: {values[0]!r}") from None
+    if not math.isfinite(offset):
+        raise NormError("offset_mv is not finite")
+    return offset
+
+
+def read_sigma(prediction_text, corner):
+    try:
+        sigma = float(json.loads(prediction_text)["sigma_mv"][corner])
+    except (ValueError, KeyError, TypeError):
+        raise NormError(f"no predicted sigma for corner {corner!r}") from None
+    if not math.isfinite(sigma) or sigma <= 0:
+        raise NormError(f"predicted sigma at {corner} is not a positive number")
+    return sigma
+
+
+def normalised(log_text, prediction_text, corner):
+    return read_offset(log_text) / read_sigma(prediction_text, corner)
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not corner or not folder:
+        raise NormError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
+    log, prediction = Path(folder) / "run.log", PREDICTION
+    for path in (log, prediction):
+        if not path.is_file():
+            raise NormError(f"{path} not found" + (" (run make size)" if path == prediction else ""))
+    print(f"offset_norm = {normalised(log.read_text(), prediction.read_text(), corner):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except NormError as error:
+        sys.exit(f"offset_norm.py: {error}")
