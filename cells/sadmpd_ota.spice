@@ -1,32 +1,38 @@
 * sadmpd_ota: symmetric cascode OTA, PMOS input pair
-* Sizes come from sizing/size.py (gm/ID method, K = 1, mirror poles 7x above gm1 / Cc).
+* Sizes come from sizing/size.py (gm/ID method, K = 1, mirror poles at least 7x gm1 / Cc).
 .subckt sadmpd_ota avdd avss inp inn o1 iup idn vbp vbpc vbnc
 
-* tail, 30 uA: three times the bias diode, which the trim DAC also copies
+* tail
+* 30 uA, three times the bias diode, so the trim DAC units scale with it
 xmt   tc   vbp  avdd avdd sg13_hv_pmos w=48u l=1u ng=6
-* wide cascode, low VSG leaves xmt 0.1 V above VDSAT at ss_cold
+* wide for a low VSG, which keeps xmt 0.1 V above VDSAT at ss_cold
 xmtc  cs   vbpc tc   avdd sg13_hv_pmos w=48u l=0.5u ng=6
 
-* input pair, gm/ID 19.6 for 294 uS at 15 uA; 0.8 um long because the kit's 3 nm length
-* spread grows fast below that. The bulk sits on cs, so no body effect eats headroom.
+* input pair
+* gm/ID 19.6 for gm1 294 uS at 15 uA. L stays at 0.8 um because the kit's 3 nm
+* length spread adds offset quickly below that. Bulk on cs avoids body effect.
 xm1   iup  inp  cs   cs   sg13_hv_pmos w=260u l=0.8u ng=26
 xm2   idn  inn  cs   cs   sg13_hv_pmos w=260u l=0.8u ng=26
 
-* NMOS mirrors, gm/ID 7.3: the largest area whose pole on iup and idn stays 8.6x above unity gain
+* NMOS mirrors
+* gm/ID 7.3, the largest area whose pole on iup and idn stays 7.1x above unity gain at ff_cold
 xm4   iup  iup  avss avss sg13_hv_nmos w=10u l=2u ng=2
 xm6   n6   iup  avss avss sg13_hv_nmos w=10u l=2u ng=2
 xm3   idn  idn  avss avss sg13_hv_nmos w=10u l=2u ng=2
 xm5   n5   idn  avss avss sg13_hv_nmos w=10u l=2u ng=2
 
-* NMOS cascodes, short and narrow to keep junction capacitance off o1 and p1
+* NMOS cascodes
+* short and narrow, to keep junction capacitance off o1 and p1
 xm6c  o1   vbnc n6   avss sg13_hv_nmos w=10u l=0.5u ng=2
 xm5c  p1   vbnc n5   avss sg13_hv_nmos w=10u l=0.5u ng=2
 
-* PMOS mirror, gm/ID 7.2 with VDSAT 0.2 V under the shared vbpc; pole 9.8x above unity gain
+* PMOS mirror
+* gm/ID 7.2, VDSAT 0.2 V to fit under the shared vbpc; pole 8.1x above unity gain at ff_cold
 xm7   n7   p1   avdd avdd sg13_hv_pmos w=20u l=1.3u ng=2
 xm8   n8   p1   avdd avdd sg13_hv_pmos w=20u l=1.3u ng=2
 
-* wide-swing cascodes, wide for a low VSG
+* PMOS cascodes
+* wide for a low VSG, so xm7 and xm8 keep 0.1 V of margin at ss_cold
 xm7c  p1   vbpc n7   avdd sg13_hv_pmos w=40u l=0.5u ng=4
 xm8c  o1   vbpc n8   avdd sg13_hv_pmos w=40u l=0.5u ng=4
 .ends sadmpd_ota

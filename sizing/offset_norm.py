@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Offset of one run over the sigma that size.py predicts at its corner."""
 
+import hashlib
 import json
 import math
 import os
@@ -39,6 +40,19 @@ def read_sigma(prediction_text, corner):
     return sigma
 
 
+def check_netlist(prediction_text, root=Path(".")):
+    """The prediction must come from the netlist as it is now."""
+    try:
+        record = json.loads(prediction_text)
+        path, digest = root / record["netlist"], record["netlist_sha256"]
+    except (ValueError, KeyError, TypeError):
+        raise NormError("prediction names no netlist and digest (run make size)") from None
+    if not path.is_file():
+        raise NormError(f"{path} not found")
+    if hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+        raise NormError(f"prediction is older than {path} (run make size)")
+
+
 def normalised(log_text, prediction_text, corner):
     return read_offset(log_text) / read_sigma(prediction_text, corner)
 
@@ -52,6 +66,7 @@ def main():
     for path in (log, prediction):
         if not path.is_file():
             raise NormError(f"{path} not found" + (" (run make size)" if path == prediction else ""))
+    check_netlist(prediction.read_text())
     print(f"offset_norm = {normalised(log.read_text(), prediction.read_text(), corner):.6g}")
 
 

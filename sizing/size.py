@@ -8,6 +8,7 @@ paper's equation 6. The prediction adds the kit's per-device length and width sp
 """
 
 import csv
+import hashlib
 import json
 import math
 import re
@@ -27,10 +28,9 @@ PELGROM = {"nmos": (7e-3, 0.5e-2), "pmos": (4.5e-3, 0.4e-2)}
 SIGMA_W = 3e-9
 SIGMA_L = 3e-9
 
-# cap_cmim: area and perimeter capacitance
+# cap_cmim, pF/um2 and pF/um
 CMIM_AREA = 1.5e-3
-CMIM_PERIMETER = 40e-12
-MILLER_DEFAULT = 6e-12
+CMIM_PERIMETER = 40e-6
 MILLER_CORNER = {"tt": 1.0, "ss": 1.1, "ff": 0.9}
 
 TAIL = 30e-6
@@ -171,17 +171,20 @@ def check_roles(devices):
 
 
 def miller_capacitance(path=OUTPUT_STAGE):
-    """Cc from the output stage's cap_cmim, or the planned 6 pF if it can't be read."""
-    try:
-        for line in Path(path).read_text().splitlines():
-            words = line.split()
-            if words and words[0].lower().startswith("x") and "cap_cmim" in words:
-                params = dict(item.split("=", 1) for item in words if "=" in item)
+    """Cc from the output stage's cap_cmim."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"output stage not found: {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "cap_cmim" in words:
+            params = dict(item.split("=", 1) for item in words if "=" in item)
+            try:
                 w, l = spice_number(params["w"]) * 1e6, spice_number(params["l"]) * 1e6
-                return (CMIM_AREA * w * l + CMIM_PERIMETER * 2 * (w + l)) * 1e-12, "cells/sadmpd_out.spice"
-    except (OSError, KeyError, SizingError):
-        pass
-    return MILLER_DEFAULT, "planned value"
+            except KeyError as missing:
+                raise SizingError(f"{words[0]}: no {missing} given") from None
+            return (CMIM_AREA * w * l + CMIM_PERIMETER * 2 * (w + l)) * 1e-12, path.name
+    raise SizingError(f"no cap_cmim in {path}")
 
 
 # tables
@@ -350,13 +353,18 @@ def corner_tables(folder=TABLES):
     return {corner: load_tables(process, temp, folder) for corner, (process, _vdd, temp) in CORNERS.items()}
 
 
+def lowest(by_corner):
+    """Smallest value of a {corner: value} map, as (value, corner)."""
+    if not by_corner:
+        raise SizingError("no corners to compare")
+    corner = min(by_corner, key=by_corner.get)
+    return by_corner[corner], corner
+
+
 def lowest_poles(devices, tables, miller):
-    lowest = {"nmos": (math.inf, ""), "pmos": (math.inf, "")}
-    for corner, table in tables.items():
-        poles = pole_multiples(devices, table, miller * MILLER_CORNER[CORNERS[corner][0]])
-        for kind in lowest:
-            lowest[kind] = min(lowest[kind], (poles[kind], corner))
-    return lowest
+    poles = {corner: pole_multiples(devices, table, miller * MILLER_CORNER[CORNERS[corner][0]])
+             for corner, table in tables.items()}
+    return {kind: lowest({corner: value[kind] for corner, value in poles.items()}) for kind in ("nmos", "pmos")}
 
 
 def resized(devices, names, w, l):
@@ -425,10 +433,8 @@ def explore(devices, tables, miller, tail=TAIL):
 
 def report(devices, netlist, miller, source, folder=TABLES):
     tt = load_tables("tt", 27, folder)
-    cold = load_tables("tt", -40, folder)
     split, g1, point = offset_split(devices, tt)
     poles = pole_multiples(devices, tt, miller)
-    g1_cold = offset_split(devices, cold)[1]
 
     tables = corner_tables(folder)
     chosen = explore(devices, tables, miller)
@@ -458,11 +464,18 @@ def report(devices, netlist, miller, source, folder=TABLES):
     print(f"  gm1 {poles['gm1'] * 1e6:.0f} uS, unity gain {poles['unity_hz'] / 1e6:.2f} MHz")
     print(f"  pole multiple: NMOS mirror {poles['nmos']:.1f} ({poles['c_iup'] * 1e15:.0f} fF on iup), "
           f"PMOS mirror {poles['pmos']:.1f} ({poles['c_p1'] * 1e15:.0f} fF on p1)")
-    print(f"  pair gm/ID(27 C) / gm/ID(-40 C) = {g1:.2f} / {g1_cold:.2f} = {g1 / g1_cold:.3f}")
 
-    lowest = lowest_poles(devices, tables, miller)
+    # The DAC's unit current is set from gm1 at 27 C, and its range at -40 C
+    # shrinks by the pair's gm/ID ratio, so both are printed for each process.
+    for process in ("tt", "ss", "ff"):
+        warm = offset_split(devices, load_tables(process, 27, folder))[1]
+        cold = offset_split(devices, load_tables(process, -40, folder))[1]
+        print(f"  {process}: gm1 at 27 C {warm * TAIL / 2 * 1e6:.0f} uS, "
+              f"pair gm/ID(27 C) / gm/ID(-40 C) = {warm:.2f} / {cold:.2f} = {warm / cold:.3f}")
+
+    worst = lowest_poles(devices, tables, miller)
     print("  lowest pole multiple over the corners: NMOS mirror %.1f (%s), PMOS mirror %.1f (%s)"
-          % (*lowest["nmos"], *lowest["pmos"]))
+          % (*worst["nmos"], *worst["pmos"]))
 
 
 def main(argv):
@@ -477,6 +490,7 @@ def main(argv):
     TABLES.mkdir(parents=True, exist_ok=True)
     (TABLES / "prediction.json").write_text(json.dumps(
         {"netlist": str(netlist.resolve().relative_to(ROOT)) if netlist.resolve().is_relative_to(ROOT) else str(netlist),
+         "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
          "sigma_mv": {k: round(v * 1e3, 4) for k, v in prediction.items()}}, indent=2) + "\n")
 
 
