@@ -2,6 +2,7 @@
 vbsup  bsup  0 {vdd}
 ibias  bsup  ibias 10u
 rbias  bsup  ibias 10Meg
+cbias  ibias 0     1p
 vref   refs  0 1.2
 rref   refs  ref 10k
 iph    pd    0 {iph}
