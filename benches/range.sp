@@ -1,0 +1,34 @@
+* sadmpd range: trim DAC span at zero photocurrent
+.include ../cells/sadmpd.spice
+.include channel.inc
+.param iph=0 code=0 en_v=1
+
+* Every latch is forced by a driven pin, so a plain operating point holds at each code.
+.op
+
+.control
+run
+
+alterparam code=31
+reset
+run
+
+alterparam code=-31
+reset
+run
+
+* offsets at codes 0, +31 and -31
+let zero_mv = 1000 * (op1.v(out) - op1.v(ref))
+let top_mv = 1000 * (op2.v(out) - op2.v(ref))
+let bottom_mv = 1000 * (op3.v(out) - op3.v(ref))
+
+let range_pos_mv = top_mv - zero_mv
+let range_neg_mv = zero_mv - bottom_mv
+
+* mean step over the 62 codes from -31 to +31
+let lsb_uv = 1000 * (top_mv - bottom_mv) / 62
+
+print zero_mv top_mv bottom_mv
+print range_pos_mv range_neg_mv lsb_uv
+.endc
+.end
