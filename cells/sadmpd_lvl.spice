@@ -1,11 +1,18 @@
-* sadmpd_lvl: dvdd to avdd level shifters with dvdd-valid gating
+* sadmpd_lvl: dvdd to avdd level shifters and dvdd-valid detector
+
 .subckt sadmpd_lvlbit avdd avss dvdd a ok y yb
+
+* pin receiver on dvdd
 xin   ab   a    dvdd dvdd sg13_hv_pmos w=1u l=0.45u
 xip   ab   a    avss avss sg13_hv_nmos w=1u l=0.45u
+
+* Latch. The pull-downs see only dvdd on their gates (1.08 V at ss_cold), so the loads are
+* kept long and narrow for the pull-downs to win.
 xna   x    a    avss avss sg13_hv_nmos w=4u l=0.45u
 xnb   xb   ab   avss avss sg13_hv_nmos w=4u l=0.45u
-xpa   x    xb   avdd avdd sg13_hv_pmos w=0.5u l=1u
-xpb   xb   x    avdd avdd sg13_hv_pmos w=0.5u l=1u
+xpa   x    xb   avdd avdd sg13_hv_pmos w=0.5u l=2u
+xpb   xb   x    avdd avdd sg13_hv_pmos w=0.5u l=2u
+
 * y = a and ok
 xg1   g    xb   avdd avdd sg13_hv_pmos w=1u l=0.45u
 xg2   g    ok   avdd avdd sg13_hv_pmos w=1u l=0.45u
@@ -17,12 +24,33 @@ xg7   yb   y    avdd avdd sg13_hv_pmos w=2u l=0.45u
 xg8   yb   y    avss avss sg13_hv_nmos w=1u l=0.45u
 .ends sadmpd_lvlbit
 
-.subckt sadmpd_lvl avdd avss dvdd en trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb sgn_h sgn_hb mag4_h mag3_h mag2_h mag1_h mag0_h mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb
-* dvdd-valid detector
-xd1   dk   dvdd avss avss sg13_hv_nmos w=2u l=0.45u
-xd2   dk   avss avdd avdd sg13_hv_pmos w=0.3u l=10u
-xd3   ok   dk   avdd avdd sg13_hv_pmos w=1u l=0.45u
-xd4   ok   dk   avss avss sg13_hv_nmos w=1u l=0.45u
+* The dvdd-valid detector holds ok low while dvdd is absent, whichever supply comes first,
+* and draws only its divider current. A latch is set by dvdd on xset and reset by xclr, whose source
+* is the dvdd pin and whose gate sits at avdd/3 (1.0 to 1.2 V). With dvdd up, xclr has no
+* gate drive. With dvdd at 0 it turns on and pulls ok down to dvdd.
+.subckt sadmpd_lvldet avdd avss dvdd ok
+
+* avdd/3 from three equal diodes, each in its own well so they divide evenly. Long and
+* narrow for 10 to 50 nA over the corners, which is still far above gmin.
+xdv1  avss avss t1   t1   sg13_hv_pmos w=0.3u l=40u
+xdv2  t1   t1   t2   t2   sg13_hv_pmos w=0.3u l=40u
+xdv3  t2   t2   avdd avdd sg13_hv_pmos w=0.3u l=40u
+
+* latch, loads weak so that either side wins from a dvdd-level gate
+xset  okb  dvdd avss avss sg13_hv_nmos w=4u l=0.45u
+xclr  okl  t1   dvdd avss sg13_hv_nmos w=4u l=0.45u
+xpl   okl  okb  avdd avdd sg13_hv_pmos w=0.3u l=4u
+xpb   okb  okl  avdd avdd sg13_hv_pmos w=0.3u l=4u
+
+* Buffer from okb, the side that xset drives hard. Taking ok from there keeps it high through
+* the gmin steps of an operating point, where the weak okl side would sag and turn the channel off.
+xb1   ok   okb  avdd avdd sg13_hv_pmos w=2u l=0.45u
+xb2   ok   okb  avss avss sg13_hv_nmos w=1u l=0.45u
+.ends sadmpd_lvldet
+
+.subckt sadmpd_lvl avdd avss dvdd en trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb sgn_h sgn_hb
++ mag4_h mag3_h mag2_h mag1_h mag0_h mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb
+xdet  avdd avss dvdd ok sadmpd_lvldet
 xen   avdd avss dvdd en    ok en_h   en_hb   sadmpd_lvlbit
 xs5   avdd avss dvdd trim5 ok sgn_h  sgn_hb  sadmpd_lvlbit
 xs4   avdd avss dvdd trim4 ok mag4_h mag4_hb sadmpd_lvlbit
