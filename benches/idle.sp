@@ -1,14 +1,27 @@
 * sadmpd idle: supply currents while running and in power-down
 .include ../cells/sadmpd.spice
-.param vddd=1.2 iph=0
-.include fixture.inc
+.param vddd=1.2
 
-* supplies from zero with real ramps
-vavdd  avdd  0 pwl(0 0 2u {vdd})
-vdvdd  dvdd  0 pwl(0 0 0.5u 0 1.5u {vddd})
+* dvdd, then avdd, from zero with real ramps
+vavdd  avdd  0 pwl(0 0 2u 0 4u {vdd})
+vdvdd  dvdd  0 pwl(0 0 1u {vddd})
 
-* en high at 3 us and low again at 20 us, code 0
-ven    ens   0 pwl(0 0 3u 0 3.001u {vddd} 20u {vddd} 20.001u 0)
+* Bias current ramps with avdd, as the chip's bias block does. A full 10 uA forced into
+* ibias while avdd is still near zero stalls the time step at the cold corners.
+vbsup  bsup  0 pwl(0 0 2u 0 4u {vdd})
+ibias  bsup  ibias pwl(0 0 2u 0 4u 10u)
+rbias  bsup  ibias 10Meg
+
+* reference, photodiode and ADC load
+vref   refs  0 1.2
+rref   refs  ref 10k
+cpd    pd    0 10p
+cadc   out   0 2p
+
+xdut avdd 0 dvdd ibias ref pd out en trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
+
+* en high at 5 us and low again at 20 us, code 0
+ven    ens   0 pwl(0 0 5u 0 5.001u {vddd} 20u {vddd} 20.001u 0)
 ren    ens   en 1k
 vtrim  tlow  0 0
 rt5    tlow  trim5 1k
@@ -18,8 +31,8 @@ rt2    tlow  trim2 1k
 rt1    tlow  trim1 1k
 rt0    tlow  trim0 1k
 
-* 50 uA of photocurrent with the power-down
-ipd50  pd    0 pwl(0 0 20u 0 20.001u 50u)
+* photocurrent, 50 uA from the power-down on
+iph    pd    0 pwl(0 0 20u 0 20.001u 50u)
 
 .save i(vavdd) i(vdvdd)
 .tran 100n 30u

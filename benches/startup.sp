@@ -1,15 +1,31 @@
 * sadmpd startup: power-up and enable settling, and the off state without dvdd
 .include ../cells/sadmpd.spice
-.param vddd=1.2 iph=5u
-.include fixture.inc
+.param vddd=1.2
 
-* dvdd first, then avdd with en already high
-* dvdd is lost at 55 us, avdd is cycled at 65 us and comes back without dvdd
-vavdd  avdd  0 pwl(0 0 2u 0 4u {vdd} 65u {vdd} 67u 0 68u 0 70u {vdd})
-vdvdd  dvdd  0 pwl(0 0 1u {vddd} 55u {vddd} 56u 0)
+* Two runs share this circuit. The first raises dvdd, then avdd with en already high, and
+* pulses en low from 26 us to 31 us. The second raises avdd without dvdd, then brings
+* dvdd in at 8 us and drops it again at 15 us. The times below are those of the first run.
+.param dvdd_on=0.1u dvdd_off=100u avdd_on=2u en_off=26u en_on=31u
 
-* en follows dvdd, with a low pulse from 26 us to 31 us; code 0
-ven    ens   0 pwl(0 0 1u {vddd} 26u {vddd} 26.001u 0 31u 0 31.001u {vddd} 55u {vddd} 56u 0)
+* supplies, with the bias current ramping with avdd as the chip's bias block does
+vavdd  avdd  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
+vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
+vbsup  bsup  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
+ibias  bsup  ibias pwl(0 0 {avdd_on} 0 {avdd_on+2u} 10u)
+rbias  bsup  ibias 10Meg
+
+* reference, 5 uA photodiode and ADC load
+vref   refs  0 1.2
+rref   refs  ref 10k
+iph    pd    0 5u
+cpd    pd    0 10p
+cadc   out   0 2p
+
+xdut avdd 0 dvdd ibias ref pd out en trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
+
+* en follows dvdd except for its low pulse; code 0
+ven    ens   0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {en_off} {vddd} {en_off+1n} 0
++                {en_on} 0 {en_on+1n} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
 ren    ens   en 1k
 vtrim  tlow  0 0
 rt5    tlow  trim5 1k
@@ -20,10 +36,10 @@ rt1    tlow  trim1 1k
 rt0    tlow  trim0 1k
 
 .save v(out) v(ref) i(vavdd)
-.tran 100n 80u 0 250n
 
 .control
-run
+* A 100 ns step ceiling, because 250 ns stalled the time step more often at the cold corners.
+tran 100n 55u 0 100n
 let vo = v(out) - v(ref)
 
 * Final values from the ends of the two windows. Each must match the expected
@@ -50,15 +66,23 @@ end
 if final_mv < 87.5 or final_mv > 112.5
   let settle_us = 1000
 end
+print power_final_mv enable_final_mv final_mv settle_us
 
-* avdd current with dvdd lost, then after an avdd power-up without dvdd
-meas tran lost_avg avg i(vavdd) from=62u to=65u
-meas tran absent_avg avg i(vavdd) from=76u to=80u
+* second run, avdd current without dvdd
+alterparam avdd_on=0.1u
+alterparam dvdd_on=8u
+alterparam dvdd_off=15u
+alterparam en_off=12u
+alterparam en_on=13u
+reset
+tran 100n 22u 0 100n
+meas tran absent_avg avg i(vavdd) from=6u to=8u
+meas tran lost_avg avg i(vavdd) from=20u to=22u
 let off_iavdd_ua = 1e6 * abs(lost_avg)
 if abs(absent_avg) > abs(lost_avg)
   let off_iavdd_ua = 1e6 * abs(absent_avg)
 end
 
-print power_final_mv enable_final_mv final_mv settle_us off_iavdd_ua
+print off_iavdd_ua
 .endc
 .end

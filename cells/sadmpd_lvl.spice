@@ -2,18 +2,18 @@
 
 .subckt sadmpd_lvlbit avdd avss dvdd a ok y yb
 
-* pin receiver on dvdd
+* pin receiver on dvdd, minimum size
 xin   ab   a    dvdd dvdd sg13_hv_pmos w=1u l=0.45u
 xip   ab   a    avss avss sg13_hv_nmos w=1u l=0.45u
 
-* Latch. The pull-downs see only dvdd on their gates (1.08 V at ss_cold), so the loads are
-* kept long and narrow for the pull-downs to win.
+* Latch. The pull-downs see only dvdd on their gates (1.08 V at ss_cold), so they are wide
+* and the loads long and narrow, to let a pull-down win against a fully on load.
 xna   x    a    avss avss sg13_hv_nmos w=4u l=0.45u
 xnb   xb   ab   avss avss sg13_hv_nmos w=4u l=0.45u
 xpa   x    xb   avdd avdd sg13_hv_pmos w=0.5u l=2u
 xpb   xb   x    avdd avdd sg13_hv_pmos w=0.5u l=2u
 
-* y = a and ok
+* y = a and ok, minimum gates, the output pair wider to drive the DAC and bias switches
 xg1   g    xb   avdd avdd sg13_hv_pmos w=1u l=0.45u
 xg2   g    ok   avdd avdd sg13_hv_pmos w=1u l=0.45u
 xg3   g    xb   gm   avss sg13_hv_nmos w=1u l=0.45u
@@ -24,10 +24,10 @@ xg7   yb   y    avdd avdd sg13_hv_pmos w=2u l=0.45u
 xg8   yb   y    avss avss sg13_hv_nmos w=1u l=0.45u
 .ends sadmpd_lvlbit
 
-* The dvdd-valid detector holds ok low while dvdd is absent, whichever supply comes first,
-* and draws only its divider current. A latch is set by dvdd on xset and reset by xclr, whose source
-* is the dvdd pin and whose gate sits at avdd/3 (1.0 to 1.2 V). With dvdd up, xclr has no
-* gate drive. With dvdd at 0 it turns on and pulls ok down to dvdd.
+* The dvdd-valid detector holds ok low while dvdd is absent, whichever supply comes first.
+* A latch is set through xset by dvdd and cleared through xclr, whose source is the dvdd pin
+* and whose gate sits at avdd/3 (1.0 to 1.2 V). With dvdd up, xclr has no gate drive and the
+* latch draws nothing. With dvdd at 0, xclr turns on and pulls okl down to it.
 .subckt sadmpd_lvldet avdd avss dvdd ok
 
 * avdd/3 from three equal diodes, each in its own well so they divide evenly. Long and
@@ -36,14 +36,15 @@ xdv1  avss avss t1   t1   sg13_hv_pmos w=0.3u l=40u
 xdv2  t1   t1   t2   t2   sg13_hv_pmos w=0.3u l=40u
 xdv3  t2   t2   avdd avdd sg13_hv_pmos w=0.3u l=40u
 
-* latch, loads weak so that either side wins from a dvdd-level gate
+* latch, wide set and clear against weak loads, so either wins from a 1 V gate
 xset  okb  dvdd avss avss sg13_hv_nmos w=4u l=0.45u
 xclr  okl  t1   dvdd avss sg13_hv_nmos w=4u l=0.45u
-xpl   okl  okb  avdd avdd sg13_hv_pmos w=0.3u l=4u
+xpl   okl  okb  avdd avdd sg13_hv_pmos w=0.3u l=8u
 xpb   okb  okl  avdd avdd sg13_hv_pmos w=0.3u l=4u
 
 * Buffer from okb, the side that xset drives hard. Taking ok from there keeps it high through
-* the gmin steps of an operating point, where the weak okl side would sag and turn the channel off.
+* the gmin steps of an operating point, where the weak okl side would sag and turn the
+* channel off. Sized to drive the seven gates.
 xb1   ok   okb  avdd avdd sg13_hv_pmos w=2u l=0.45u
 xb2   ok   okb  avss avss sg13_hv_nmos w=1u l=0.45u
 .ends sadmpd_lvldet

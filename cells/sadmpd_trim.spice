@@ -8,7 +8,7 @@
 * at tt, ss and ff. Bit b repeats the column 2^b times, and the columns of a bit share
 * their inner nodes, which keeps the sparse solver fast and changes no nominal current.
 
-* bit 0
+* bit 0, cascode at the tail cascode's current density
 xu0_0_0 n0_1  vbp avdd  avdd sg13_hv_pmos w=1.5u l=1u
 xu0_0_1 n0_2  vbp n0_1  avdd sg13_hv_pmos w=1.5u l=1u
 xu0_0_2 n0_3  vbp n0_2  avdd sg13_hv_pmos w=1.5u l=1u
@@ -271,7 +271,8 @@ xu4_15_6 n4_7  vbp n4_6  avdd sg13_hv_pmos w=1.5u l=1u
 xu4_15_7 a4    vbp n4_7  avdd sg13_hv_pmos w=1.5u l=1u
 xc4 d4 vbpc a4 avdd sg13_hv_pmos w=16u l=2u ng=4
 
-* steering to the sign switches, or to avss while off
+* Steering to the sign switches, or to avss while off. NMOS, because the mirror inputs
+* sit near 0.7 V, where a PMOS switch would need its source well above them.
 xon0  s    mag0_h  d0 avss sg13_hv_nmos w=1u l=0.5u
 xoff0 avss mag0_hb d0 avss sg13_hv_nmos w=1u l=0.5u
 xon1  s    mag1_h  d1 avss sg13_hv_nmos w=1u l=0.5u
