@@ -6,8 +6,8 @@
 vavdd  avdd  0 pwl(0 0 2u 0 4u {vdd})
 vdvdd  dvdd  0 pwl(0 0 1u {vddd})
 
-* Bias current ramps with avdd, as the chip's bias block does. A full 10 uA forced into
-* ibias while avdd is still near zero stalls the time step at the cold corners.
+* The bias current ramps with avdd, as the chip's bias block does, rather than being
+* forced into ibias before avdd is up.
 vbsup  bsup  0 pwl(0 0 2u 0 4u {vdd})
 ibias  bsup  ibias pwl(0 0 2u 0 4u 10u)
 rbias  bsup  ibias 10Meg
