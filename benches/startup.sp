@@ -1,0 +1,88 @@
+* sadmpd startup: power-up and enable settling, and the off state without dvdd
+.include ../cells/sadmpd.spice
+.param vddd=1.2
+
+* Two runs share this circuit. The first raises dvdd, then avdd with en already high, and
+* pulses en low from 26 us to 31 us. The second raises avdd without dvdd, then brings
+* dvdd in at 8 us and drops it again at 15 us. The times below are those of the first run.
+.param dvdd_on=0.1u dvdd_off=100u avdd_on=2u en_off=26u en_on=31u
+
+* supplies, with the bias current ramping with avdd as the chip's bias block does
+vavdd  avdd  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
+vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
+vbsup  bsup  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
+ibias  bsup  ibias pwl(0 0 {avdd_on} 0 {avdd_on+2u} 10u)
+rbias  bsup  ibias 10Meg
+
+* reference, 5 uA photodiode and ADC load
+vref   refs  0 1.2
+rref   refs  ref 10k
+iph    pd    0 5u
+cpd    pd    0 10p
+cadc   out   0 2p
+
+xdut avdd 0 dvdd ibias ref pd out en trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
+
+* en follows dvdd except for its low pulse; code 0
+ven    ens   0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {en_off} {vddd} {en_off+1n} 0
++                {en_on} 0 {en_on+1n} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
+ren    ens   en 1k
+vtrim  tlow  0 0
+rt5    tlow  trim5 1k
+rt4    tlow  trim4 1k
+rt3    tlow  trim3 1k
+rt2    tlow  trim2 1k
+rt1    tlow  trim1 1k
+rt0    tlow  trim0 1k
+
+.save v(out) v(ref) i(vavdd)
+
+.control
+* A 100 ns step ceiling, because 250 ns stalled the time step more often at the cold corners.
+tran 100n 55u 0 100n
+let vo = v(out) - v(ref)
+
+* Final values from the ends of the two windows. Each must match the expected
+* 20 kOhm x 5 uA within the transimpedance limits (87.5 to 112.5 mV). A channel that
+* never started settles at once to a wrong value and must not pass.
+meas tran power_final avg vo from=25u to=26u
+meas tran enable_final avg vo from=54u to=55u
+let power_final_mv = 1000 * power_final
+let enable_final_mv = 1000 * enable_final
+let final_mv = power_final_mv
+if abs(enable_final_mv - 100) > abs(power_final_mv - 100)
+  let final_mv = enable_final_mv
+end
+
+* last time outside 2 mV of the final value, avdd ramp from 2 us, en from 31 us
+let power_out = (time gt 2u) and (time lt 26u) and (abs(vo - power_final) gt 2m)
+let enable_out = (time gt 31u) and (time lt 55u) and (abs(vo - enable_final) gt 2m)
+let power_settle = vecmax(power_out * time) - 2u
+let enable_settle = vecmax(enable_out * time) - 31u
+let settle_us = 1e6 * power_settle
+if enable_settle > power_settle
+  let settle_us = 1e6 * enable_settle
+end
+if final_mv < 87.5 or final_mv > 112.5
+  let settle_us = 1000
+end
+print power_final_mv enable_final_mv final_mv settle_us
+
+* second run, avdd current without dvdd
+alterparam avdd_on=0.1u
+alterparam dvdd_on=8u
+alterparam dvdd_off=15u
+alterparam en_off=12u
+alterparam en_on=13u
+reset
+tran 100n 22u 0 100n
+meas tran absent_avg avg i(vavdd) from=6u to=8u
+meas tran lost_avg avg i(vavdd) from=20u to=22u
+let off_iavdd_ua = 1e6 * abs(lost_avg)
+if abs(absent_avg) > abs(lost_avg)
+  let off_iavdd_ua = 1e6 * abs(absent_avg)
+end
+
+print off_iavdd_ua
+.endc
+.end
