@@ -3,6 +3,12 @@
 .param tsgn={code < 0 ? 1 : 0} tmag={abs(code)}
 .include fixture.inc
 
+* Some mismatch seeds end in NaN from the all-zero start, through every stepping
+* method, with a singular matrix at the rppd internal nodes. A start near the
+* working point avoids it (the 1 TOhm node shunt of the configuration helps too).
+* The solution is unique because every latch is forced by a driven pin.
+.nodeset v(pd)=1.2 v(out)=1.2 v(ref)=1.2 v(xdut.vbp)={vdd-1} v(xdut.o1)={vdd-1}
+
 vavdd  avdd  0 {vdd}
 vdvdd  dvdd  0 {vddd}
 

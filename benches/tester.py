@@ -1,8 +1,9 @@
 """The channel on a simulated tester: one power-up, trim pins stepped inside the run.
 
 ngspice runs as a shared library, so that the trim procedure can pick each code
-from the readings before it. Pins are DC sources altered between stops; 1 kOhm
-and 1 pF of tester capacitance give each step a real edge of a few ns.
+from the readings before it. The pin drivers are external sources whose value
+this module returns at every time point: each step is a 1 ns ramp behind 1 kOhm
+and 1 pF of tester capacitance, and its two corners are simulator breakpoints.
 """
 
 import ctypes
@@ -33,7 +34,10 @@ cen    en    0 1p
 .tran 20n 5m
 .end
 """
-PIN = "vt{bit} t{bit}s 0 dc 0\nrt{bit} t{bit}s trim{bit} 1k\nct{bit} trim{bit} 0 1p"
+PIN = "vt{bit} t{bit}s 0 dc 0 external\nrt{bit} t{bit}s trim{bit} 1k\nct{bit} trim{bit} 0 1p"
+EDGE_S = 1e-9
+# a step starts this long after the stop, so that its breakpoints lie ahead
+LEAD_S = 10e-9
 
 
 class SimulationError(RuntimeError):
@@ -55,6 +59,12 @@ def code_levels(code, vddd):
     return dict(zip(range(5, -1, -1), (bit * vddd for bit in bits)))
 
 
+def ramp(before, after, start, time, edge=EDGE_S):
+    """Pin level at time for a straight edge from before to after starting at start."""
+    share = min(1.0, max(0.0, (time - start) / edge))
+    return before + share * (after - before)
+
+
 class Tester:
     def __init__(self, folder, header, netlist, vddd):
         self.folder, self.vddd, self.log = Path(folder), float(vddd), []
@@ -66,10 +76,18 @@ class Tester:
         data = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
         init = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
         running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        source = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                                  ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
         self._callbacks = [text(self._take), status(lambda *_: 0), leave(self._exit), data(lambda *_: 0),
                            init(lambda *_: 0), running(lambda *_: 0)]
+        self._source = source(self._pin_voltage)
+        self._lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        self.before, self.after = code_levels(0, self.vddd), code_levels(0, self.vddd)
+        self.step_at, self.settled = 0.0, False
         if self._lib.ngSpice_Init(*self._callbacks, None) != 0:
             raise SimulationError("libngspice did not start")
+        if self._lib.ngSpice_Init_Sync(self._source, None, None, None, None) != 0:
+            raise SimulationError("libngspice took no external sources")
         # the shared library reads no start-up file, so replay signoff's
         init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
         if not init.is_file():
@@ -87,6 +105,12 @@ class Tester:
         line = message.decode(errors="replace")
         line = re.sub(r"^std(out|err) ", "", line)
         self.log.append(line)
+        return 0
+
+    def _pin_voltage(self, value, time, name, _ident, _user):
+        bit = int(name.decode().lower().removeprefix("vt"))
+        start = float("-inf") if self.settled else self.step_at
+        value[0] = ramp(self.before[bit], self.after[bit], start, time)
         return 0
 
     def _exit(self, status, _unload, _quit, _ident, _user):
@@ -115,6 +139,12 @@ class Tester:
         if self.time < time:
             raise SimulationError(f"the transient stopped at {self.time:.4g} s, short of {time:.4g} s")
 
+    def _vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length < 1:
+            raise SimulationError(f"no vector {name}")
+        return [info.contents.realdata[index] for index in range(info.contents.length)]
+
     def power_up(self):
         self._run_until(POWER_UP_S)
         return self.offset()
@@ -124,20 +154,32 @@ class Tester:
 
     def apply(self, code):
         """Set the trim pins, let the channel settle, return out - ref in volts."""
-        for bit, level in code_levels(code, self.vddd).items():
-            self._command(f"alter vt{bit} dc = {level:.6g}")
+        self.before, self.after = self.after, code_levels(code, self.vddd)
+        self.step_at = self.time + LEAD_S
+        for corner in (self.step_at, self.step_at + EDGE_S):
+            if not self._lib.ngSpice_SetBkpt(corner):
+                raise SimulationError(f"ngspice took no breakpoint at {corner:.6g} s")
         self.code = code
         self._run_until(self.time + SETTLE_S)
         return self.offset()
 
-    def operating_point(self, temp):
-        """out - ref from an operating point at another temperature, pins as now."""
+    def temperature_sweep(self, start, stop, step):
+        """{temperature: out - ref} from a DC sweep of temperature, pins as now.
+
+        Each point starts from the one before, which converges where a fresh
+        operating point at -40 C often does not.
+        """
+        # a DC analysis reads the external sources' dc values
+        self.settled = True
+        for bit, level in self.after.items():
+            self._command(f"alter vt{bit} dc = {level:.6g}")
         self._command("delete all")
-        self._command(f"option temp = {temp}")
-        self._command("op")
-        if f"TEMP = {float(temp):.6f}" not in "".join(self.log[-40:]):
-            raise SimulationError(f"the operating point did not run at {temp} C")
-        return self.offset()
+        self._command(f"dc temp {start} {stop} {step}")
+        temps, outs, refs = (self._vector(name) for name in ("temp-sweep", "out", "ref"))
+        expected = int(round((stop - start) / step)) + 1
+        if not len(temps) == len(outs) == len(refs) == expected:
+            raise SimulationError(f"the sweep from {start} to {stop} C gave {len(temps)} of {expected} points")
+        return {round(temp, 6): out - ref for temp, out, ref in zip(temps, outs, refs)}
 
     def save_log(self):
         (self.folder / "tester.log").write_text("".join(line if line.endswith("\n") else line + "\n" for line in self.log))

@@ -3,16 +3,12 @@
 
 * reference stack, 10 uA into the pin: diode xmr under the cascode diode xmrc, so the
 * pin sits two VGS up and serves as the NMOS cascode gate below
-xmrc   ibias ibias nr   avss sg13_hv_nmos w=4u l=2u
-xmr    nr    nr    avss avss sg13_hv_nmos w=4u l=2u
+xmrc   ibias ibias vbn   avss sg13_hv_nmos w=4u l=2u
+xmr    vbn    vbn    avss avss sg13_hv_nmos w=4u l=2u
 
-* vbn is the diode's gate net, joined to nr by a short rppd that carries no DC
-* current and keeps the sink's Miller kick off the other mirrors
-xrvbn  nr    vbn   avss rppd w=1u l=10u b=0
-
-* power-down: nr to avss turns every NMOS mirror and the output sink off, while
+* power-down: vbn to avss turns every NMOS mirror and the output sink off, while
 * the pin current still has a path through xmrc
-xmroff nr    en_hb avss avss sg13_hv_nmos w=1u l=0.5u
+xmroff vbn    en_hb avss avss sg13_hv_nmos w=1u l=0.5u
 
 * vbp: 10 uA, cascoded at both ends, into a cascoded PMOS diode a third of the OTA
 * tail (w=48u l=1u ng=6 under w=48u l=0.5u ng=6), so the tail copies 3x within 2%
