@@ -2,17 +2,121 @@ Design notes
 ============
 
 Each failure met while the channel was brought up is kept here with its cause and
-the fix. Figures are from the schematic unless a note says otherwise.
+the fix. Figures are from the schematic, through ``signoff sim`` on the named bench.
 
-Power-up transient stopped at avdd = 1.64 V
+Transimpedance 2% low
+---------------------
+
+The first feedback resistor (rppd, 1 um by 76 um) gave 19.60 kOhm at tt, below the
+19.8 kOhm of the typical row. The sheet resistance alone predicts 19.76 kOhm, and
+the resistor's heads and width bias take the rest. The resistor is now 77.6 um
+long, which gives 20.007 kOhm at tt (dc bench) and leaves the 22.34 kOhm of ss_hot
+inside the every-corner limit.
+
+Phase margin of 53 degrees at ff_hot
+------------------------------------
+
+With the Miller nulling resistor at 1.42 kOhm (2 um by 11 um) the resistor only just
+exceeded 1/gm_out (1.21 kOhm at ff_hot), so the zero sat far out and the output
+pole took the margin. Resizing Cc moved the crossover into the feedback network's
+phase dip or towards the other poles and did not help. A 30 um long resistor
+(3.5 to 4.4 kOhm, three to four times 1/gm_out) puts the zero in the left half-plane
+near 12 MHz. The worst margin is now 63.7 degrees (ff_hot, 0.5 uA), and the worst
+bandwidth fell from 1.71 to 1.49 MHz (ss_hot, 50 uA).
+
+Tail current 7% high
+--------------------
+
+With only the PMOS diode of the bias cascoded, the NMOS mirror that feeds it had
+2.4 V across it against 0.92 V on its diode and copied 10.6 uA instead of 10, so
+the tail ran at 32 uA. The reference is now a stack of two diodes, and the top of
+the stack (the ibias pin) is the gate of NMOS cascodes on every mirror. The tail
+is 30.2 to 30.5 uA over the corners. The ibias pin now sits two VGS up (2.1 V at
+tt, 2.24 V at ss_cold), which the chip's bias block must allow for.
+
+Operating points that end in NaN
+--------------------------------
+
+Some mismatch seeds at ss_cold, and the ac and stb decks at 50 uA, failed their
+operating point through every stepping method with a singular matrix, or with NaN
+on every node. pd and the nulling resistor's node reach DC only through rppd, and
+the rppd model leaves its valid voltage range on the first full Newton step. Three
+measures fix it, none of which moves a result by more than 0.1 uV: a 1 TOhm shunt
+on every node (``rshunt`` in the configuration), a nodeset near the working point
+in the DC decks, and KLU without the first plain Newton iteration in the ac, stb
+and settle decks.
+
+Time step collapse in the trim tester
+-------------------------------------
+
+The production trim runs in one transient, with the code pins stepped between
+stops. Stepping a pin by altering a DC source's value while the transient is
+stopped left a jump that ngspice could not integrate on some seeds: the run ended
+with "timestep too small" on the first step after the stop, sometimes after the
+fifth code and sometimes after the third. The same code sequence written as
+piecewise-linear sources ran clean, so the cause was the jump, not the circuit.
+Trapezoidal integration, a tighter truncation tolerance and a lower step ceiling
+each moved the failure to other seeds. The tester now drives the pins as external
+sources of the shared library. Each step is a 1 ns ramp that starts 10 ns after
+the stop, and both corners of the ramp are set as breakpoints. Every seed tried
+since has run through.
+
+A zero-current rppd in the bias
+-------------------------------
+
+The first bias generator joined vbn to its diode through a short rppd that carried
+no DC current, as a filter against the output sink's Miller kick. The idle and
+startup transients stalled at tt and ff_cold during the supply ramp, and the
+idle bench ran through at both corners once that resistor was shorted. vbn is now
+the diode node itself, and settling (0.64 us at tt) shows no cost.
+
+Operating point at -40 C in the drift bench
 -------------------------------------------
 
-The trim tester's power-up (avdd, dvdd and en ramped together over 5 us) stopped
-with "timestep too small" at 2.49 us, reported on node ibias, once the OTA's
-cascodes had been shortened to 0.5 um. Every node was still steady at that time
-(the channel was held off by the dvdd-valid detector), and putting either pair
-of cascodes back to 1 um let the run through. ngspice's local truncation error
-control let the step grow past a point where the off devices' charge changes
-fast, and then could not recover. The fix is a tighter truncation tolerance
-(``trtol=1``) for every simulation of the project, which costs a few percent of
-run time and removed the stop.
+The drift bench first took the offset at -40 C and 105 C from fresh operating
+points at those temperatures. About one seed in four fell back to ngspice's
+transient operating point at -40 C, which is a failed run. The bench now sweeps
+temperature in a DC analysis from 27 C to each end, in ten steps, so every point
+starts from the one before. It also takes the largest change over the whole
+sweep rather than at the two ends.
+
+DAC step off target over process
+--------------------------------
+
+A DAC unit made as one long device (1.72 um by 7 um) gave 420 uV steps at ff and
+452 uV at ss, outside the 430 to 450 uV window. The unit source is now a series
+column of eight 1.5 um by 1 um segments with the tail's own length, so its
+short-channel terms follow the tail and the step stays at 435 to 438 uV at 27 C
+on every process corner. Writing each bit's 2^b columns as separate devices made
+every factorization about 100 times slower. The columns now share their inner
+nodes, and each bit is one column of 2^b-finger segments, 40 devices in all.
+
+dvdd-valid detector
+-------------------
+
+Three faults were met. With ok taken from the weakly held side of the detector's
+latch, the plain operating point failed at every gmin step, because that side sags
+and turns the channel off. ok now comes from the side that the set transistor
+drives hard. A divider of six diodes for the clear transistor's gate drew only
+picoamperes, at gmin's level. Three long diodes draw 10 to 50 nA. At low avdd
+with dvdd absent the latch could sit in a middle state. One load is now weaker
+(8 um long), so the latch powers up with ok low.
+
+Start-up with a stuck output
+----------------------------
+
+A channel that never starts (en_h held low inside the level shifters) settles at
+once to its stuck output, so a settling time against the run's own final value
+would pass it. The startup bench now checks the end of each sequence against the
+transfer's own value at 5 uA, 87.5 to 112.5 mV above ref (the transimpedance
+limits), prints it as ``final_mv`` for the project's ``startup_final`` row, and
+reports a settling time of 1000 us when it misses. With en_h tied low in a copy
+of the cells the bench printed final_mv = -1202.9 and settle_us = 1000, and the
+startup row failed (ss_hot).
+
+Operating points run twice
+--------------------------
+
+A ``.op`` card together with ``run`` in the control block made batch ngspice run
+the analysis twice and dump every node (5.7 MB a log). The offset deck now calls
+``op`` inside the control block only.
