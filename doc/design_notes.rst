@@ -60,6 +60,9 @@ each moved the failure to other seeds. The tester now drives the pins as externa
 sources of the shared library. Each step is a 1 ns ramp that starts 10 ns after
 the stop, and both corners of the ramp are set as breakpoints. Every seed tried
 since has run through.
+The configuration still carries the tighter truncation tolerance (``trtol=1``)
+from the first attempt at a power-up stall, which costs some run time but no
+accuracy.
 
 A zero-current rppd in the bias
 -------------------------------
@@ -86,10 +89,13 @@ DAC step off target over process
 A DAC unit made as one long device (1.72 um by 7 um) gave 420 uV steps at ff and
 452 uV at ss, outside the 430 to 450 uV window. The unit source is now a series
 column of eight 1.5 um by 1 um segments with the tail's own length, so its
-short-channel terms follow the tail and the step stays at 435 to 438 uV at 27 C
-on every process corner. Writing each bit's 2^b columns as separate devices made
-every factorization about 100 times slower. The columns now share their inner
-nodes, and each bit is one column of 2^b-finger segments, 40 devices in all.
+short-channel terms follow the tail and the step stays at 437 to 438 uV at 27 C
+on every process corner. Writing each bit's 2^b columns with their own inner
+nodes made every factorization about 100 times slower, so the columns of a bit
+share their inner nodes. Folding each bit further into one column of 2^b-finger
+segments (40 devices instead of 248) made the operating point need ngspice's
+transient fallback at ss_cold on nearly every seed, so the DAC stays at 248
+devices. With 248 devices a trim seed takes about 30 s of one core.
 
 dvdd-valid detector
 -------------------
