@@ -89,8 +89,8 @@ DAC step off target over process
 A DAC unit made as one long device (1.72 um by 7 um) gave 420 uV steps at ff and
 452 uV at ss, outside the 430 to 450 uV window. The unit source is now a series
 column of eight 1.5 um by 1 um segments with the tail's own length, so its
-short-channel terms follow the tail and the step stays at 437 to 438 uV at 27 C
-on every process corner. Writing each bit's 2^b columns with their own inner
+short-channel terms follow the tail. The step came to 438 uV at 27 C on tt, ss
+and ff alike in the DAC's own runs, and is 435 uV at tt with the final bias. Writing each bit's 2^b columns with their own inner
 nodes made every factorization about 100 times slower, so the columns of a bit
 share their inner nodes. Folding each bit further into one column of 2^b-finger
 segments (40 devices instead of 248) made the operating point need ngspice's

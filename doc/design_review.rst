@@ -60,7 +60,7 @@ transistor netlists in cells/, simulated by the named bench through ``signoff``.
        per-device constants, and K = 1.
      - tests/test_sizing.py (hand-computed term), the ``offset`` bench's
        ``offset_norm``
-     - Fixed. Measured over predicted sigma is 0.87 to 0.89 at five corners, 40 seeds
+     - Fixed. Measured over predicted sigma is 1.04 to 1.05 at five corners, 40 seeds
    * - R5
      - A dc deck that reads device operating points fails on extracted
        netlists, where devices are renumbered, and takes the gain and INL
@@ -76,7 +76,7 @@ transistor netlists in cells/, simulated by the named bench through ``signoff``.
      - Blocks power-down
      - sadmpd_out pulls o1 to avdd in power-down.
      - ``idle.ipd_ua`` at 50 uA photocurrent (project goal 1 uA)
-     - Fixed. ipd_ua is 0.026 uA at tt
+     - Fixed. ipd_ua is 0.059 uA at most over five corners
    * - R7
      - With avdd up and dvdd absent every level-shifter latch settles on its
        own imbalance and can enable the channel with a random code, and a
@@ -85,7 +85,7 @@ transistor netlists in cells/, simulated by the named bench through ``signoff``.
      - A dvdd-valid detector in the avdd domain holds en_h low and the code at
        0 until dvdd is up.
      - ``startup.off_iavdd_ua`` in both supply orders (project goal)
-     - Fixed. off_iavdd_ua is 0.027 uA at tt
+     - Fixed. off_iavdd_ua is 0.060 uA at most over five corners
    * - R8
      - A 20.15 kOhm feedback resistor reaches 22.5 kOhm at ss_hot (wcs sheet
        and 105 C) and fails the every-corner transimpedance row.
@@ -102,7 +102,7 @@ transistor netlists in cells/, simulated by the named bench through ``signoff``.
        shared library), .op only where every latch is forced, and
        ``make ci-time`` records the bench times.
      - ``make ci-time`` in every CI run
-     - Fixed. CI time recorded by make ci-time
+     - Fixed. 325 bench runs took 3921 s of CPU and CI 531 s on 8 cores
    * - R10
      - The budget claimed a step error of 1.08 LSB at every code, which the
        midscale step (sqrt(31) units of error) does not meet.

@@ -23,28 +23,36 @@ logic.
 
 Every figure below comes from the schematic (the transistor netlists in cells/
 with estimated wire loads), from the CI run `signoff run signoff/sadmpd.toml`
-recorded in build/signoff/sadmpd/report.json. None comes from an extracted layout
-or from a model yet. Worst means worst over the five corners and, where a row has
-them, both photocurrents.
+(its report is build/signoff/sadmpd/report.json, and each run's log lies beside
+it). None comes from an extracted layout or from a model yet. Worst means worst
+over the five corners and, where a row has them, both photocurrents (0.5 and
+50 uA). Mismatch rows use fixed seeds.
 
 | Row | Limit | Result (schematic) | Bench |
 |---|---|---|---|
 | Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | dc |
-| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 to 22.34 kOhm | dc |
-| Transfer INL, 0.5 to 50 uA | 0.05% | 9e-5% worst | dc |
-| Closed-loop bandwidth at 0.5 and 50 uA | 1 MHz (extracted) | 1.49 MHz worst (ss_hot) | ac |
-| Phase margin at 0.5 and 50 uA | 55 deg (extracted) | 63.7 deg worst (ff_hot) | stb |
-| Untrimmed offset sigma, 40 seeds | 2.5 mV | 1.16 to 1.35 mV | offset |
-| Measured over predicted sigma | 0.769 to 1.429 | 0.87 to 0.89 | offset |
-| Trim range each way | 10 mV | 11.3 mV worst (ss_cold, ff_cold) | range |
-| Offset after trim at 27 C, 20 seeds | 250 uV | see CI run | trim |
-| Supply current at zero photocurrent, tt | 250 uA | 188 uA | idle |
-| Start-up to 2 mV of final | 20 us | 2.6 us worst | startup |
-| Offset drift after a 27 C trim (stretch) | 1 mV | see CI run | drift |
-| Settling, 5 to 50 uA step, 0.1% (stretch) | 2 us | 0.81 us worst | settle |
+| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 (ff_cold) to 22.34 kOhm (ss_hot) | dc |
+| Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% worst | dc |
+| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz worst (ss_hot) | ac |
+| Phase margin | 55 deg, extracted | 63.7 deg worst (ff_hot) | stb |
+| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.38 (ss_cold) to 1.61 mV (ff_hot) | offset |
+| Measured over predicted sigma | 0.769 to 1.429 | 1.04 to 1.05 | offset |
+| Trim range each way | 10 mV | 11.19 mV worst (ff_cold), 13.5 mV at tt | range |
+| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 208.6 uV worst (tt) | trim |
+| Supply current at zero photocurrent, tt | 250 uA | 187.7 uA | idle |
+| Start-up to 2 mV of final | 20 us | 2.62 us worst (ss_hot) | startup |
+| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.67 mV worst | drift |
+| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us worst (ss_hot) | settle |
 
-The rows that are not met yet, and every part not built yet, are listed with
-their reasons in signoff/pending, which CI prints.
+The project holds three rows of its own. The start-up must end at the transfer's
+own value (out - ref within 87.5 to 112.5 mV at 5 uA, measured 89.2 to 111.7 mV),
+so that a channel that never starts cannot pass the start-up row. In power-down
+(en low with 50 uA of photocurrent) the channel draws 0.059 uA at most, and with
+dvdd absent or lost 0.060 uA at most, against 1 uA each.
+
+The trim step referred to the input is 435 uV at tt (range bench, the mean of
+the 62 steps). Rows and parts that are not done yet are listed with their reasons
+in signoff/pending, which CI prints, so the run ends SIGNOFF OPEN.
 
 ## Pins
 
