@@ -2,6 +2,7 @@
 vbsup  bsup  0 {vdd}
 ibias  bsup  ibias 10u
 rbias  bsup  ibias 10Meg
+* the bias line from the chip's bias block
 cbias  ibias 0     1p
 vref   refs  0 1.2
 rref   refs  ref 10k

@@ -11,6 +11,7 @@ vdvdd  dvdd  0 pwl(0 0 1u {vddd})
 vbsup  bsup  0 pwl(0 0 2u 0 4u {vdd})
 ibias  bsup  ibias pwl(0 0 2u 0 4u 10u)
 rbias  bsup  ibias 10Meg
+* the bias line from the chip's bias block
 cbias  ibias 0     1p
 
 * reference, photodiode and ADC load

@@ -13,6 +13,7 @@ vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_o
 vbsup  bsup  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
 ibias  bsup  ibias pwl(0 0 {avdd_on} 0 {avdd_on+2u} 10u)
 rbias  bsup  ibias 10Meg
+* the bias line from the chip's bias block
 cbias  ibias 0     1p
 
 * reference, 5 uA photodiode and ADC load

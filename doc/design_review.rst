@@ -102,7 +102,7 @@ transistor netlists in cells/, simulated by the named bench through ``signoff``.
        shared library), .op only where every latch is forced, and
        ``make ci-time`` records the bench times.
      - ``make ci-time`` in every CI run
-     - Fixed. 325 bench runs took 3921 s of CPU and CI 531 s on 8 cores
+     - Fixed. 325 bench runs took 4121 s of CPU and the whole CI job 562 s on 8 cores. A trim seed takes 30 to 42 s, more than the 15 s that the plan allowed, which the 30-minute aim still absorbs
    * - R10
      - The budget claimed a step error of 1.08 LSB at every code, which the
        midscale step (sqrt(31) units of error) does not meet.
