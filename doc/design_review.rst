@@ -60,7 +60,7 @@ transistor netlists in cells/, simulated by the named bench through ``signoff``.
        per-device constants, and K = 1.
      - tests/test_sizing.py (hand-computed term), the ``offset`` bench's
        ``offset_norm``
-     - Fixed. Measured over predicted sigma is 1.04 to 1.05 at five corners, 40 seeds
+     - Fixed. Measured over predicted sigma is 1.05 to 1.07 at five corners, 40 seeds
    * - R5
      - A dc deck that reads device operating points fails on extracted
        netlists, where devices are renumbered, and takes the gain and INL

@@ -35,8 +35,8 @@ over the five corners and, where a row has them, both photocurrents (0.5 and
 | Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% worst | dc |
 | Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz worst (ss_hot) | ac |
 | Phase margin | 55 deg, extracted | 63.7 deg worst (ff_hot) | stb |
-| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.38 (ss_cold) to 1.61 mV (ff_hot) | offset |
-| Measured over predicted sigma | 0.769 to 1.429 | 1.04 to 1.05 | offset |
+| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.40 (ss_cold) to 1.63 mV (ff_hot) | offset |
+| Measured over predicted sigma | 0.769 to 1.429 | 1.05 to 1.07 | offset |
 | Trim range each way | 10 mV | 11.19 mV worst (ff_cold), 13.5 mV at tt | range |
 | Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 208.6 uV worst (tt) | trim |
 | Supply current at zero photocurrent, tt | 250 uA | 187.7 uA | idle |
