@@ -3,19 +3,18 @@
 .include channel.inc
 .param iph=0 code=0 en_v=1
 
-* Every latch is forced by a driven pin, so a plain operating point holds at each code.
-.op
-
 .control
-run
+* Every latch is forced by a driven pin, so a plain operating point holds at each
+* code. op runs here rather than from a .op card, which batch mode would run again.
+op
 
 alterparam code=31
 reset
-run
+op
 
 alterparam code=-31
 reset
-run
+op
 
 * offsets at codes 0, +31 and -31
 let zero_mv = 1000 * (op1.v(out) - op1.v(ref))

@@ -99,7 +99,7 @@ class Tester:
         deck = self.folder / "tester.sp"
         deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, ramp="5u", pins=pins))
         self._command(f"source {deck}")
-        self.code, self.time = 0, 0.0
+        self.time = 0.0
 
     def _take(self, message, _ident, _user):
         line = message.decode(errors="replace")
@@ -125,11 +125,19 @@ class Tester:
         if bad:
             raise SimulationError(f"'{text}': {bad[0].strip()}")
 
-    def _last(self, name):
+    def _info(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())
         if not info or info.contents.length < 1:
             raise SimulationError(f"no vector {name}")
-        return info.contents.realdata[info.contents.length - 1]
+        return info.contents
+
+    def _vector(self, name):
+        info = self._info(name)
+        return info.realdata[:info.length]
+
+    def _last(self, name):
+        info = self._info(name)
+        return info.realdata[info.length - 1]
 
     def _run_until(self, time):
         self._command("delete all")
@@ -138,12 +146,6 @@ class Tester:
         self.time = self._last("time")
         if self.time < time:
             raise SimulationError(f"the transient stopped at {self.time:.4g} s, short of {time:.4g} s")
-
-    def _vector(self, name):
-        info = self._lib.ngGet_Vec_Info(name.encode())
-        if not info or info.contents.length < 1:
-            raise SimulationError(f"no vector {name}")
-        return [info.contents.realdata[index] for index in range(info.contents.length)]
 
     def power_up(self):
         self._run_until(POWER_UP_S)
@@ -159,7 +161,6 @@ class Tester:
         for corner in (self.step_at, self.step_at + EDGE_S):
             if not self._lib.ngSpice_SetBkpt(corner):
                 raise SimulationError(f"ngspice took no breakpoint at {corner:.6g} s")
-        self.code = code
         self._run_until(self.time + SETTLE_S)
         return self.offset()
 

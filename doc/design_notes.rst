@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each failure met while the channel was brought up is kept here with its cause and
-the fix. Figures are from the schematic, through ``signoff sim`` on the named bench.
+the fix. Every figure is from the schematic. Unless a note says otherwise it comes
+from ``signoff sim signoff/sadmpd.toml BENCH --corner CORNER`` on the bench and
+corner named beside it, and a figure called final comes from the CI run
+(``signoff run signoff/sadmpd.toml``).
 
 Transimpedance 2% low
 ---------------------
@@ -10,8 +13,8 @@ Transimpedance 2% low
 The first feedback resistor (rppd, 1 um by 76 um) gave 19.60 kOhm at tt, below the
 19.8 kOhm of the typical row. The sheet resistance alone predicts 19.76 kOhm, and
 the resistor's heads and width bias take the rest. The resistor is now 77.6 um
-long, which gives 20.007 kOhm at tt (dc bench) and leaves the 22.34 kOhm of ss_hot
-inside the every-corner limit.
+long, which gives 20.007 kOhm at tt (dc bench, final) and leaves the 22.34 kOhm of
+ss_hot inside the every-corner limit.
 
 Phase margin of 53 degrees at ff_hot
 ------------------------------------
@@ -21,8 +24,10 @@ exceeded 1/gm_out (1.21 kOhm at ff_hot), so the zero sat far out and the output
 pole took the margin. Resizing Cc moved the crossover into the feedback network's
 phase dip or towards the other poles and did not help. A 30 um long resistor
 (3.5 to 4.4 kOhm, three to four times 1/gm_out) puts the zero in the left half-plane
-near 12 MHz. The worst margin is now 63.7 degrees (ff_hot, 0.5 uA), and the worst
-bandwidth fell from 1.71 to 1.49 MHz (ss_hot, 50 uA).
+near 12 MHz. The worst margin is now 63.7 degrees (stb bench, ff_hot, final), and
+the worst bandwidth fell from 1.71 to 1.49 MHz (ac bench, ss_hot, 50 uA, final).
+The resistor values and 1/gm_out come from operating points of scratch decks that
+read device values, outside signoff.
 
 Tail current 7% high
 --------------------
@@ -31,16 +36,19 @@ With only the PMOS diode of the bias cascoded, the NMOS mirror that feeds it had
 2.4 V across it against 0.92 V on its diode and copied 10.6 uA instead of 10, so
 the tail ran at 32 uA. The reference is now a stack of two diodes, and the top of
 the stack (the ibias pin) is the gate of NMOS cascodes on every mirror. The tail
-is 30.2 to 30.5 uA over the corners. The ibias pin now sits two VGS up (2.1 V at
-tt, 2.24 V at ss_cold), which the chip's bias block must allow for.
+is 30.2 to 30.5 uA over the five corners and the ibias pin sits two VGS up (2.1 V
+at tt, 2.24 V at ss_cold), which the chip's bias block must allow for. These
+currents and voltages come from operating points of a scratch deck that reads
+device currents, outside signoff.
 
 Operating points that end in NaN
 --------------------------------
 
-Some mismatch seeds at ss_cold, and the ac and stb decks at 50 uA, failed their
-operating point through every stepping method with a singular matrix, or with NaN
+Seeds 17, 36 and 37 of the offset bench at ss_cold (40 samples), and the ac and
+stb benches at 50 uA at ss_cold or ss_hot, failed their operating point through every stepping method with a singular matrix, or with NaN
 on every node. pd and the nulling resistor's node reach DC only through rppd, and
-the rppd model leaves its valid voltage range on the first full Newton step. Three
+the rppd model leaves its valid voltage range on the first full Newton step (its
+log warns that the voltage exceeds vmax). Three
 measures fix it, none of which moves a result by more than 0.1 uV: a 1 TOhm shunt
 on every node (``rshunt`` in the configuration), a nodeset near the working point
 in the DC decks, and KLU without the first plain Newton iteration in the ac, stb
@@ -58,11 +66,12 @@ piecewise-linear sources ran clean, so the cause was the jump, not the circuit.
 Trapezoidal integration, a tighter truncation tolerance and a lower step ceiling
 each moved the failure to other seeds. The tester now drives the pins as external
 sources of the shared library. Each step is a 1 ns ramp that starts 10 ns after
-the stop, and both corners of the ramp are set as breakpoints. Every seed tried
-since has run through.
-The configuration still carries the tighter truncation tolerance (``trtol=1``)
-from the first attempt at a power-up stall, which costs some run time but no
-accuracy.
+the stop, and both corners of the ramp are set as breakpoints. All 60 trim seeds
+and 20 drift seeds of the final run went through. The configuration still
+carries the tighter truncation tolerance (``trtol=1``) from the first attempt at a
+power-up stall, and the fixtures give the bias line 1 pF, as the chip's bias line
+has. Both were tried during the same search and kept, and neither changed a
+figure that was compared.
 
 A zero-current rppd in the bias
 -------------------------------
@@ -71,14 +80,15 @@ The first bias generator joined vbn to its diode through a short rppd that carri
 no DC current, as a filter against the output sink's Miller kick. The idle and
 startup transients stalled at tt and ff_cold during the supply ramp, and the
 idle bench ran through at both corners once that resistor was shorted. vbn is now
-the diode node itself, and settling (0.64 us at tt) shows no cost.
+the diode node itself, and settling (settle bench, 0.64 us at tt, final) shows no
+cost.
 
 Operating point at -40 C in the drift bench
 -------------------------------------------
 
 The drift bench first took the offset at -40 C and 105 C from fresh operating
 points at those temperatures. About one seed in four fell back to ngspice's
-transient operating point at -40 C, which is a failed run. The bench now sweeps
+transient operating point at -40 C (drift bench, tt, 4 samples), which is a failed run. The bench now sweeps
 temperature in a DC analysis from 27 C to each end, in ten steps, so every point
 starts from the one before. It also takes the largest change over the whole
 sweep rather than at the two ends.
@@ -87,15 +97,18 @@ DAC step off target over process
 --------------------------------
 
 A DAC unit made as one long device (1.72 um by 7 um) gave 420 uV steps at ff and
-452 uV at ss, outside the 430 to 450 uV window. The unit source is now a series
+452 uV at ss, outside the 430 to 450 uV window (range bench at 27 C, run at tt
+and at ss_cold and ff_hot with ``--at temp=27``). The unit source is now a series
 column of eight 1.5 um by 1 um segments with the tail's own length, so its
 short-channel terms follow the tail. The step came to 438 uV at 27 C on tt, ss
-and ff alike in the DAC's own runs, and is 435 uV at tt with the final bias. Writing each bit's 2^b columns with their own inner
-nodes made every factorization about 100 times slower, so the columns of a bit
-share their inner nodes. Folding each bit further into one column of 2^b-finger
+and ff alike in the same runs, before the bias generator was reworked, and is
+435 uV at tt (final). Writing each bit's 2^b columns with their own inner nodes
+made every factorization about 100 times slower (dc bench at tt, 4 s to 38 s),
+so the columns of a bit share their inner nodes. Folding each bit further into one column of 2^b-finger
 segments (40 devices instead of 248) made the operating point need ngspice's
-transient fallback at ss_cold on nearly every seed, so the DAC stays at 248
-devices. With 248 devices a trim seed takes about 30 s of one core.
+transient fallback at ss_cold on nearly every seed of a CI run (offset bench, 40
+samples), so the DAC stays at 248 devices. With 248 devices a trim seed takes 30
+to 42 s of one core (final).
 
 dvdd-valid detector
 -------------------
@@ -104,7 +117,7 @@ Three faults were met. With ok taken from the weakly held side of the detector's
 latch, the plain operating point failed at every gmin step, because that side sags
 and turns the channel off. ok now comes from the side that the set transistor
 drives hard. A divider of six diodes for the clear transistor's gate drew only
-picoamperes, at gmin's level. Three long diodes draw 10 to 50 nA. At low avdd
+picoamperes, at gmin's level. Three long diodes are sized for 10 to 50 nA. At low avdd
 with dvdd absent the latch could sit in a middle state. One load is now weaker
 (8 um long), so the latch powers up with ok low.
 
@@ -118,11 +131,12 @@ transfer's own value at 5 uA, 87.5 to 112.5 mV above ref (the transimpedance
 limits), prints it as ``final_mv`` for the project's ``startup_final`` row, and
 reports a settling time of 1000 us when it misses. With en_h tied low in a copy
 of the cells the bench printed final_mv = -1202.9 and settle_us = 1000, and the
-startup row failed (ss_hot).
+startup row failed (startup bench at ss_hot, run against the copy).
 
 Operating points run twice
 --------------------------
 
 A ``.op`` card together with ``run`` in the control block made batch ngspice run
-the analysis twice and dump every node (5.7 MB a log). The offset deck now calls
-``op`` inside the control block only.
+the analysis again and dump every node (5.7 MB a log for offset, 11 MB for range
+at tt). The offset and range decks now call ``op`` inside the control block
+only.

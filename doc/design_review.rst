@@ -6,7 +6,9 @@ only the specification and the plan, worked concrete cases by hand, and reported
 faults they could show. A second reading of the plan added one more case (S1).
 Each finding is listed below with the case that fails, how serious it is, the fix,
 the test or run that now covers it, and its state. "Schematic" means the
-transistor netlists in cells/, simulated by the named bench through ``signoff``.
+transistor netlists in cells/, simulated by the named bench through ``signoff``. The figures in the
+State column come from the CI run ``signoff run signoff/sadmpd.toml``, on the
+schematic, except where the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -122,5 +124,5 @@ transistor netlists in cells/, simulated by the named bench through ``signoff``.
        project row ``startup_final`` holds ``final_mv`` at every corner.
      - ``startup.settle_us`` and ``startup.final_mv`` at five corners. With en_h
        tied low in a copy of the cells the bench printed final_mv = -1202.9 and
-       settle_us = 1000, and the row failed
+       settle_us = 1000 at ss_hot, and the row failed
      - Fixed

@@ -60,7 +60,7 @@ in signoff/pending, which CI prints, so the run ends SIGNOFF OPEN.
 |---|---|---|---|
 | avdd, avss | supply | 3.0 to 3.6 V | analog supply and ground |
 | dvdd | supply | 1.08 to 1.32 V | logic supply of the pin receivers |
-| ibias | in | 10 uA | bias current into the pin, which sits about 2.1 V above avss |
+| ibias | in | 10 uA | bias current into the pin, which sits about 2.1 V above avss (schematic operating point at tt) |
 | ref | in | 1.2 V | reference, from a source of up to 10 kOhm |
 | pd | in | about 1.2 V | photodiode cathode, 0 to 50 uA out of the pin |
 | out | out | 1.2 to 2.2 V | ref + 20 kOhm x Iph, drives a 2 pF ADC input |
