@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sizing.netlist import logical_lines  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "margins"
 CELLS = ROOT / "cells"
@@ -53,17 +56,6 @@ def spiceinit(folder, kit):
         raise MarginError(f"no compiled models in {kit / 'osdi'}")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi '{path}'" for path in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def logical_lines(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def subcircuits(paths):

@@ -18,6 +18,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sizing.netlist import logical_lines  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "sizing"
 OTA = ROOT / "cells" / "sadmpd_ota.spice"
@@ -103,18 +106,8 @@ def read_netlist(path, subckt="sadmpd_ota"):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"netlist not found: {path}")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     devices, inside = {}, False
-    for line in lines:
+    for line in logical_lines(path):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
