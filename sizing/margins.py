@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -31,6 +32,8 @@ OFFSET_V = 0.02
 FLAG_V = 0.05
 OFF_A = 10e-9
 KIT_PASSIVES = {"rppd", "cap_cmim"}
+LOGIC_BLOCK = "xlvl"
+SWITCH_DROP_V = 0.1
 TIMEOUT_S = 300
 
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
@@ -58,8 +61,11 @@ def spiceinit(folder, kit):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+Device = namedtuple("Device", "kind drain gate source bulk")
+
+
 def subcircuits(paths):
-    """Instances of every subcircuit, as {subckt: [(instance, subckt or model)]}."""
+    """Ports and instances of every subcircuit, as {subckt: (ports, [(instance, nets, target)])}."""
     table = {}
     for path in paths:
         current = None
@@ -68,39 +74,147 @@ def subcircuits(paths):
             head = words[0].lower()
             if head == ".subckt":
                 current = words[1]
-                table[current] = []
+                table[current] = (words[2:], [])
             elif head == ".ends":
                 current = None
             elif current and head.startswith("x"):
                 positional = [word for word in words[1:] if "=" not in word]
                 if len(positional) < 2:
                     raise MarginError(f"{path.name}: garbled instance {words[0]}")
-                table[current].append((head, positional[-1]))
+                table[current][1].append((head, positional[:-1], positional[-1]))
     return table
 
 
-def hierarchy(cell="sadmpd"):
-    """Instance path and kind of every sg13_hv device under the top level, as 'xlvl.xen.xg1'."""
-    paths = sorted(CELLS.glob("sadmpd*.spice"))
-    if TOP not in paths:
-        raise MarginError(f"{TOP} not found")
-    table = subcircuits(paths)
+def flatten(table, cell):
+    """Every sg13_hv device under cell, as {'xlvl.xen.xg1': Device}, with flat net names."""
     if cell not in table:
-        raise MarginError(f"no subckt {cell} in {CELLS}")
+        raise MarginError(f"no subckt {cell}")
 
-    def expand(name, prefix):
-        for instance, target in table[name]:
+    def expand(name, prefix, binding):
+        ports, instances = table[name]
+        for instance, nets, target in instances:
+            flat = [binding.get(net, prefix + net) for net in nets]
             if target.startswith("sg13_hv_"):
-                yield prefix + instance, target.rsplit("_", 1)[-1]
+                if len(flat) != 4:
+                    raise MarginError(f"{prefix}{instance}: {len(flat)} nodes on a MOS device")
+                yield prefix + instance, Device(target.rsplit("_", 1)[-1], *flat)
             elif target in table:
-                yield from expand(target, prefix + instance + ".")
+                inner = table[target][0]
+                if len(inner) != len(flat):
+                    raise MarginError(f"{prefix}{instance}: {len(flat)} nodes on {target}, "
+                                      f"which has {len(inner)} ports")
+                yield from expand(target, prefix + instance + ".", dict(zip(inner, flat)))
             elif target not in KIT_PASSIVES:
                 raise MarginError(f"{prefix}{instance}: unknown subckt {target}")
 
-    devices = dict(expand(cell, ""))
+    ports = table[cell][0]
+    devices = dict(expand(cell, "", {port: port for port in ports}))
     if not devices:
         raise MarginError(f"no MOS devices under {cell}")
     return devices
+
+
+def hierarchy(cell="sadmpd"):
+    """Every sg13_hv device under the top level, with its flat nets."""
+    paths = sorted(CELLS.glob("sadmpd*.spice"))
+    if TOP not in paths:
+        raise MarginError(f"{TOP} not found")
+    return flatten(subcircuits(paths), cell)
+
+
+def roles(devices, logic=LOGIC_BLOCK):
+    """Split the devices into logic gates, switches and the rest.
+
+    The level shifters and the detector are rail-to-rail gates, so saturation means
+    nothing there. A device whose gate is one of their outputs is a switch, judged on
+    its drop when it conducts.
+    """
+    gates = {path for path in devices if path.startswith(logic + ".")}
+    outputs = {net for path in gates for net in (devices[path].drain, devices[path].source)
+               if "." not in net}
+    switches = {path for path, device in devices.items()
+                if path not in gates and device.gate in outputs}
+    return gates, switches
+
+
+def stacks(devices, exclude=()):
+    """Series stacks with a common gate, as [[device paths, source end first]].
+
+    Segments in series with one gate act as a single long device. A net is inside a
+    stack when its only drain and source connections are segments with the same kind,
+    gate and bulk and no gate sits on it. Columns that share their inner nets join.
+    """
+    touching, gated = {}, set()
+    for path, device in devices.items():
+        gated.add(device.gate)
+        for net in (device.drain, device.source):
+            touching.setdefault(net, set()).add(path)
+
+    def group(path):
+        device = devices[path]
+        return device.kind, device.gate, device.bulk
+
+    inner = {net for net, paths in touching.items()
+             if len(paths) >= 2 and net not in gated
+             and not any(path in exclude for path in paths)
+             and len({group(path) for path in paths}) == 1
+             and any(devices[path].drain == net for path in paths)
+             and any(devices[path].source == net for path in paths)}
+
+    parent = {}
+
+    def find(path):
+        while parent.setdefault(path, path) != path:
+            path = parent[path]
+        return path
+
+    for net in inner:
+        first, *rest = sorted(touching[net])
+        for path in rest:
+            parent[find(path)] = find(first)
+    members = {}
+    for path in parent:
+        members.setdefault(find(path), []).append(path)
+
+    result = []
+    for paths in members.values():
+        ends = {net for path in paths for net in (devices[path].drain, devices[path].source)
+                if net not in inner}
+        sources = sorted(path for path in paths if devices[path].source in ends)
+        drains = {devices[path].drain for path in paths if devices[path].drain in ends}
+        if len(ends) != 2 or len(drains) != 1 or not sources:
+            raise MarginError(f"stack {sorted(paths)[0]}: cannot tell its two ends")
+        result.append(sorted(paths, key=lambda path: (path not in sources, path)))
+    return sorted(result)
+
+
+def chain(stack, devices):
+    """One path of segments from the source end to the drain end of a stack."""
+    by_source = {}
+    for path in stack:
+        by_source.setdefault(devices[path].source, []).append(path)
+    path = stack[0]
+    walk = [path]
+    while devices[path].drain in by_source:
+        path = sorted(by_source[devices[path].drain])[0]
+        if path in walk:
+            raise MarginError(f"stack {stack[0]}: its segments form a loop")
+        walk.append(path)
+    return walk
+
+
+def composite(rows, stack, devices):
+    """VDS - VDSAT of a stack as one device, with its VDS, VDSAT and current.
+
+    The VDS is the sum along one path from the source end to the drain end. The
+    saturation voltage is the largest of the source-end segments, since the gate
+    overdrive at the source sets it, and the current is the sum through those segments.
+    """
+    first = [path for path in stack if devices[path].source == devices[stack[0]].source]
+    vds = sum(rows[path][1] for path in chain(stack, devices))
+    vdsat = max(rows[path][2] for path in first)
+    ids = sum(rows[path][3] for path in first)
+    return vds - vdsat, vds, vdsat, ids
 
 
 def probe(path, kind, value):
@@ -196,28 +310,67 @@ def smallest(runs):
     return worst
 
 
+def judge(rows, devices, gates, switches, series):
+    """Saturation rows of the analog devices and stacks, and the rows of the switches."""
+    analog = {path: row for path, row in rows.items()
+              if path not in gates and path not in switches}
+    for stack in series:
+        for path in stack:
+            del analog[path]
+        analog[f"{stack[0]} ({len(stack)} in series)"] = composite(rows, stack, devices)
+    return analog, {path: rows[path] for path in switches}
+
+
+def largest_drop(runs):
+    """Largest VDS of each switch while it conducts 10 nA or more, label appended."""
+    worst = {}
+    for label, rows in runs:
+        for path, (_, vds, _, ids) in rows.items():
+            drop = vds if ids >= OFF_A else 0.0
+            if path not in worst or drop > worst[path][0]:
+                worst[path] = (drop, ids, *label)
+    return worst
+
+
 def main():
     kit = kit_folder()
     OUT.mkdir(parents=True, exist_ok=True)
     spiceinit(OUT, kit)
     devices = hierarchy()
+    kinds = {path: device.kind for path, device in devices.items()}
+    gates, switches = roles(devices)
+    series = stacks(devices, exclude=gates | switches)
 
-    runs = []
+    analog_runs, switch_runs = [], []
     for corner in CORNERS:
         for iph in PHOTOCURRENTS:
-            deck = write_deck(OUT, kit, corner, iph, devices)
-            runs.append(((corner, iph), margins(simulate(OUT, deck), devices, deck, iph)))
-    worst = smallest(runs)
+            deck = write_deck(OUT, kit, corner, iph, kinds)
+            analog, switch = judge(margins(simulate(OUT, deck), kinds, deck, iph),
+                                   devices, gates, switches, series)
+            analog_runs.append(((corner, iph), analog))
+            switch_runs.append(((corner, iph), switch))
+    worst = smallest(analog_runs)
+    drops = largest_drop(switch_runs)
 
-    lines = [f"{'device':22s} {'margin mV':>9s} {'VDS V':>7s} {'VDSAT V':>7s} {'ID uA':>9s}  at",
-             *(f"{path:22s} {m * 1e3:9.0f} {vds:7.3f} {vdsat:7.3f} {ids * 1e6:9.3f}  "
+    lines = [f"{'device':30s} {'margin mV':>9s} {'VDS V':>7s} {'VDSAT V':>7s} {'ID uA':>9s}  at",
+             *(f"{path:30s} {m * 1e3:9.0f} {vds:7.3f} {vdsat:7.3f} {ids * 1e6:9.3f}  "
                f"{corner}, {iph * 1e6:g} uA{'  below 50 mV' if m < FLAG_V else ''}"
-               for path, (m, vds, vdsat, ids, corner, iph) in sorted(worst.items(), key=lambda item: item[1][0]))]
+               for path, (m, vds, vdsat, ids, corner, iph) in sorted(worst.items(), key=lambda item: item[1][0])),
+             "",
+             f"{'switch':30s} {'drop mV':>9s} {'ID uA':>9s}  at",
+             *(f"{path:30s} {drop * 1e3:9.0f} {ids * 1e6:9.3f}  "
+               f"{corner}, {iph * 1e6:g} uA{'  over 100 mV' if drop > SWITCH_DROP_V else ''}"
+               for path, (drop, ids, corner, iph) in sorted(drops.items(), key=lambda item: -item[1][0])),
+             ""]
     flagged = [path for path, row in worst.items() if row[0] < FLAG_V]
     conducting = [path for path in flagged if worst[path][3] >= OFF_A]
-    lines.append(f"{len(worst)} devices, {len(flagged)} below 50 mV at some corner "
-                 f"({', '.join(CORNERS)}; 0.5 and 50 uA; schematic)")
+    lossy = [path for path, row in drops.items() if row[0] > SWITCH_DROP_V]
+    lines.append(f"{len(worst)} devices and stacks ({len(series)} stacks of "
+                 f"{sum(len(stack) for stack in series)} segments), {len(switches)} switches, "
+                 f"{len(gates)} logic devices not judged ({', '.join(CORNERS)}; 0.5 and 50 uA; schematic)")
+    lines.append(f"below 50 mV at some corner: {', '.join(flagged) or 'none'}")
     lines.append(f"below 50 mV while carrying 10 nA or more: {', '.join(conducting) or 'none'}")
+    lines.append(f"switches dropping over 100 mV while on: {', '.join(lossy) or 'none'}")
     text = "\n".join(lines) + "\n"
     (OUT / "margins.txt").write_text(text)
     print(text, end="")

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from sizing.margins import MarginError, margins, read_values, smallest
+from sizing.margins import (Device, MarginError, composite, flatten, margins, read_values, roles,
+                            smallest, stacks, subcircuits)
 from sizing.size import (SizingError, Table, check_roles, load_tables, lowest, mirror_variance,
                          offset_split, read_netlist)
 
@@ -203,3 +204,66 @@ def test_smallest_margin_in_both_orders(order):
             (("ss_cold", 5e-5), {"xota.xm1": (0.10, 0.2, 0.1, 1e-5)}),
             (("ff_hot", 5e-7), {"xota.xm1": (0.20, 0.3, 0.1, 1e-5)})][::order]
     assert smallest(runs)["xota.xm1"] == (0.10, 0.2, 0.1, 1e-5, "ss_cold", 5e-5)
+
+
+# series stacks and switches
+
+def dac_column(order=1):
+    """Two columns of three PMOS segments sharing inner nets, a cascode, a switch and a gate."""
+    devices = {
+        "xtrim.xu_0_0": Device("pmos", "xtrim.n1", "vbp", "avdd", "avdd"),
+        "xtrim.xu_0_1": Device("pmos", "xtrim.n2", "vbp", "xtrim.n1", "avdd"),
+        "xtrim.xu_0_2": Device("pmos", "xtrim.a", "vbp", "xtrim.n2", "avdd"),
+        "xtrim.xu_1_0": Device("pmos", "xtrim.n1", "vbp", "avdd", "avdd"),
+        "xtrim.xu_1_1": Device("pmos", "xtrim.n2", "vbp", "xtrim.n1", "avdd"),
+        "xtrim.xu_1_2": Device("pmos", "xtrim.a", "vbp", "xtrim.n2", "avdd"),
+        "xtrim.xc": Device("pmos", "xtrim.d", "vbpc", "xtrim.a", "avdd"),
+        "xtrim.xoff": Device("nmos", "avss", "mag_hb", "xtrim.d", "avss"),
+        "xlvl.xinv": Device("nmos", "mag_hb", "mag_h", "avss", "avss"),
+    }
+    return dict(list(devices.items())[::order])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stack_found_in_either_order(order):
+    devices = dac_column(order)
+    gates, switches = roles(devices)
+    assert gates == {"xlvl.xinv"} and switches == {"xtrim.xoff"}
+    series = stacks(devices, exclude=gates | switches)
+    assert len(series) == 1 and len(series[0]) == 6
+    assert series[0][0] in ("xtrim.xu_0_0", "xtrim.xu_1_0")
+
+
+def test_composite_margin_known_answer():
+    devices = dac_column()
+    series = stacks(devices)
+    rows = {path: (0.0, 0.05, 0.12, 1e-7) for path in series[0]}
+    rows["xtrim.xu_0_0"] = (0.0, 0.05, 0.15, 1e-7)
+    # VDS over three segments, VDSAT of the worse source-end segment, current of both columns
+    assert composite(rows, series[0], devices) == pytest.approx((0.0, 0.15, 0.15, 2e-7))
+    rows["xtrim.xu_0_2"] = (0.0, 0.10, 0.12, 1e-7)
+    rows["xtrim.xu_1_2"] = (0.0, 0.10, 0.12, 1e-7)
+    assert composite(rows, series[0], devices)[0] == pytest.approx(0.05)
+
+
+def test_stack_with_a_tapped_inner_net_splits():
+    devices = dac_column()
+    devices["xota.xprobe"] = Device("nmos", "xtrim.n1", "vbn", "avss", "avss")
+    series = stacks(devices, exclude={"xlvl.xinv", "xtrim.xoff"})
+    assert sorted(len(stack) for stack in series) == [4]
+
+
+def test_flatten_binds_ports_and_prefixes_inner_nets(tmp_path):
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(".subckt leaf a b s\nx1 a b n s sg13_hv_nmos w=1u l=1u\n.ends leaf\n"
+                       ".subckt top p avss\nxl p q avss leaf\n.ends top\n")
+    devices = flatten(subcircuits([netlist]), "top")
+    assert devices == {"xl.x1": Device("nmos", "p", "q", "xl.n", "avss")}
+
+
+def test_flatten_rejects_wrong_node_count(tmp_path):
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(".subckt leaf a b\nx1 a b n avss sg13_hv_nmos w=1u l=1u\n.ends leaf\n"
+                       ".subckt top p avss\nxl p leaf\n.ends top\n")
+    with pytest.raises(MarginError):
+        flatten(subcircuits([netlist]), "top")
