@@ -4,12 +4,12 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sadmpd.toml
 
-.PHONY: all setup tables size build test signoff margins ci-time cases clean
+.PHONY: all setup tables size build test signoff margins rules ci-time cases clean
 
 all: build
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 tables: build/sizing/gmid_pmos_ff_105.csv
 
@@ -30,11 +30,15 @@ signoff: setup build
 margins: setup
 	$(PYTHON) sizing/margins.py
 
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/sadmpd_ota.gds build/gds/sadmpd_out.gds
+
 ci-time:
 	$(PYTHON) benches/ci_time.py build/signoff/sadmpd/report.json
 
 cases:
 	$(PYTHON) tests/cases/make_trim_tables.py
+	$(PYTHON) tests/cases/make_rule_layouts.py
 
 clean:
 	rm -rf build spec
