@@ -1,0 +1,41 @@
+* sadmpd_out block: unity-gain frequency from o1 to out into the ADC and the feedback network
+.include ../cells/sadmpd_bias.spice
+
+vavdd  avdd  0 {vdd}
+
+* bias generator from the ibias pin, enabled
+ibias  avdd  ibias 10u
+rbias  avdd  ibias 10Meg
+cbias  ibias 0     1p
+xbias  avdd 0 ibias avdd 0 vbp vbpc vbnc vbn sadmpd_bias
+
+* OTA output: a source behind the OTA's output resistance (45 MOhm, ota_block at tt)
+vo1    o1s   0    dc 2.5 ac 1
+ro1    o1s   o1   45Meg
+
+xdut avdd 0 o1 out vbn avdd 0 sadmpd_out
+
+* ADC input, and the feedback network into pd with the photodiode's 10 pF. Keep the
+* network in step with cells/sadmpd_fb.spice.
+cadc   out   0    2p
+xrf    out   pd   0 rppd w=1u l=77.6u b=0
+xcf    out   pd   cap_cmim w=57u l=57u
+cpd    pd    0    10p
+
+.control
+save o1 out
+
+* o1 level that puts out at the 1.2 V it holds with no light
+dc vo1 1.5 3.2 1m
+meas dc o1_v when v(out) = 1.2
+print o1_v
+alter vo1 dc = $&o1_v
+
+ac dec 50 1k 1g
+let stage_db = db(v(out) / v(o1))
+meas ac gain_db find stage_db at = 1k
+meas ac ugf when stage_db = 0 fall = 1
+let ugf_mhz = ugf / 1e6
+print ugf_mhz gain_db
+.endc
+.end
