@@ -34,7 +34,7 @@ cout   outl  0    1
 iprobe 0 o1 dc 0 ac 0
 
 .control
-save o1
+save o1 inp
 ac dec 20 1 10meg
 let gain_db = db(v(o1) / v(inp))
 meas ac gain_dc find gain_db at = 1
