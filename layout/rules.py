@@ -125,7 +125,11 @@ def disk(radius):
 
 
 def reach(ties, radius):
-    return ties.minkowski_sum(disk(radius)).merged() + ties
+    # Sweeping the disk along each tie edge is far faster than the region's own
+    # Minkowski sum on a ring, and gives the same area.
+    circle = disk(radius)
+    swept = db.Region([circle.minkowski_sum(edge, False) for edge in ties.edges().each()])
+    return (swept + ties).merged()
 
 
 def farthest(area, ties, tolerance):
