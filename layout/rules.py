@@ -58,7 +58,7 @@ class RuleError(Exception):
 class Result:
     rule: str
     figure: str
-    limit_um: float
+    bound: str
     value_um: float | None = None
     violations: list[str] = field(default_factory=list)
     note: str = ""
@@ -159,7 +159,7 @@ def check_latchup(layout, cell):
     # P+ Activ without a contact ties nothing
     ties = ((activ & psd) - well).merged().interacting(shapes(layout, cell, CONT))
 
-    result = Result("LU.b", "lu_b_um", LATCHUP_DISTANCE_UM)
+    result = Result("LU.b", "lu_b_um", f"at most {LATCHUP_DISTANCE_UM:g} um")
     if ties.is_empty():
         result.violations.append(f"no contacted substrate tie for N+ Activ at {place(nplus.bbox(), layout)}")
         result.note = "no substrate tie"
@@ -209,7 +209,7 @@ def check_spacing(layout, cell):
     results = []
     for rule in SPACING_RULES:
         figure = rule.name.lower().replace(".", "_") + "_space_um"
-        result = Result(rule.name, figure, rule.space_um)
+        result = Result(rule.name, figure, f"at least {rule.space_um:g} um")
         results.append(result)
         metal = metals[rule.layer]
         if metal.is_empty():
@@ -260,7 +260,7 @@ def report(path, checks, cell_name):
     print(f"{path}: cell {name}")
     for result in results:
         if result.value_um is not None:
-            print(f"{result.figure} = {result.value_um:.3f}")
+            print(f"{result.figure} = {result.value_um:.3f}  ({result.rule}, {result.bound})")
         else:
             print(f"{result.figure}: none ({result.note})")
         for violation in result.violations:
