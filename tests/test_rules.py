@@ -156,6 +156,15 @@ def test_file_without_layers_fails(cases, check):
     assert "cannot run" in run.stdout
 
 
+def test_two_top_cells_need_a_name(cases):
+    with pytest.raises(RuleError):
+        measure(cases["two_tops"], ("spacing",))
+    name, results = measure(cases["two_tops"], ("spacing",), cell_name="case")
+    assert name == "case"
+    assert {result.rule: result for result in results}["M1.e"].value_um == pytest.approx(0.23, abs=0.002)
+    assert run_script("--check", "spacing", cases["two_tops"]).returncode != 0
+
+
 def test_metal_only_file_fails_latchup(cases):
     # every check runs by default, and LU.b has no Activ here
     run = run_script(cases["m1_e_023"])

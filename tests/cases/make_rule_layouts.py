@@ -105,6 +105,13 @@ def spacing_hairpin(space):
     return case
 
 
+def two_tops():
+    case = spacing("Metal1", 0.5, 0.2, 0.23, 5)
+    other = case.layout.create_cell("other")
+    other.shapes(case.layout.layer(*METAL["Metal1"])).insert(db.DBox(0, 0, 1, 1))
+    return case
+
+
 def no_layers():
     case = Case()
     case.box(GATPOLY, 0, 0, 1, 1)
@@ -140,6 +147,7 @@ CASES = {
     "tm2_br_49": lambda: spacing("TopMetal2", 6, 2, 4.9, 60),
     "tm2_narrow": lambda: spacing("TopMetal2", 4, 2, 2.5, 60),
     "tm2_br_short_run": lambda: spacing("TopMetal2", 6, 2, 4.9, 60, neighbour_run=45),
+    "two_tops": two_tops,
     "no_layers": no_layers,
 }
 
