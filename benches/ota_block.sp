@@ -1,5 +1,6 @@
 * sadmpd_ota block: open-loop gain-bandwidth into the output stage
 .include ../cells/sadmpd_bias.spice
+.include ../cells/sadmpd_out.spice
 
 vavdd  avdd  0 {vdd}
 
@@ -15,12 +16,8 @@ rref   refs  inn 10k
 
 xdut avdd 0 inp inn o1 iup idn vbp vbpc vbnc sadmpd_ota
 
-* load: output PMOS and Miller network of sadmpd_out, with the sink that sets the
-* PMOS current. Keep the sizes in step with cells/sadmpd_out.spice.
-xmo    outl  o1   avdd avdd sg13_hv_pmos w=80u l=0.5u ng=8
-xms    outl  vbn  0    0    sg13_hv_nmos w=40u l=2u ng=4
-xcc    o1    nz   cap_cmim w=60u l=60u
-xrz    nz    outl 0 rppd w=2u l=30u b=0
+* load: the output stage itself, enabled, with its Miller network on o1
+xload  avdd 0 o1 outl vbn avdd 0 sadmpd_out
 
 * DC loop from outl back to inp, which puts outl at ref and o1 where the output PMOS
 * carries the sink current. From 1 uHz up, inp follows the stimulus and outl is held,

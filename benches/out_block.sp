@@ -1,5 +1,6 @@
 * sadmpd_out block: unity-gain frequency from o1 to out into the ADC and the feedback network
 .include ../cells/sadmpd_bias.spice
+.include ../cells/sadmpd_fb.spice
 
 vavdd  avdd  0 {vdd}
 
@@ -15,11 +16,9 @@ ro1    o1s   o1   45Meg
 
 xdut avdd 0 o1 out vbn avdd 0 sadmpd_out
 
-* ADC input, and the feedback network into pd with the photodiode's 10 pF. Keep the
-* network in step with cells/sadmpd_fb.spice.
+* ADC input, and the feedback network into pd with the photodiode's 10 pF
 cadc   out   0    2p
-xrf    out   pd   0 rppd w=1u l=77.6u b=0
-xcf    out   pd   cap_cmim w=57u l=57u
+xfb    out   pd   0 sadmpd_fb
 cpd    pd    0    10p
 
 .control
