@@ -4,7 +4,11 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sadmpd.toml
 
-.PHONY: all setup tables size build test signoff margins ci-time cases clean
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all setup tables size layout layout-png build test signoff margins ci-time cases clean
 
 all: build
 
@@ -19,9 +23,16 @@ build/sizing/gmid_pmos_ff_105.csv: sizing/tables.py
 size: tables
 	$(PYTHON) sizing/size.py
 
-build: size
+layout:
+	$(KLAYOUT) -zz -r layout/core.py
 
-test: setup
+# doc/img pictures, written only here so that a build leaves the tree clean
+layout-png:
+	$(KLAYOUT) -zz -rd png=1 -r layout/core.py
+
+build: size layout
+
+test: setup layout
 	$(PYTHON) -m pytest -q
 
 signoff: setup build
@@ -35,6 +46,7 @@ ci-time:
 
 cases:
 	$(PYTHON) tests/cases/make_trim_tables.py
+	$(PYTHON) tests/cases/make_centroid_cases.py
 
 clean:
 	rm -rf build spec

@@ -11,8 +11,9 @@ xmtc  cs   vbpc tc   avdd sg13_hv_pmos w=48u l=0.5u ng=6
 * input pair
 * gm/ID 19.6 for gm1 294 uS at 15 uA. L stays at 0.8 um because the kit's 3 nm
 * length spread adds offset quickly below that. Bulk on cs avoids body effect.
-xm1   iup  inp  cs   cs   sg13_hv_pmos w=260u l=0.8u ng=26
-xm2   idn  inn  cs   cs   sg13_hv_pmos w=260u l=0.8u ng=26
+* 16 fingers, so the layout splits each half into four equal units of four.
+xm1   iup  inp  cs   cs   sg13_hv_pmos w=260u l=0.8u ng=16
+xm2   idn  inn  cs   cs   sg13_hv_pmos w=260u l=0.8u ng=16
 
 * NMOS mirrors
 * gm/ID 7.3, the largest area whose pole on iup and idn stays 7.1x above unity gain at ff_cold
