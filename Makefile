@@ -13,7 +13,7 @@ export KLAYOUT_PATH
 all: build
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 tables: build/sizing/gmid_pmos_ff_105.csv
 
@@ -46,7 +46,6 @@ ci-time:
 
 cases:
 	$(PYTHON) tests/cases/make_trim_tables.py
-	$(PYTHON) tests/cases/make_centroid_cases.py
 
 clean:
 	rm -rf build spec

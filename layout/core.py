@@ -55,7 +55,7 @@ class Sheet:
 # devices
 
 class Unit:
-    """One PCell transistor. nets gives the net of each source/drain strip, left to right."""
+    """One PCell transistor; nets holds the net of each source/drain strip, left to right."""
 
     def __init__(self, kind, l, finger, ng, nets, gate, side=1, dummy=False):
         self.kind, self.l, self.finger, self.ng = kind, l, finger, ng
@@ -161,26 +161,26 @@ def ota(pair=("ABBA", "BAAB")):
     sheet = Sheet("sadmpd_ota")
 
     # NMOS mirrors and cascodes, ptap ring
-    l, finger = 2.0, 5.0
-    a = lambda flip: mos("n", l, finger, 1, "avss", "iup", "iup", 1, flip)
-    b = lambda flip: mos("n", l, finger, 1, "avss", "n6", "iup", 1, flip)
-    c = lambda flip: mos("n", l, finger, 1, "avss", "idn", "idn", -1, flip)
-    d = lambda flip: mos("n", l, finger, 1, "avss", "n5", "idn", -1, flip)
-    end = dummy("n", l, finger, "avss")
+    def mirror(drain, gate, side, flip=False):
+        return mos("n", 2.0, 5.0, 1, "avss", drain, gate, side, flip)
+
+    xm4, xm6, xm3, xm5 = ("iup", "iup", 1), ("n6", "iup", 1), ("idn", "idn", -1), ("n5", "idn", -1)
+    end = dummy("n", 2.0, 5.0, "avss")
     y_mirror = 4.0
-    half = row(sheet, y_mirror, [end, a(0), b(0), c(0), d(0), b(1), a(1), d(1), c(1), end],
+    half = row(sheet, y_mirror, [end, mirror(*xm4), mirror(*xm6), mirror(*xm3), mirror(*xm5), mirror(*xm6, True),
+                                 mirror(*xm4, True), mirror(*xm5, True), mirror(*xm3, True), end],
                {"n6": 0.6, "iup": 1.5, "avss": 2.5, "idn": 3.5, "n5": 4.4}) / 2
 
     # xm6c and xm5c
-    y_cascode = y_mirror + finger + 3.0
-    cascode = [mos("n", 0.5, 5.0, 1, "n6", "o1", "vbnc", 1, flip) for flip in (0, 1)]
-    cascode += [mos("n", 0.5, 5.0, 1, "n5", "p1", "vbnc", 1, flip) for flip in (0, 1)]
-    row(sheet, y_cascode, [cascode[0], cascode[2], cascode[3], cascode[1]],
+    y_cascode = y_mirror + 5.0 + 3.0
+    xm6c = [mos("n", 0.5, 5.0, 1, "n6", "o1", "vbnc", 1, flip) for flip in (False, True)]
+    xm5c = [mos("n", 0.5, 5.0, 1, "n5", "p1", "vbnc", 1, flip) for flip in (False, True)]
+    row(sheet, y_cascode, [xm6c[0], xm5c[0], xm5c[1], xm6c[1]],
         {"n6": 0.6, "p1": 1.8, "o1": 3.2, "n5": 4.4})
     edge = half + 2.5
     ring(sheet, "p", -edge, 0.0, edge, y_cascode + 5.0 + 2.5, "avss")
 
-    # input pair in its own well on cs, ABBA over BAAB
+    # input pair in its own well on cs, top row first
     finger = 16.25
     units = {"A": mos("p", 0.8, finger, 4, "cs", "iup", "inp", 1), "B": mos("p", 0.8, finger, 4, "cs", "idn", "inn", -1)}
     end = dummy("p", 0.8, finger, "cs")
@@ -199,9 +199,9 @@ def ota(pair=("ABBA", "BAAB")):
     cascode = {"A": mos("p", 0.5, finger, 2, "n7", "p1", "vbpc", 1), "B": mos("p", 0.5, finger, 2, "n8", "o1", "vbpc", 1)}
     row(sheet, y_cascode, [cascode[key] for key in "ABBA"], {"n7": 2.0, "p1": 4.0, "o1": 6.0, "n8": 8.0})
     y_mirror = y_cascode + finger + 3.0
-    mirror = {"A": mos("p", 1.3, finger, 1, "avdd", "n7", "p1", -1), "B": mos("p", 1.3, finger, 1, "avdd", "n8", "p1", -1)}
+    load = {"A": mos("p", 1.3, finger, 1, "avdd", "n7", "p1", -1), "B": mos("p", 1.3, finger, 1, "avdd", "n8", "p1", -1)}
     end = dummy("p", 1.3, finger, "avdd")
-    row(sheet, y_mirror, [end] + [mirror[key] for key in "ABBA"] + [end], {"n7": 3.0, "avdd": 5.0, "n8": 7.0})
+    row(sheet, y_mirror, [end] + [load[key] for key in "ABBA"] + [end], {"n7": 3.0, "avdd": 5.0, "n8": 7.0})
     y_tail = y_mirror + finger + 3.0
     finger = 8.0
     row(sheet, y_tail, [mos("p", 1.0, finger, 6, "avdd", "tc", "vbp", 1),
@@ -296,6 +296,7 @@ def picture(gds, png):
     technology = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
     if os.path.exists(technology):
         view.load_layer_props(technology)
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 640, 640)
