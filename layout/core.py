@@ -21,7 +21,6 @@ class Sheet:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.segments = {}
-        self.groups = []
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(LAYERS[layer], 0)
@@ -55,11 +54,14 @@ class Sheet:
 # devices
 
 class Unit:
-    """One PCell transistor; nets holds the net of each source/drain strip, left to right."""
+    """One PCell transistor; nets holds the net of each source/drain strip, left to right, and
+    side puts its gate contacts above (1) or below (-1) the active area."""
 
     def __init__(self, kind, l, finger, ng, nets, gate, side=1, dummy=False):
         self.kind, self.l, self.finger, self.ng = kind, l, finger, ng
         self.nets, self.gate, self.side, self.dummy = nets, gate, side, dummy
+        # the HV PCells put a 0.16 um Metal1 strip 0.07 um in from each Activ edge, and the
+        # first gate 0.34 um in, on a pitch of l + 0.38 um
         self.pitch = l + 0.38
         self.width = ng * self.pitch + 0.3
 
@@ -91,6 +93,7 @@ def row(sheet, y, units, tracks, gap=1.0, x=None):
         top = unit.side > 0
         base = y + unit.finger if top else y
         sign = 1 if top else -1
+        # the gate bar keeps 0.1 um off the Activ edge and its contacts more than 0.14 um
         sheet.box("GatPoly", fingers[0], base + sign * 0.1, fingers[1], base + sign * 0.6)
         for finger in range(unit.ng):
             sheet.via("GatPoly", "Metal1", left + 0.34 + finger * unit.pitch + unit.l / 2, base + sign * GATE_Y)
@@ -111,7 +114,7 @@ def row(sheet, y, units, tracks, gap=1.0, x=None):
     return width
 
 
-def ring(sheet, kind, x0, y0, x1, y1, net):
+def ring(sheet, kind, x0, y0, x1, y1):
     """A tap ring 1 um wide, drawn as four PCell bars with its Metal1 closed at the corners."""
     cell = "ntap1" if kind == "n" else "ptap1"
     sheet.place(cell, {"w": microns(x1 - x0), "l": "1u"}, x0, y0)
@@ -123,7 +126,6 @@ def ring(sheet, kind, x0, y0, x1, y1, net):
     sheet.top.shapes(sheet.layout.layer(LAYERS["Metal1"], 0)).insert(frame)
     if kind == "n":
         sheet.box("NWell", x0 - 0.62, y0 - 0.62, x1 + 0.62, y1 + 0.62)
-    sheet.groups.append((net, x0 + 0.5, x1 - 0.5))
 
 
 def tie(sheet, net, x):
@@ -178,7 +180,7 @@ def ota(pair=("ABBA", "BAAB")):
     row(sheet, y_cascode, [xm6c[0], xm5c[0], xm5c[1], xm6c[1]],
         {"n6": 0.6, "p1": 1.8, "o1": 3.2, "n5": 4.4})
     edge = half + 2.5
-    ring(sheet, "p", -edge, 0.0, edge, y_cascode + 5.0 + 2.5, "avss")
+    ring(sheet, "p", -edge, 0.0, edge, y_cascode + 5.0 + 2.5)
 
     # input pair in its own well on cs, top row first
     finger = 16.25
@@ -190,7 +192,7 @@ def ota(pair=("ABBA", "BAAB")):
     for index, pattern in enumerate(reversed(pair)):
         row(sheet, y_pair + index * (finger + 3.0), [end] + [units[key] for key in pattern] + [end], tracks)
     y_top = y_pair + 2 * finger + 3.0 + 3.0
-    ring(sheet, "n", -edge, y_well, edge, y_top, "cs")
+    ring(sheet, "n", -edge, y_well, edge, y_top)
 
     # PMOS mirror, PMOS cascodes, tail, avdd well
     y_avdd = y_top + 4.0
@@ -207,7 +209,7 @@ def ota(pair=("ABBA", "BAAB")):
     row(sheet, y_tail, [mos("p", 1.0, finger, 6, "avdd", "tc", "vbp", 1),
                         mos("p", 0.5, finger, 6, "tc", "cs", "vbpc", -1)], {"avdd": 2.0, "tc": 4.0, "cs": 6.0}, gap=1.5)
     y_end = y_tail + finger + 3.0
-    ring(sheet, "n", -edge, y_avdd, edge, y_end, "avdd")
+    ring(sheet, "n", -edge, y_avdd, edge, y_end)
 
     # supplies onto their rings, local nets, trunks
     tie(sheet, "avss", -edge + 0.5)
@@ -241,14 +243,14 @@ def out():
     # sink and power-down NMOS, ptap ring
     row(sheet, 3.5, [mos("n", 2.0, 10.0, 4, "avss", "out", "vbn", 1),
                      mos("n", 0.5, 4.0, 1, "avss", "out", "en_hb", -1)], {"avss": 1.0, "out": 2.5}, gap=2.0, x=3.5)
-    ring(sheet, "p", 0.0, 0.0, 24.0, 17.0, "avss")
+    ring(sheet, "p", 0.0, 0.0, 24.0, 17.0)
 
     # output PMOS and o1 pull-up, avdd well
     y_well = 21.0
     row(sheet, y_well + 3.5, [mos("p", 0.5, 10.0, 8, "avdd", "out", "o1", 1),
                               mos("p", 0.5, 2.0, 1, "avdd", "o1", "en_h", -1)],
         {"avdd": 0.6, "o1": 1.4, "out": 5.0}, gap=2.0, x=3.5)
-    ring(sheet, "n", 0.0, y_well, 24.0, y_well + 17.0, "avdd")
+    ring(sheet, "n", 0.0, y_well, 24.0, y_well + 17.0)
     tie(sheet, "avss", 0.5)
     tie(sheet, "avdd", 0.5)
 
