@@ -7,11 +7,13 @@
 * dvdd in at 8 us and drops it again at 15 us. The times below are those of the first run.
 .param dvdd_on=0.1u dvdd_off=100u avdd_on=2u en_off=26u en_on=31u
 
-* supplies, with the bias current ramping with avdd as the chip's bias block does
+* supplies
 vavdd  avdd  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
 vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
-vbsup  bsup  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
-ibias  bsup  ibias pwl(0 0 {avdd_on} 0 {avdd_on+2u} 10u)
+* The chip's bias block is a mirror on avdd, so bsup follows avdd and the 10 uA runs
+* out of headroom within about 0.15 V of bsup.
+ebsup  bsup  0 avdd 0 1
+bbias  bsup  ibias i = 5u * (1 + tanh((v(bsup, ibias) - 0.15) / 0.05))
 rbias  bsup  ibias 10Meg
 * the bias line from the chip's bias block
 cbias  ibias 0     1p
