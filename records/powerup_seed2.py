@@ -17,7 +17,8 @@ def main():
     jobs = sys.argv[1] if len(sys.argv) > 1 else "3"
     arguments = ["signoff/sadmpd.toml", "trim", "--corner", ",".join(CORNERS), "--samples", str(SAMPLES),
                  "--seed", "2", "-j", jobs]
-    command, _, _ = signoff_sim(arguments, OUT)
+    first_line = title("records/powerup_seed2.py", ["signoff", "sim", *arguments], ",".join(CORNERS))
+    signoff_sim(arguments, OUT)
 
     rows = []
     for corner, sample, folder in runs(OUT, "trim"):
@@ -29,8 +30,7 @@ def main():
         rows.append([corner, sample, int(found["code"]) if "code" in found else "",
                      found.get("untrimmed_uv", ""), found.get("offset_uv", ""), stop])
 
-    write(RECORD, title("records/powerup_seed2.py", command, ",".join(CORNERS)),
-          ["corner", "sample", "code", "untrimmed_uv", "offset_uv", "stop"], rows)
+    write(RECORD, first_line, ["corner", "sample", "code", "untrimmed_uv", "offset_uv", "stop"], rows)
 
     # summary
     missing = len(CORNERS) * SAMPLES - len(rows)
