@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sadmpd.toml
 
-.PHONY: all setup tables size build test signoff margins ci-time cases clean powerup-seed2
+.PHONY: all setup tables size build test signoff margins ci-time cases clean powerup-seed2 netlists
 
 all: build
 
@@ -32,6 +32,9 @@ margins: setup
 
 ci-time:
 	$(PYTHON) benches/ci_time.py build/signoff/sadmpd/report.json
+
+netlists:
+	$(PYTHON) cells/make_trim.py
 
 powerup-seed2:
 	$(PYTHON) records/powerup_seed2.py 3
