@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sadmpd.toml
 
-.PHONY: all setup tables size build test signoff margins ci-time cases clean powerup-seed2 netlists
+.PHONY: all setup tables size build test signoff margins ci-time cases clean powerup-seed2 netlists dac-steps crossings
 
 all: build
 
@@ -39,8 +39,15 @@ netlists:
 powerup-seed2:
 	$(PYTHON) records/powerup_seed2.py 3
 
+dac-steps:
+	$(PYTHON) records/dac_steps.py 3
+
+crossings:
+	$(PYTHON) records/crossings.py 3
+
 cases:
 	$(PYTHON) tests/cases/make_trim_tables.py
+	$(PYTHON) tests/cases/make_step_tables.py
 
 clean:
 	rm -rf build spec
