@@ -30,9 +30,9 @@ cw_vbn   vbn   avss 40f
 cw_en    en_h  avss 30f
 .ends sadmpd_loop
 
-* fixture
-vbsup  bsup  0 {vdd}
-ibias  bsup  ibias 10u
+* fixture, with the bias source of fixture.inc
+ebsup  bsup  0 avdd 0 1
+bbias  bsup  ibias i = 5u * (1 + tanh((v(bsup, ibias) - 0.15) / 0.05))
 rbias  bsup  ibias 10Meg
 vref   refs  0 1.2
 rref   refs  ref 10k
