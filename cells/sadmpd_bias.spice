@@ -3,15 +3,11 @@
 
 * reference stack, 10 uA into the pin: diode xmr under the cascode diode xmrc, so the
 * pin sits two VGS up and serves as the NMOS cascode gate below
-xmrc   ibias ibias vbr   avss sg13_hv_nmos w=4u l=2u
-xmr    vbr    vbr    avss avss sg13_hv_nmos w=4u l=2u
+xmrc   ibias ibias vbn   avss sg13_hv_nmos w=4u l=2u
+xmr    vbn    vbn    avss avss sg13_hv_nmos w=4u l=2u
 
-* Power-down opens xmrs and pulls the vbn line to avss, which turns every NMOS mirror and
-* the output sink off. The stack keeps its own node, so the pin stays two VGS up in either
-* state. Pulling the diode node itself down made the pin drop one VGS whenever en_h fell and
-* climb back when it rose, also while the latches resolved during the supply ramp, and
-* power-up transients stopped on the pin there.
-xmrs   vbr    en_h  vbn  avss sg13_hv_nmos w=2u l=0.5u
+* power-down: vbn to avss turns every NMOS mirror and the output sink off, while
+* the pin current still has a path through xmrc
 xmroff vbn    en_hb avss avss sg13_hv_nmos w=1u l=0.5u
 
 * vbp: 10 uA, cascoded at both ends, into a cascoded PMOS diode a third of the OTA

@@ -22,6 +22,10 @@ xg5   y    g    avdd avdd sg13_hv_pmos w=2u l=0.45u
 xg6   y    g    avss avss sg13_hv_nmos w=1u l=0.45u
 xg7   yb   y    avdd avdd sg13_hv_pmos w=2u l=0.45u
 xg8   yb   y    avss avss sg13_hv_nmos w=1u l=0.45u
+
+* latch wire loads, estimated
+cw_x  x    avss 2f
+cw_xb xb   avss 2f
 .ends sadmpd_lvlbit
 
 * The dvdd-valid detector holds ok low while dvdd is absent, whichever supply comes first.
@@ -47,10 +51,20 @@ xpb   okb  okl  avdd avdd sg13_hv_pmos w=0.3u l=4u
 * channel off. Sized to drive the seven gates.
 xb1   ok   okb  avdd avdd sg13_hv_pmos w=2u l=0.45u
 xb2   ok   okb  avss avss sg13_hv_nmos w=1u l=0.45u
+
+* latch wire loads, estimated
+cw_okl okl avss 2f
+cw_okb okb avss 2f
 .ends sadmpd_lvldet
 
 .subckt sadmpd_lvl avdd avss dvdd en trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb sgn_h sgn_hb
 + mag4_h mag3_h mag2_h mag1_h mag0_h mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb
+
+* Wire loads on ok and on the latch nodes. Without them, power-up transients stopped with
+* timestep too small while a latch snapped during the supply ramp (avdd 0.7 to 1.7 V),
+* whatever the integration method or tolerance, and 0.1 fF on ok alone let them through.
+* These estimates stand in for the wiring until the block is drawn.
+cw_ok ok avss 20f
 xdet  avdd avss dvdd ok sadmpd_lvldet
 xen   avdd avss dvdd en    ok en_h   en_hb   sadmpd_lvlbit
 xs5   avdd avss dvdd trim5 ok sgn_h  sgn_hb  sadmpd_lvlbit
