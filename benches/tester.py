@@ -154,14 +154,14 @@ class Tester:
     def offset(self):
         return self._last("out") - self._last("ref")
 
-    def apply(self, code):
+    def apply(self, code, settle=SETTLE_S):
         """Set the trim pins, let the channel settle, return out - ref in volts."""
         self.before, self.after = self.after, code_levels(code, self.vddd)
         self.step_at = self.time + LEAD_S
         for corner in (self.step_at, self.step_at + EDGE_S):
             if not self._lib.ngSpice_SetBkpt(corner):
                 raise SimulationError(f"ngspice took no breakpoint at {corner:.6g} s")
-        self._run_until(self.time + SETTLE_S)
+        self._run_until(self.time + settle)
         return self.offset()
 
     def temperature_sweep(self, start, stop, step):
