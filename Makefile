@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup tables size layout layout-png build test signoff margins rules ci-time cases clean
+.PHONY: all setup tables size layout layout-png build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings
 
 all: build
 
@@ -47,9 +47,22 @@ rules: layout
 ci-time:
 	$(PYTHON) benches/ci_time.py build/signoff/sadmpd/report.json
 
+netlists:
+	$(PYTHON) cells/make_trim.py
+
+powerup-seed2: layout
+	$(PYTHON) records/powerup_seed2.py $(JOBS)
+
+dac-steps: layout
+	$(PYTHON) records/dac_steps.py $(JOBS)
+
+crossings: layout
+	$(PYTHON) records/crossings.py $(JOBS)
+
 cases:
 	$(PYTHON) tests/cases/make_trim_tables.py
 	$(PYTHON) tests/cases/make_rule_layouts.py
+	$(PYTHON) tests/cases/make_step_tables.py
 
 clean:
 	rm -rf build spec
