@@ -45,7 +45,7 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/sadmpd_ota.gds build/gds/sadmpd_out.gds
 
 ci-time:
-	$(PYTHON) benches/ci_time.py build/signoff/sadmpd/report.json
+	$(PYTHON) benches/ci_time.py build/signoff/sadmpd/report.json build/signoff/sadmpd_ota/report.json build/signoff/sadmpd_out/report.json
 
 netlists:
 	$(PYTHON) cells/make_trim.py

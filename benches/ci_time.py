@@ -1,5 +1,7 @@
-"""Bench times of a sign-off run, from the start and end stamps of each run folder."""
+"""Times of sign-off runs: each check's seconds as signoff reports them, each bench's runs
+from the start and end stamps of its run folders, and each planted fault from its folder."""
 
+import json
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -35,14 +37,63 @@ def table(times):
     return "\n".join(lines)
 
 
-def main(argv):
-    report = Path(argv[1] if len(argv) > 1 else "build/signoff/sadmpd/report.json")
+def check_times(report):
+    """[(check, status, seconds)] of a report.json, in the report's order."""
+    checks = json.loads(Path(report).read_text()).get("checks")
+    if not isinstance(checks, dict) or not checks:
+        raise ValueError(f"{report} lists no checks")
+    rows = []
+    for name, check in checks.items():
+        if not isinstance(check.get("seconds"), (int, float)):
+            raise ValueError(f"{report}: check {name} has no seconds")
+        rows.append((name, check.get("status", "?"), float(check["seconds"])))
+    return rows
+
+
+def fault_times(folder):
+    """{fault: seconds} from the first to the last file written in each fault's folder."""
+    times = {}
+    for fault in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
+        stamps = [path.stat().st_mtime for path in fault.rglob("*") if path.is_file()]
+        if not stamps:
+            raise ValueError(f"fault folder {fault} is empty")
+        times[fault.name] = max(stamps) - min(stamps)
+    return times
+
+
+def report_text(report):
+    """The time table of one configuration's run."""
+    report = Path(report)
     if not report.is_file():
-        print(f"no sign-off report at {report}", file=sys.stderr)
-        return 1
-    text = table(bench_times(report.parent / "spec"))
+        raise ValueError(f"no sign-off report at {report}")
+    checks = check_times(report)
+    lines = [f"== {report.parent.name}: {sum(seconds for _, _, seconds in checks):.1f} s in checks"]
+    lines += [f"{'check':<10} {'status':<7} {'s':>9}"]
+    lines += [f"{name:<10} {status:<7} {seconds:>9.1f}" for name, status, seconds in checks]
+    if (report.parent / "spec").is_dir():
+        lines += ["", table(bench_times(report.parent / "spec"))]
+    ran_faults = any(name == "faults" and status not in ("n/a",) for name, status, _ in checks)
+    if ran_faults:
+        if not (report.parent / "faults").is_dir():
+            raise ValueError(f"{report.parent} ran faults but holds no faults folder")
+        faults = fault_times(report.parent / "faults")
+        lines += ["", f"{'fault':<28} {'s':>9}"]
+        lines += [f"{name:<28} {seconds:>9.1f}" for name, seconds in faults.items()]
+    return "\n".join(lines)
+
+
+def main(argv):
+    reports = argv[1:] or ["build/signoff/sadmpd/report.json"]
+    texts = []
+    for report in reports:
+        try:
+            texts.append(report_text(report))
+        except ValueError as error:
+            print(error, file=sys.stderr)
+            return 1
+    text = "\n\n".join(texts)
     print(text)
-    (report.parent / "ci-time.txt").write_text(text + "\n")
+    Path(reports[0]).parent.parent.joinpath("ci-time.txt").write_text(text + "\n")
     return 0
 
 

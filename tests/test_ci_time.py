@@ -1,8 +1,9 @@
+import json
 import os
 
 import pytest
 
-from benches.ci_time import bench_times, run_seconds, table
+from benches.ci_time import bench_times, check_times, fault_times, main, report_text, run_seconds, table
 
 
 def stamp(folder, start, end, command=False):
@@ -35,3 +36,40 @@ def test_run_without_log_fails(tmp_path):
 def test_empty_run_fails(tmp_path):
     with pytest.raises(ValueError):
         bench_times(tmp_path)
+
+
+def report(folder, checks):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"checks": checks}))
+    return folder / "report.json"
+
+
+def test_checks_and_faults_of_an_analog_configuration(tmp_path):
+    path = report(tmp_path / "sadmpd_ota", {"drc": {"status": "pass", "seconds": 8.0},
+                                             "faults": {"status": "pass", "seconds": 6.0}})
+    fault = tmp_path / "sadmpd_ota" / "faults" / "pair_aabb"
+    fault.mkdir(parents=True)
+    for name, stamp_s in (("patch.log", 100), ("command.log", 104.5)):
+        (fault / name).write_text("")
+        os.utime(fault / name, (stamp_s, stamp_s))
+    assert check_times(path) == [("drc", "pass", 8.0), ("faults", "pass", 6.0)]
+    assert fault_times(tmp_path / "sadmpd_ota" / "faults") == {"pair_aabb": 4.5}
+    text = report_text(path)
+    assert "== sadmpd_ota: 14.0 s in checks" in text
+    assert text.splitlines()[-1].split() == ["pair_aabb", "4.5"]
+
+
+def test_check_without_seconds_fails(tmp_path):
+    path = report(tmp_path / "x", {"drc": {"status": "pass"}})
+    with pytest.raises(ValueError):
+        check_times(path)
+
+
+def test_faults_run_without_folder_fail(tmp_path):
+    path = report(tmp_path / "x", {"faults": {"status": "pass", "seconds": 1.0}})
+    with pytest.raises(ValueError):
+        report_text(path)
+
+
+def test_missing_report_fails(tmp_path):
+    assert main(["ci_time.py", str(tmp_path / "none" / "report.json")]) == 1
