@@ -9,6 +9,9 @@ LAYERS = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "NWell": 31, "M
 LABEL = 25
 TRACK = 0.3
 GATE_Y = 0.39
+# input pair, top row first: A is xm1 (inp), B is xm2 (inn). Both rows cross-coupled, so each
+# half has its gate centroid on the pair's centre along both axes.
+PAIR = ("ABBA", "BAAB")
 
 
 def microns(value):
@@ -159,7 +162,7 @@ def cover(sheet):
 
 # sadmpd_ota
 
-def ota(pair=("ABBA", "BAAB")):
+def ota():
     sheet = Sheet("sadmpd_ota")
 
     # NMOS mirrors and cascodes, ptap ring
@@ -189,7 +192,7 @@ def ota(pair=("ABBA", "BAAB")):
     y_well = y_cascode + 5.0 + 6.0
     y_pair = y_well + 3.0
     tracks = {"idn": finger / 2 - 3.0, "cs": finger / 2, "iup": finger / 2 + 3.0}
-    for index, pattern in enumerate(reversed(pair)):
+    for index, pattern in enumerate(reversed(PAIR)):
         row(sheet, y_pair + index * (finger + 3.0), [end] + [units[key] for key in pattern] + [end], tracks)
     y_top = y_pair + 2 * finger + 3.0 + 3.0
     ring(sheet, "n", -edge, y_well, edge, y_top)
