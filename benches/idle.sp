@@ -6,13 +6,8 @@
 vavdd  avdd  0 pwl(0 0 2u 0 4u {vdd})
 vdvdd  dvdd  0 pwl(0 0 1u {vddd})
 
-* The chip's bias block is a mirror on avdd, so bsup follows avdd and the 10 uA runs
-* out of headroom within about 0.15 V of bsup.
-ebsup  bsup  0 avdd 0 1
-bbias  bsup  ibias i = 5u * (1 + tanh((v(bsup, ibias) - 0.15) / 0.05))
-rbias  bsup  ibias 10Meg
-* the bias line from the chip's bias block
-cbias  ibias 0     1p
+* the chip's bias block
+.include biasfix.inc
 
 * reference, photodiode and ADC load
 vref   refs  0 1.2

@@ -30,10 +30,8 @@ cw_vbn   vbn   avss 40f
 cw_en    en_h  avss 30f
 .ends sadmpd_loop
 
-* fixture, with the bias source of fixture.inc
-ebsup  bsup  0 avdd 0 1
-bbias  bsup  ibias i = 5u * (1 + tanh((v(bsup, ibias) - 0.15) / 0.05))
-rbias  bsup  ibias 10Meg
+* the chip's bias block
+.include biasfix.inc
 vref   refs  0 1.2
 rref   refs  ref 10k
 iph    pd    0 {iph}

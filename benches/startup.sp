@@ -10,13 +10,8 @@
 * supplies
 vavdd  avdd  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
 vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
-* The chip's bias block is a mirror on avdd, so bsup follows avdd and the 10 uA runs
-* out of headroom within about 0.15 V of bsup.
-ebsup  bsup  0 avdd 0 1
-bbias  bsup  ibias i = 5u * (1 + tanh((v(bsup, ibias) - 0.15) / 0.05))
-rbias  bsup  ibias 10Meg
-* the bias line from the chip's bias block
-cbias  ibias 0     1p
+* the chip's bias block
+.include biasfix.inc
 
 * reference, 5 uA photodiode and ADC load
 vref   refs  0 1.2
