@@ -46,15 +46,33 @@ xclr  okl  t1   dvdd avss sg13_hv_nmos w=4u l=0.45u
 xpl   okl  okb  avdd avdd sg13_hv_pmos w=0.3u l=8u
 xpb   okb  okl  avdd avdd sg13_hv_pmos w=0.3u l=4u
 
-* Buffer from okb, the side that xset drives hard. Taking ok from there keeps it high through
-* the gmin steps of an operating point, where the weak okl side would sag and turn the
-* channel off. Sized to drive the seven gates.
-xb1   ok   okb  avdd avdd sg13_hv_pmos w=2u l=0.45u
-xb2   ok   okb  avss avss sg13_hv_nmos w=1u l=0.45u
+* The set latch alone trips at dvdd of 0.42 to 0.74 V, before the level-shifter latches
+* resolve (0.30 to 0.75 V), and would let the channel run on a code that is still moving.
+* A replica of a level-shifter bit with its input at 0 and its pull-down four times weaker
+* (1u against 4u) resolves only after every real bit has, by the same contest of a dvdd
+* gate against an avdd load, so it tracks them over process, temperature and supply
+* order. It is held unresolved (rxb high) while the set latch is clear.
+xrin  rab  avss dvdd dvdd sg13_hv_pmos w=1u l=0.45u
+xrip  rab  avss avss avss sg13_hv_nmos w=1u l=0.45u
+xrnb  rxb  rab  avss avss sg13_hv_nmos w=1u l=0.45u
+xrpa  rx   rxb  avdd avdd sg13_hv_pmos w=0.5u l=2u
+xrpb  rxb  rx   avdd avdd sg13_hv_pmos w=0.5u l=2u
+* reset, minimum size: it only has to hold rx against the replica's weak side
+xrrs  rx   okb  avss avss sg13_hv_nmos w=1u l=0.45u
+
+* ok = not okb and not rxb. okb is the side that xset drives hard, which keeps ok high
+* through the gmin steps of an operating point, where the weak okl side would sag.
+* Two 2u PMOS in series still drive the seven gates and 20 fF of wire within nanoseconds.
+xo1   on1  okb  avdd avdd sg13_hv_pmos w=2u l=0.45u
+xo2   ok   rxb  on1  avdd sg13_hv_pmos w=2u l=0.45u
+xo3   ok   okb  avss avss sg13_hv_nmos w=1u l=0.45u
+xo4   ok   rxb  avss avss sg13_hv_nmos w=1u l=0.45u
 
 * latch wire loads, estimated
 cw_okl okl avss 2f
 cw_okb okb avss 2f
+cw_rx  rx  avss 2f
+cw_rxb rxb avss 2f
 .ends sadmpd_lvldet
 
 .subckt sadmpd_lvl avdd avss dvdd en trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb sgn_h sgn_hb
