@@ -8,6 +8,9 @@ vdvdd  dvdd  0 pwl(0 0 1u {vddd})
 
 * the chip's bias block
 .include biasfix.inc
+* KLU: Sparse 1.3 stopped some power-ups with timestep too small as the channel started,
+* on seeds that KLU runs through (design notes, power-ups that stopped at the bias pin)
+.option klu
 
 * reference, photodiode and ADC load
 vref   refs  0 1.2

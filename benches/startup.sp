@@ -12,6 +12,9 @@ vavdd  avdd  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
 vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
 * the chip's bias block
 .include biasfix.inc
+* KLU: Sparse 1.3 stopped some power-ups with timestep too small as the channel started,
+* on seeds that KLU runs through (design notes, power-ups that stopped at the bias pin)
+.option klu
 
 * reference, 5 uA photodiode and ADC load
 vref   refs  0 1.2

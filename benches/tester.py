@@ -23,6 +23,9 @@ DECK = """* sadmpd on the trim tester
 .include "{root}/cells/sadmpd.spice"
 .param iph=0
 .include "{root}/benches/fixture.inc"
+* KLU: Sparse 1.3 stopped some power-ups with timestep too small as the channel started,
+* on seeds that KLU runs through (design notes, power-ups that stopped at the bias pin)
+.option klu
 
 * supplies and enable ramp once
 vavdd  avdd  0 dc {{vdd}} pwl 0 0 {ramp} {{vdd}}
