@@ -27,7 +27,7 @@ def main():
     groups = sys.argv[2].split(",") if len(sys.argv) > 2 else [name for name, _, _ in GROUPS]
     commands = [f"signoff sim {CONFIG} {' '.join(benches)} --corner {','.join(CROSSINGS)} --samples {samples} -j {jobs}"
                 for name, benches, samples in GROUPS if name in groups]
-    first_line = title("records/crossings.py", ["; ".join(commands)], ",".join(CROSSINGS))
+    first_line = title("records/crossings.py", ["; ".join(commands)], ",".join(CROSSINGS), CONFIG)
     figure_rows, row_rows = [], []
     for name, benches, samples in GROUPS:
         if name not in groups:

@@ -17,7 +17,7 @@ def main():
     jobs = sys.argv[1] if len(sys.argv) > 1 else "3"
     arguments = ["signoff/sadmpd.toml", "trim", "--corner", ",".join(CORNERS), "--samples", str(SAMPLES),
                  "--seed", "2", "-j", jobs]
-    first_line = title("records/powerup_seed2.py", ["signoff", "sim", *arguments], ",".join(CORNERS))
+    first_line = title("records/powerup_seed2.py", ["signoff", "sim", *arguments], ",".join(CORNERS), "signoff/sadmpd.toml")
     signoff_sim(arguments, OUT)
 
     rows = []
