@@ -8,8 +8,9 @@ vdvdd  dvdd  0 pwl(0 0 1u {vddd})
 
 * the chip's bias block
 .include biasfix.inc
-* KLU: Sparse 1.3 stopped some power-ups with timestep too small as the channel started,
-* on seeds that KLU runs through (design notes, power-ups that stopped at the bias pin)
+* KLU and a 5 ns step ceiling: with 20 ns or longer steps a step could pass over a
+* level-shifter latch snapping on the supply ramp, and Newton then failed at every smaller
+* step on some seeds (design notes, power-ups that stopped at the bias pin)
 .option klu
 
 * reference, photodiode and ADC load
@@ -35,7 +36,7 @@ rt0    tlow  trim0 1k
 iph    pd    0 pwl(0 0 20u 0 20.001u 50u)
 
 .save i(vavdd) i(vdvdd)
-.tran 100n 30u
+.tran 5n 30u 0 5n
 
 .control
 run

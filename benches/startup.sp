@@ -12,8 +12,9 @@ vavdd  avdd  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
 vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
 * the chip's bias block
 .include biasfix.inc
-* KLU: Sparse 1.3 stopped some power-ups with timestep too small as the channel started,
-* on seeds that KLU runs through (design notes, power-ups that stopped at the bias pin)
+* KLU and a 5 ns step ceiling: with 20 ns or longer steps a step could pass over a
+* level-shifter latch snapping on the supply ramp, and Newton then failed at every smaller
+* step on some seeds (design notes, power-ups that stopped at the bias pin)
 .option klu
 
 * reference, 5 uA photodiode and ADC load
@@ -40,8 +41,8 @@ rt0    tlow  trim0 1k
 .save v(out) v(ref) i(vavdd)
 
 .control
-* A 100 ns step ceiling, because 250 ns stalled the time step more often at the cold corners.
-tran 100n 55u 0 100n
+* the 5 ns step ceiling of the note above
+tran 5n 55u 0 5n
 let vo = v(out) - v(ref)
 
 * Final values from the ends of the two windows. Each must match the expected
@@ -77,7 +78,7 @@ alterparam dvdd_off=15u
 alterparam en_off=12u
 alterparam en_on=13u
 reset
-tran 100n 22u 0 100n
+tran 5n 22u 0 5n
 meas tran absent_avg avg i(vavdd) from=6u to=8u
 meas tran lost_avg avg i(vavdd) from=20u to=22u
 let off_iavdd_ua = 1e6 * abs(lost_avg)

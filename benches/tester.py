@@ -23,8 +23,7 @@ DECK = """* sadmpd on the trim tester
 .include "{root}/cells/sadmpd.spice"
 .param iph=0
 .include "{root}/benches/fixture.inc"
-* KLU: Sparse 1.3 stopped some power-ups with timestep too small as the channel started,
-* on seeds that KLU runs through (design notes, power-ups that stopped at the bias pin)
+* KLU, with breakpoints every 5 ns on the supply ramp (RAMP_STEP_S below)
 .option klu
 
 * supplies and enable ramp once
@@ -41,6 +40,13 @@ PIN = "vt{bit} t{bit}s 0 dc 0 external\nrt{bit} t{bit}s trim{bit} 1k\nct{bit} tr
 EDGE_S = 1e-9
 # a step starts this long after the stop, so that its breakpoints lie ahead
 LEAD_S = 10e-9
+# The supplies ramp over RAMP_S, and the level-shifter latches snap somewhere on the ramp.
+# On some seeds a 20 ns step stepped over a snap and Newton then failed at every smaller
+# step (design notes, power-ups that stopped at the bias pin). Breakpoints every
+# RAMP_STEP_S until a microsecond after the ramp keep the steps short there only.
+RAMP_S = 5e-6
+RAMP_STEP_S = 5e-9
+RAMP_END_S = RAMP_S + 1e-6
 
 
 class SimulationError(RuntimeError):
@@ -100,7 +106,7 @@ class Tester:
                 self._command(line)
         pins = "\n".join(PIN.format(bit=bit) for bit in range(5, -1, -1))
         deck = self.folder / "tester.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, ramp="5u", pins=pins))
+        deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, ramp=f"{RAMP_S:.9g}", pins=pins))
         self._command(f"source {deck}")
         self.time = 0.0
 
@@ -151,6 +157,10 @@ class Tester:
             raise SimulationError(f"the transient stopped at {self.time:.4g} s, short of {time:.4g} s")
 
     def power_up(self):
+        self._run_until(RAMP_STEP_S)
+        for step in range(2, int(round(RAMP_END_S / RAMP_STEP_S)) + 1):
+            if not self._lib.ngSpice_SetBkpt(step * RAMP_STEP_S):
+                raise SimulationError(f"ngspice took no breakpoint at {step * RAMP_STEP_S:.6g} s")
         self._run_until(POWER_UP_S)
         return self.offset()
 

@@ -78,10 +78,9 @@ cw_rxb rxb avss 2f
 .subckt sadmpd_lvl avdd avss dvdd en trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb sgn_h sgn_hb
 + mag4_h mag3_h mag2_h mag1_h mag0_h mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb
 
-* Wire loads on ok and on the latch nodes. Without them, power-up transients stopped with
-* timestep too small while a latch snapped during the supply ramp (avdd 0.7 to 1.7 V),
-* whatever the integration method or tolerance, and 0.1 fF on ok alone let them through.
-* These estimates stand in for the wiring until the block is drawn.
+* Wire loads on ok and on the latch nodes, estimated until the block is drawn. They were
+* first added against power-ups that stopped while a latch snapped; the cause of those was
+* the detector releasing before the latches had resolved (design notes).
 cw_ok ok avss 20f
 xdet  avdd avss dvdd ok sadmpd_lvldet
 xen   avdd avss dvdd en    ok en_h   en_hb   sadmpd_lvlbit

@@ -140,3 +140,37 @@ A ``.op`` card together with ``run`` in the control block made batch ngspice run
 the analysis again and dump every node (5.7 MB a log for offset, 11 MB for range
 at tt). The offset and range decks now call ``op`` inside the control block
 only.
+
+Power-ups that stopped at the bias pin
+--------------------------------------
+
+On a second seed draw (``signoff sim signoff/sadmpd.toml trim --corner tt,ss_cold,ff_hot
+--samples 24 --seed 2``) three power-ups stopped with "timestep too small, trouble with node
+ibias" during the supply ramp, and the startup bench did the same at the fs crossing. The
+first attempt gave the level-shifter and detector latches estimated wire loads and fed the
+pin from a behavioural source that runs out of headroom near avdd; on the same draw 12 of 72
+runs then stopped. A PMOS mirror on avdd in its place (benches/biasfix.inc, the chip's bias
+block as the pin meets it) stopped 4 of the first 12 tt seeds, now at the mirror's
+reference node, all at 2.37 us.
+
+What moved there was the dvdd-valid detector. At 2.37 us in the trim tester avdd is 1.57 V
+and dvdd 0.57 V, and the code latches were still resolving, while the detector had released
+ok at dvdd 0.49 V, so en_h was starting the bias and the DAC's magnitude bits stood high for
+about 300 ns. A scratch deck of the level shifters alone, in both supply orders at the five
+corners, showed the detector releasing at dvdd 0.24 to 0.74 V and the latches resolving at
+0.29 to 0.75 V: the detector came first at every corner but one, so R7's promise of code 0
+until dvdd is up did not hold during a ramp. The fix is a replica of a level-shifter bit
+with a pull-down four times weaker, held unresolved while the detector is clear; ok is the
+NOR of the two. ok now rises at least 140 mV of dvdd after the last code latch, at 0.50 to
+0.93 V (lvl_order bench at the five corners, rows detector_order and detector_release), and
+the four seeds ran through.
+
+Of 32 tt seeds with the fix, four still stopped as ok rose, at the mirror's reference node,
+and no step size helped (100 Newton iterations a step did not either). They ran through with
+KLU in place of Sparse 1.3, and three of the four seeds that stopped with the old detector
+still stopped with KLU, so the solver alone was no fix. The power-up benches (the trim
+tester, startup and idle) now solve with KLU; no tolerance was changed. These runs were
+scratch copies of the tester's deck taken from a run folder and run in ngspice outside
+signoff. The run that covers the fix is ``make powerup-seed2`` (all 72 seeds of that draw,
+recorded in doc/records/powerup_seed2.csv) with the startup bench at the crossings
+(``make crossings``).

@@ -32,7 +32,7 @@ def table(folder):
 def main():
     jobs = sys.argv[1] if len(sys.argv) > 1 else "3"
     arguments = ["records/dac_steps.toml", "dac_steps", "-j", jobs]
-    first_line = title("records/dac_steps.py", ["signoff", "sim", *arguments], ",".join(CORNERS) + " at 27 C", "signoff/sadmpd.toml")
+    first_line = title("records/dac_steps.py", ["signoff", "sim", *arguments], ",".join(CORNERS) + " at 27 C", "records/dac_steps.toml")
     command, _, _ = signoff_sim(arguments, OUT)
 
     rows = []
