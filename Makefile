@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup tables size layout layout-png build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings
+.PHONY: all setup tables size layout layout-png build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows
 
 all: build
 
@@ -58,6 +58,10 @@ dac-steps: layout
 
 crossings: layout
 	$(PYTHON) records/crossings.py $(JOBS)
+
+# every row with the schematics of the drawn blocks, for the README's schematic column
+schematic-rows:
+	$(PYTHON) records/schematic.py $(JOBS)
 
 cases:
 	$(PYTHON) tests/cases/make_trim_tables.py
