@@ -23,8 +23,9 @@ DECK = """* sadmpd on the trim tester
 .include "{root}/cells/sadmpd.spice"
 .param iph=0
 .include "{root}/benches/fixture.inc"
-* KLU, with breakpoints every 5 ns on the supply ramp (RAMP_STEP_S below)
-.option klu
+* KLU, as the ac and stb decks use it, with breakpoints every 5 ns on the supply ramp
+* (RAMP_STEP_S below)
+.option klu noopiter
 
 * supplies and enable ramp once
 vavdd  avdd  0 dc {{vdd}} pwl 0 0 {ramp} {{vdd}}
