@@ -6,19 +6,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+# the layer numbers that the measurement itself reads
+from layout.rules import ACTIV, CONT, NWELL, PSD  # noqa: E402
+from layout.rules import METALS as METAL  # noqa: E402
+
 GATPOLY = (5, 0)
-METAL = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
 
 
 class Case:

@@ -21,38 +21,80 @@ logic.
 
 ## Results
 
-Every figure below comes from the schematic (the transistor netlists in cells/
-with estimated wire loads), from the CI run `signoff run signoff/sadmpd.toml`
-(its report is build/signoff/sadmpd/report.json, and each run's log lies beside
-it). None comes from an extracted layout or from a model yet. Worst means worst
-over the five corners and, where a row has them, both photocurrents (0.5 and
-50 uA). Mismatch rows use fixed seeds.
+Each row is given twice. The extracted column comes from the CI run `signoff run
+signoff/sadmpd.toml` on commit @COMMIT@ (its report is build/signoff/sadmpd/report.json, and
+each run's log lies beside it). There sadmpd_ota and sadmpd_out are simulated from the
+netlists that signoff extracts from their drawn layouts, with wiring capacitance and no
+wiring resistance (the configuration keeps signoff's default, parasitics "c"), while
+sadmpd_bias, sadmpd_fb, sadmpd_trim and sadmpd_lvl are not drawn and are simulated from their
+schematics. signoff's own table labels these figures "schematic", because four of the six
+blocks are; the cells.spice of each run folder holds the extracted subcircuits. The schematic
+column comes from `make schematic-rows` (doc/records/schematic_rows.csv), the same
+configuration run with `--schematic`. Worst means worst over the five corners and, where a
+row has them, both photocurrents (0.5 and 50 uA). Mismatch rows use fixed seeds.
 
-| Row | Limit | Result (schematic) | Bench |
-|---|---|---|---|
-| Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | dc |
-| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 (ff_cold) to 22.34 kOhm (ss_hot) | dc |
-| Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% worst | dc |
-| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz worst (ss_hot) | ac |
-| Phase margin | 55 deg, extracted | 63.7 deg worst (ff_hot) | stb |
-| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.40 (ss_cold) to 1.63 mV (ff_hot) | offset |
-| Measured over predicted sigma | 0.769 to 1.429 | 1.05 to 1.07 | offset |
-| Trim range each way | 10 mV | 11.19 mV worst (ff_cold), 13.5 mV at tt | range |
-| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 208.6 uV worst (tt) | trim |
-| Supply current at zero photocurrent, tt | 250 uA | 187.7 uA | idle |
-| Start-up to 2 mV of final | 20 us | 2.62 us worst (ss_hot) | startup |
-| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.67 mV worst | drift |
-| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us worst (ss_hot) | settle |
+| Row | Limit | Schematic | Extracted | Bench |
+|---|---|---|---|---|
+@ROWS@
 
-The project holds three rows of its own. The start-up must end at the transfer's
-own value (out - ref within 87.5 to 112.5 mV at 5 uA, measured 89.2 to 111.7 mV),
-so that a channel that never starts cannot pass the start-up row. In power-down
-(en low with 50 uA of photocurrent) the channel draws 0.059 uA at most, and with
-dvdd absent or lost 0.060 uA at most, against 1 uA each.
+The project holds rows of its own. The start-up must end at the transfer's own value
+(out - ref within 87.5 to 112.5 mV at 5 uA, extracted @SF@), so that a channel that never
+starts cannot pass the start-up row. In power-down (en low with 50 uA of photocurrent) the
+channel draws @PD@ uA at most, and with dvdd absent or lost @OFF@ uA at most, against 1 uA
+each. The dvdd-valid detector lets the channel run only after every code latch has
+resolved: ok rises at least @DO@ mV of dvdd after the last latch (limit 50 mV), at @DRL@ V
+of dvdd at most (limit 1.0 V, below the lowest dvdd of 1.08 V), and falls again within 1 us
+of dvdd being lost (lvl_order bench, both supply orders, schematic: sadmpd_lvl is not drawn).
 
-The trim step referred to the input is 435 uV at tt (range bench, the mean of
-the 62 steps). Rows and parts that are not done yet are listed with their reasons
-in signoff/pending, which CI prints, so the run ends SIGNOFF OPEN.
+The trim step referred to the input is @LSB@ uV at tt (range bench, the mean of the 62
+steps). Rows and parts that are not done yet are listed with their reasons in
+signoff/pending, which CI prints, so the run ends SIGNOFF OPEN.
+
+## Drawn blocks
+
+layout/core.py, one KLayout script, draws sadmpd_ota and sadmpd_out from the kit's PCells
+into build/gds/ (`make layout`; the GDS is built, never committed). In the OTA, the input
+pair is a common-centroid array of four-finger units, ABBA over BAAB, with a dummy at each
+end of both rows, in its own n-well on the tail node with an ntap1 ring. The NMOS mirrors
+are interdigitated in one row with dummies at its ends and their cascodes in a row of their
+own, inside a ptap1 ring. The PMOS cascodes (ABBA), the PMOS mirror (ABBA with dummies) and
+the tail share the avdd well and its ntap1 ring. Each matched pair is routed on mirrored
+tracks, and every port is labelled on metal. The output stage has no matched pair: its sink
+and power-down NMOS sit in a ptap1 ring, the output PMOS and the o1 pull-up in an ntap1 ring,
+and above them the 60 um by 60 um Miller cap_cmim with o1 on its top plate and the 2 um by
+30 um rppd nulling resistor beside it. `make layout-png` writes the pictures below.
+
+![sadmpd_ota](doc/img/layout_sadmpd_ota.png) ![sadmpd_out](doc/img/layout_sadmpd_out.png)
+
+Each block is signed off on its own by signoff/sadmpd_ota.toml and signoff/sadmpd_out.toml:
+zero DRC errors in the kit's deck, an LVS match, extraction, and one row of the block alone
+with its real neighbours as loads (the neighbouring cells' own netlists). These rows are the
+project's: 70% of the schematic's worst corner, to catch a drawn block that loses that much
+to its wiring.
+
+| Block | Area | Wiring | Row | Limit | Extracted, worst corner |
+|---|---|---|---|---|---|
+| sadmpd_ota | @OTA_AREA@ um2 | @OTA_W@ fF | gain-bandwidth into its real loads | 4.2 MHz | @OTA_GBW@ MHz (ss_hot) |
+| sadmpd_out | @OUT_AREA@ um2 | @OUT_W@ fF | unity gain of the stage into its real loads | 9.3 MHz | @OUT_UGF@ MHz (ss_hot) |
+
+Figures from the CI runs `signoff run signoff/sadmpd_ota.toml` and `signoff run
+signoff/sadmpd_out.toml` on commit @COMMIT@. tests/test_centroid.py checks from the GDS that
+the two halves of the input pair share their centroid; a planted fault (the pair placed AABB)
+makes it fail. `make rules` measures, on both GDS, two rules that the kit's deck as run here
+leaves out (LU.b, the distance from any point of an active area to its nearest substrate or
+well tie, and the spacing beside wide metal), and CI runs it.
+
+## Records
+
+Runs that CI does not make, each by one make target, recorded with the command, date,
+netlists and commit in the first line of each file under doc/records/:
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C | @PU2@ |
+| `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff | @DAC@ |
+| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb and settle at the seven crossings | @CROSS@ |
+| `make schematic-rows` | every row of the channel with --schematic | the schematic column above |
 
 ## Pins
 
@@ -122,25 +164,35 @@ The project needs these tools, which it does not install:
   the pending list.
 - ngspice 45 with its shared library (libngspice), and the IHP SG13G2 kit under
   `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 and make. The Python packages (numpy, scipy, pytest) are installed by
-  the make targets.
+- KLayout (the `klayout` command), which draws the two blocks with the kit's PCells.
+- Python 3.11 and make. The Python packages (numpy, scipy, pytest and the klayout
+  module) are installed by the make targets.
 
 Two commands do everything on a fresh machine:
 
 ```
-make signoff    # set-up, gm/ID tables and sizing, then the sign-off run of the channel
-make test       # set-up, then the tests
+make signoff    # set-up, gm/ID tables and sizing, the layouts, then the sign-off run of the channel
+make test       # set-up, the layouts, then the tests
 ```
 
-`bash .ci/run` is the CI job: it installs what it needs, runs the tests, builds,
-runs `signoff run` on every configuration in signoff/, prints signoff/pending and
-records each bench's time (`make ci-time`). While designing, one bench at one
+`bash .ci/run` is the CI job: it installs what it needs, runs the tests, builds the
+sizing and both layouts, runs `make rules`, runs `signoff run` on every configuration in
+signoff/, prints signoff/pending and records the time of every check, bench and fault
+(`make ci-time`, into build/signoff/ci-time.txt). While designing, one bench at one
 corner runs with `signoff sim signoff/sadmpd.toml BENCH --corner tt`.
-`make margins` prints each device's smallest VDS - VDSAT over the corners on the
-schematic.
+
+| Target | Does |
+|---|---|
+| `make layout` | draws build/gds/sadmpd_ota.gds and sadmpd_out.gds |
+| `make layout-png` | the same, and writes the pictures in doc/img |
+| `make rules` | LU.b and wide-metal spacing on both GDS |
+| `make margins` | each device's smallest VDS - VDSAT over the corners on the schematic, series stacks judged as one device |
+| `make netlists` | writes cells/sadmpd_trim.spice from cells/make_trim.py |
+| `make cases` | writes the generated test inputs in tests/cases |
+| `make powerup-seed2`, `make dac-steps`, `make crossings`, `make schematic-rows` | the records above |
 
 ## Documents
 
-- doc/design_review.rst: the faults found in the plan, their fixes and the runs
-  that cover them.
+- doc/design_review.rst: the faults found in the plan and after the first landing,
+  their fixes and the runs that cover them.
 - doc/design_notes.rst: each design failure met on the way, with its cause and fix.
