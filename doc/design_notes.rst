@@ -2,10 +2,13 @@ Design notes
 ============
 
 Each failure met while the channel was brought up is kept here with its cause and
-the fix. Every figure is from the schematic. Unless a note says otherwise it comes
-from ``signoff sim signoff/sadmpd.toml BENCH --corner CORNER`` on the bench and
-corner named beside it, and a figure called final comes from the CI run
-(``signoff run signoff/sadmpd.toml``).
+the fix. The notes up to "Operating points run twice" were written before the OTA and
+the output stage were drawn, and their figures are from the schematic; a figure called
+final there comes from the CI run of that time (``signoff run signoff/sadmpd.toml``). The
+later notes' runs simulate sadmpd_ota and sadmpd_out from their extracted layouts and the
+other blocks from their schematics. Unless a note says otherwise a figure comes from
+``signoff sim signoff/sadmpd.toml BENCH --corner CORNER`` on the bench and corner named
+beside it.
 
 Transimpedance 2% low
 ---------------------
@@ -165,12 +168,23 @@ NOR of the two. ok now rises at least 140 mV of dvdd after the last code latch, 
 0.93 V (lvl_order bench at the five corners, rows detector_order and detector_release), and
 the four seeds ran through.
 
-Of 32 tt seeds with the fix, four still stopped as ok rose, at the mirror's reference node,
-and no step size helped (100 Newton iterations a step did not either). They ran through with
-KLU in place of Sparse 1.3, and three of the four seeds that stopped with the old detector
-still stopped with KLU, so the solver alone was no fix. The power-up benches (the trim
-tester, startup and idle) now solve with KLU; no tolerance was changed. These runs were
-scratch copies of the tester's deck taken from a run folder and run in ngspice outside
-signoff. The run that covers the fix is ``make powerup-seed2`` (all 72 seeds of that draw,
-recorded in doc/records/powerup_seed2.csv) with the startup bench at the crossings
-(``make crossings``).
+With the fix, power-ups still stopped now and then as a latch snapped on the ramp: 3 of
+16 tt seeds, and 1 of 16 more with a one-finger mirror (scratch copies of the tester's deck,
+run in ngspice outside signoff), and on
+the 72 seeds of the second draw 1 (ff_hot sample 20009, at 2.40 us, node bref, with KLU).
+The stops were numerical. Each time a 20 ns step had passed over a snap and Newton then
+failed at every smaller step (100 iterations a step did not help either), and the same
+seeds ran through when anything unrelated changed: the order of the fixture's nodes in the
+netlist, Sparse 1.3 against KLU, trapezoidal against Gear integration, or any one block
+removed. Resistive and behavioural bias sources stopped the same way. On a third draw (24
+seeds a corner, scratch runs to 8 us) KLU with the 20 ns ceiling stopped 3 of 24 at ff_hot,
+Sparse 3 of 24, trapezoidal 1 of 24 and the fixture's nodes numbered last 2 of 24, while a
+5 ns ceiling stopped none of 48 (ff_hot and tt). The power-up benches now keep every step
+on the supply ramp at 5 ns or less: the trim tester (and with it drift and dac_steps) by
+breakpoints every 5 ns until 1 us after its 5 us ramp, startup and idle by a 5 ns ceiling.
+No tolerance was changed. The ceiling costs the tester about 33 s of a trim seed (78 s
+against 45 s at tt and ff_hot) and startup and idle about a minute a corner.
+
+The runs that cover the fix are ``make powerup-seed2`` (all 72 seeds of the second draw,
+recorded in doc/records/powerup_seed2.csv), the startup bench at the crossings
+(``make crossings``) and the lvl_order bench in CI.
