@@ -109,6 +109,9 @@ netlists and commit in the first line of each file under doc/records/:
 | en | in | dvdd logic | high runs the channel, low powers it down with out at avss |
 | trim[5:0] | in | dvdd logic | trim5 is the sign (0 raises out), trim[4:0] the magnitude |
 
+The benches feed ibias as the chip's bias block would, from a PMOS mirror on avdd
+(benches/biasfix.inc), so that the pin current runs out of headroom while avdd ramps.
+
 The subcircuit is `sadmpd avdd avss dvdd ibias ref pd out en trim5 trim4 trim3
 trim2 trim1 trim0` in cells/sadmpd.spice. The channel is off, drawing leakage
 only, whenever en is low or dvdd is absent, in either supply order.
@@ -121,8 +124,8 @@ only, whenever en is low or dvdd is absent, in either supply order.
 | sadmpd_out | cells/sadmpd_out.spice | class-A PMOS common-source stage, Miller cap_cmim with an rppd nulling resistor, power-down clamps |
 | sadmpd_bias | cells/sadmpd_bias.spice | cascode bias generator fed by ibias, gated by en_h |
 | sadmpd_fb | cells/sadmpd_fb.spice | 20.0 kOhm rppd with 4.9 pF cap_cmim across it |
-| sadmpd_trim | cells/sadmpd_trim.spice | 6-bit sign-magnitude current DAC, about 0.44 mV a step at the input |
-| sadmpd_lvl | cells/sadmpd_lvl.spice | 1.2 V to avdd level shifters and the dvdd-valid detector |
+| sadmpd_trim | cells/sadmpd_trim.spice | 6-bit sign-magnitude current DAC, about 0.44 mV a step at the input; the netlist is written by cells/make_trim.py |
+| sadmpd_lvl | cells/sadmpd_lvl.spice | 1.2 V to avdd level shifters and the dvdd-valid detector, which releases the channel only after a replica level-shifter bit has resolved |
 
 The OTA is sized by the gm/ID method of "Design Method for an Ultra Low Power, Low
 Offset, Symmetric OTA" (Pérez-Nicoli, Veirano, Rossi-Aicardi and Aguirre, section
