@@ -18,7 +18,7 @@ def revision():
     """Commit of the netlists and benches, marked when the tree has changes."""
     commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "trim", "signoff", "records"],
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "trim", "signoff", "records", "sizing", "layout"],
                              cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     return commit + ("+changes" if changed else "")
 

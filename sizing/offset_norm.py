@@ -30,11 +30,23 @@ def read_offset(log_text):
     return offset
 
 
-def read_sigma(prediction_text, corner):
+def drawn_ota(cells_text):
+    """True where a run's cells hold sadmpd_ota as extracted from its layout, False for its schematic."""
+    if re.search(r"^\*\s*sadmpd_ota, extracted\b", cells_text, re.M):
+        return True
+    if re.search(r"^\.subckt\s+sadmpd_ota\s", cells_text, re.M | re.I):
+        return False
+    raise NormError("the run's cells hold no sadmpd_ota")
+
+
+def read_sigma(prediction_text, corner, drawn=False):
+    """The predicted sigma for the netlist that ran: one instance a device on the schematic, one
+    instance a finger where the OTA is extracted from its layout."""
+    key = "sigma_mv_drawn" if drawn else "sigma_mv"
     try:
-        sigma = float(json.loads(prediction_text)["sigma_mv"][corner])
+        sigma = float(json.loads(prediction_text)[key][corner])
     except (ValueError, KeyError, TypeError):
-        raise NormError(f"no predicted sigma for corner {corner!r}") from None
+        raise NormError(f"no predicted sigma ({key}) for corner {corner!r}") from None
     if not math.isfinite(sigma) or sigma <= 0:
         raise NormError(f"predicted sigma at {corner} is not a positive number")
     return sigma
@@ -53,8 +65,8 @@ def check_netlist(prediction_text, root=Path(".")):
         raise NormError(f"prediction is older than {path} (run make size)")
 
 
-def normalised(log_text, prediction_text, corner):
-    return read_offset(log_text) / read_sigma(prediction_text, corner)
+def normalised(log_text, prediction_text, corner, drawn=False):
+    return read_offset(log_text) / read_sigma(prediction_text, corner, drawn)
 
 
 def main():
@@ -62,12 +74,13 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not corner or not folder:
         raise NormError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
-    log, prediction = Path(folder) / "run.log", PREDICTION
-    for path in (log, prediction):
+    log, cells, prediction = Path(folder) / "run.log", Path(folder) / "cells.spice", PREDICTION
+    for path in (log, cells, prediction):
         if not path.is_file():
             raise NormError(f"{path} not found" + (" (run make size)" if path == prediction else ""))
     check_netlist(prediction.read_text())
-    print(f"offset_norm = {normalised(log.read_text(), prediction.read_text(), corner):.6g}")
+    drawn = drawn_ota(cells.read_text(errors="replace"))
+    print(f"offset_norm = {normalised(log.read_text(), prediction.read_text(), corner, drawn):.6g}")
 
 
 if __name__ == "__main__":

@@ -273,9 +273,16 @@ def mirror_variance(gm_id, area_um2, avt, abeta, k=1.0):
     return (1 + 1 / k) * pelgrom_variance(gm_id, area_um2, avt, abeta)
 
 
-def geometry_variance(device, point):
-    """Relative current variance from the kit's absolute w and l spread of one device."""
-    return (point["dlnid_dl"] * SIGMA_L) ** 2 + (SIGMA_W / device.w) ** 2
+def geometry_variance(device, point, instances=1):
+    """Relative current variance from the kit's absolute w and l spread of one device.
+
+    The kit draws one w and one l spread for each device instance, whatever its size. A
+    device that is drawn as `instances` separate fingers of w / instances (as the layout
+    draws the OTA, and as its extracted netlist lists it) averages that many independent
+    draws: the l term falls by the count, and the w term, larger on each narrower finger,
+    grows by it.
+    """
+    return (point["dlnid_dl"] * SIGMA_L) ** 2 / instances + instances * (SIGMA_W / device.w) ** 2
 
 
 def bias_points(devices, tables, tail=TAIL):
@@ -287,8 +294,12 @@ def bias_points(devices, tables, tail=TAIL):
             for name, vds in plan.items()}
 
 
-def offset_split(devices, tables, tail=TAIL):
-    """Input-referred sigma (V) of the pair, the NMOS mirrors, the PMOS mirror and the rest."""
+def offset_split(devices, tables, tail=TAIL, drawn=False):
+    """Input-referred sigma (V) of the pair, the NMOS mirrors, the PMOS mirror and the rest.
+
+    drawn: each device is one instance a finger, as in the netlist extracted from the layout;
+    otherwise one instance a device, as in the schematic.
+    """
     point = bias_points(devices, tables, tail)
     g1 = 0.5 * (point["xm1"]["gm_id"] + point["xm2"]["gm_id"])
     avt_n, abeta_n = PELGROM["nmos"]
@@ -301,7 +312,7 @@ def offset_split(devices, tables, tail=TAIL):
         nmos += mirror_variance(point[diode]["gm_id"], devices[diode].area_um2, avt_n, abeta_n, k)
     k = devices["xm8"].w / devices["xm7"].w
     pmos = mirror_variance(point["xm7"]["gm_id"], devices["xm7"].area_um2, avt_p, abeta_p, k)
-    rest = sum(geometry_variance(devices[n], point[n])
+    rest = sum(geometry_variance(devices[n], point[n], devices[n].ng if drawn else 1)
                for n in ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8"))
 
     split = {name: math.sqrt(value) / g1 for name, value in
@@ -332,10 +343,10 @@ def pole_multiples(devices, tables, miller, tail=TAIL):
             "nmos": f_nmos / unity, "pmos": f_pmos / unity}
 
 
-def predict(devices, folder=TABLES):
+def predict(devices, folder=TABLES, drawn=False):
     result = {}
     for corner, (process, _vdd, temp) in CORNERS.items():
-        split, _g1, _point = offset_split(devices, load_tables(process, temp, folder))
+        split, _g1, _point = offset_split(devices, load_tables(process, temp, folder), drawn=drawn)
         result[corner] = split["total"]
     return result
 
@@ -479,12 +490,15 @@ def main(argv):
     report(devices, netlist, miller, source)
 
     prediction = predict(devices)
+    drawn = predict(devices, drawn=True)
     print("predicted untrimmed sigma, mV: " + "  ".join(f"{k} {v * 1e3:.2f}" for k, v in prediction.items()))
+    print("  drawn, one instance a finger: " + "  ".join(f"{k} {v * 1e3:.2f}" for k, v in drawn.items()))
     TABLES.mkdir(parents=True, exist_ok=True)
     (TABLES / "prediction.json").write_text(json.dumps(
         {"netlist": str(netlist.resolve().relative_to(ROOT)) if netlist.resolve().is_relative_to(ROOT) else str(netlist),
          "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
-         "sigma_mv": {k: round(v * 1e3, 4) for k, v in prediction.items()}}, indent=2) + "\n")
+         "sigma_mv": {k: round(v * 1e3, 4) for k, v in prediction.items()},
+         "sigma_mv_drawn": {k: round(v * 1e3, 4) for k, v in drawn.items()}}, indent=2) + "\n")
 
 
 if __name__ == "__main__":

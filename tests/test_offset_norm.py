@@ -77,3 +77,36 @@ def test_main_without_log(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(NormError):
         offset_norm.main()
+
+
+DRAWN_PREDICTION = json.dumps({"sigma_mv": {"tt": 1.25}, "sigma_mv_drawn": {"tt": 1.0}})
+EXTRACTED_CELLS = "* The cells of bench offset\n* sadmpd_ota, extracted by Magic\n.subckt sadmpd_ota avdd avss\n.ends\n"
+SCHEMATIC_CELLS = "* The cells of bench offset\n.subckt sadmpd_ota avdd avss inp inn o1\n.ends\n"
+
+
+def test_extracted_ota_takes_the_drawn_prediction():
+    assert offset_norm.drawn_ota(EXTRACTED_CELLS) is True
+    assert normalised(LOG, DRAWN_PREDICTION, "tt", drawn=True) == pytest.approx(-2.0)
+
+
+def test_schematic_ota_takes_the_schematic_prediction():
+    assert offset_norm.drawn_ota(SCHEMATIC_CELLS) is False
+    assert normalised(LOG, DRAWN_PREDICTION, "tt", drawn=False) == pytest.approx(-1.6)
+
+
+def test_cells_without_the_ota():
+    with pytest.raises(NormError):
+        offset_norm.drawn_ota("* The cells of bench offset\n.subckt sadmpd_out a b\n.ends\n")
+
+
+def test_drawn_prediction_missing():
+    with pytest.raises(NormError):
+        read_sigma(PREDICTION, "tt", drawn=True)
+
+
+def test_main_without_cells(monkeypatch, tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(NormError, match="cells.spice"):
+        offset_norm.main()

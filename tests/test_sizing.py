@@ -6,8 +6,8 @@ import pytest
 
 from sizing.margins import (Device, MarginError, composite, flatten, margins, read_values, roles,
                             smallest, stacks, subcircuits)
-from sizing.size import (SizingError, Table, check_roles, load_tables, lowest, mirror_variance,
-                         offset_split, read_netlist)
+from sizing.size import (SIGMA_L, SIGMA_W, SizingError, Table, check_roles, geometry_variance, load_tables,
+                         lowest, mirror_variance, offset_split, read_netlist)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -74,6 +74,39 @@ def test_offset_split_is_not_equation_6(flat_tables):
     nmos = offset_split(devices, flat_tables)[0]["nmos"]
     equation_6 = 1 / 10.0 * math.sqrt(2 / 20.0) * math.hypot(NMOS[1], 10.0 * NMOS[0])
     assert nmos / equation_6 == pytest.approx(math.sqrt(2), rel=1e-3)
+
+
+def test_geometry_of_one_instance():
+    class Wide:
+        w = 260e-6
+    point = {"dlnid_dl": -2.0e6}
+    assert geometry_variance(Wide, point) == pytest.approx((2.0e6 * SIGMA_L) ** 2 + (SIGMA_W / 260e-6) ** 2)
+
+
+def test_geometry_of_sixteen_fingers_by_hand():
+    # 16 fingers of 16.25 um, each with its own l and w draw: the l term falls by 16, and the
+    # w term of a 16.25 um finger, (3e-9 / 16.25e-6)^2, averaged over 16 draws, is 16 times
+    # the whole device's (3e-9 / 260e-6)^2.
+    class Wide:
+        w = 260e-6
+    point = {"dlnid_dl": -2.0e6}
+    fingers = geometry_variance(Wide, point, 16)
+    by_hand = (2.0e6 * 3e-9) ** 2 / 16 + (3e-9 / 16.25e-6) ** 2 / 16
+    assert fingers == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_drawn_prediction_changes_only_the_rest(flat_tables):
+    devices = read_netlist(CASES / "sizing_ota.spice")
+    written = offset_split(devices, flat_tables)[0]
+    drawn = offset_split(devices, flat_tables, drawn=True)[0]
+    for part in ("pair", "nmos", "pmos"):
+        assert drawn[part] == pytest.approx(written[part], rel=1e-12)
+    # The flat tables have no l sensitivity, so only the w term remains, and each device's
+    # grows by its finger count when it is drawn one instance a finger.
+    names = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xm8")
+    ratio = math.sqrt(sum(devices[n].ng * (SIGMA_W / devices[n].w) ** 2 for n in names)
+                      / sum((SIGMA_W / devices[n].w) ** 2 for n in names))
+    assert drawn["rest"] / written["rest"] == pytest.approx(ratio, rel=1e-9)
 
 
 # netlist reader
