@@ -188,3 +188,24 @@ against 45 s at tt and ff_hot) and startup and idle about a minute a corner.
 The runs that cover the fix are ``make powerup-seed2`` (all 72 seeds of the second draw,
 recorded in doc/records/powerup_seed2.csv), the startup bench at the crossings
 (``make crossings``) and the lvl_order bench in CI.
+
+Untrimmed sigma below its prediction once the OTA was extracted
+---------------------------------------------------------------
+
+With sadmpd_ota simulated from its layout, the untrimmed sigma on CI's 40 seeds fell from
+1.40 to 1.63 mV on the schematic to 1.03 to 1.16 mV (offset bench at the five corners,
+``signoff run signoff/sadmpd.toml`` on 02614e0114f3), and measured over predicted at tt fell
+to 0.769, the row's floor. The kit draws its length and width spreads
+(3 nm each) once for each device instance, whatever the device's size, while the extracted
+netlist lists every finger as an instance of its own: the input pair's two halves are 16
+instances each instead of one. The length spread, which the prediction carries for each
+device, then averages over the fingers. The sizing script now also predicts the drawn OTA,
+one instance a finger (1.27 to 1.45 mV over the corners against 1.31 to 1.55 mV as written),
+and offset_norm.py takes the prediction of the netlist that ran, from the run's cells. The
+rest of the fall is the spread of a 40-seed estimate (about 11% a sigma): the extracted
+netlist draws its instances in another order, so CI's seeds are a new draw. On 200 seeds of
+another draw at tt (``signoff sim signoff/sadmpd.toml offset --corner tt --samples 200 --seed
+4``, on a04e6f93b8f4 with the drawn prediction) the sigma is 1.49 mV and measured over
+predicted 1.10. On CI's draw the row stands at 0.81 (tt). The schematic, whose draw also
+moved when the level shifters gained the replica bit, now gives 1.65 to 1.95 mV on the same
+seeds, 1.25 of its prediction at tt (``make schematic-rows``).
