@@ -132,7 +132,8 @@ Offset, Symmetric OTA" (Pérez-Nicoli, Veirano, Rossi-Aicardi and Aguirre, secti
 II). sizing/tables.py sweeps the kit's sg13_hv models into gm/ID tables, and
 sizing/size.py splits the Pelgrom offset among the input pair and the two mirrors,
 keeps each mirror's pole at least seven times above unity gain, and predicts the
-untrimmed sigma of the netlist as written. Because the kit's mismatch constants
+untrimmed sigma of the netlist as written and of the drawn OTA, whose extracted netlist
+holds one instance a finger (the kit draws its length and width spreads once an instance). Because the kit's mismatch constants
 are per device, each mirror uses the copy error (1 + 1/K)(g^2 A_VT^2 + A_beta^2) /
 (W L) in place of the paper's equation 6. `make size` prints the split, the pole
 multiples and the prediction at each corner.
