@@ -126,3 +126,95 @@ schematic, except where the row says otherwise.
        tied low in a copy of the cells the bench printed final_mv = -1202.9 and
        settle_us = 1000 at ss_hot, and the row failed
      - Fixed
+
+Cases found after the first landing
+-----------------------------------
+
+The landed channel was run outside CI: the trim bench on a second seed draw, the offset
+bench on further draws, and dc, ac, stb, range, idle and startup at seven crossings. The
+plan for the drawn core was then reviewed again. The cases below came from those runs and
+that review (L1 to L4 from the runs, M1 and M3 from the review), with the fix, the run or
+test that covers each, and its state. Figures name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - Three of 79 power-up transients stopped with "timestep too small, trouble with
+       node ibias" during the supply ramp: the trim bench on seed draw 2 (tt sample
+       20004 at 1.88 us, ss_cold sample 20018 at 1.42 us) and the startup bench at the
+       fs crossing (2.25 us). CI's seeds passed, so another draw would have failed CI.
+     - Blocks CI on other seeds
+     - The dvdd-valid detector released the channel at dvdd 0.24 to 0.74 V, before the
+       code latches resolved (0.29 to 0.75 V), so en_h and a code still moving reached
+       the bias and the DAC together. ok now also waits for a replica level-shifter bit
+       with a pull-down four times weaker. The benches meet ibias through a PMOS mirror
+       on avdd (the chip's bias block) instead of a source that forced 10 uA from t = 0,
+       solve the power-ups with KLU, and keep steps at 5 ns or less on the supply ramp,
+       where a longer step over a snapping latch left Newton unable to converge on some
+       seeds (design notes, power-ups that stopped at the bias pin).
+     - ``lvl_order`` bench (rows detector_order, detector_release, detector_clear) in
+       CI; ``make powerup-seed2`` (72 seeds of draw 2, doc/records/powerup_seed2.csv);
+       startup at the crossings in ``make crossings``
+     - Fixed. All 72 seeds of draw 2 powered up and trimmed, the three named cases
+       among them, worst residual 217.8 uV at ss (``make powerup-seed2`` on
+       c51d70c3cd36). ok rises at least 140 mV of dvdd after the last code latch
+       (lvl_order, ff_cold). The startup bench at fs: see the crossings record
+   * - L2
+     - cells/sadmpd_trim.spice is a regular array of 248 devices with no generator
+       beside it.
+     - Minor
+     - cells/make_trim.py writes it (``make netlists``), and its first lines say so.
+     - tests/test_trim_netlist.py holds the committed netlist equal to the script's
+       output
+     - Fixed
+   * - L3
+     - The DAC step error was only estimated. The trimmed residual reached 217.9 uV on
+       the second draw against half a step of 218 uV.
+     - Thin margin
+     - ``make dac-steps`` steps through all 63 codes on 20 seeds at 27 C on tt, ss and
+       ff and records the largest step error and the DNL.
+     - doc/records/dac_steps.csv and dac_steps_summary.csv, from ``make dac-steps``
+     - Measured. Largest step error 0.184, 0.182 and 0.188 LSB on tt, ss and ff (all
+       on one seed, the step from +23 to +24), DNL -0.160 to +0.188 LSB, mean LSB 435.8
+       to 437.9 uV (``make dac-steps``, 60 of 60 runs; its record marks the tree as
+       changed because the pending list was being edited, which no bench reads)
+   * - L4
+     - ``make margins`` judged each series segment of a DAC column alone and flagged
+       segments that sit in the linear region by design.
+     - Minor
+     - Each stack of segments with a common gate is judged as one composite device,
+       from its source end to its drain end.
+     - tests/test_sizing.py (stack found in either order, composite margin known
+       answer, a tapped inner net splits the stack); ``make margins``
+     - Fixed. The pending row margins_dac_stack is gone
+   * - M1
+     - Once the OTA and the output stage have layout keys, every bench simulates their
+       extracted netlists, and a fault's copy keeps the GDS built before its patch, so a
+       patch to the schematic or the layout script alone would change nothing that is
+       simulated.
+     - Blocks the planted faults
+     - A fault in a drawn block patches the layout script and carries
+       ``build = "make layout"``: the AABB pair fault patches the pattern constant in
+       layout/core.py. The DAC fault patches sadmpd_trim, which is not drawn and is
+       simulated from its schematic.
+     - ``signoff run signoff/sadmpd_ota.toml`` (fault pair_aabb) and
+       ``signoff run signoff/sadmpd.toml`` (faults dac_msb_half_width_pos and _neg)
+     - Fixed. The AABB copy fails the centroid test after its layout is rebuilt, and
+       each half-width DAC copy fails its trim range row (CI runs). The Miller fault
+       comes with the model (pending fault_miller_third)
+   * - M3
+     - CI time after extraction, the model bench, four faults and two analog
+       configurations was estimated at 1,450 to 2,000 s against the 1,800 s aim.
+     - CI time at risk
+     - ``make ci-time`` reads the reports of all three configurations and records the
+       time of every check, bench and fault.
+     - ``make ci-time`` in every CI run (build/signoff/ci-time.txt)
+     - M3_STATE
