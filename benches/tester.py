@@ -23,9 +23,9 @@ DECK = """* sadmpd on the trim tester
 .include "{root}/cells/sadmpd.spice"
 .param iph=0
 .include "{root}/benches/fixture.inc"
-* KLU, as the ac and stb decks use it, with breakpoints every 5 ns on the supply ramp
-* (RAMP_STEP_S below)
-.option klu noopiter
+* Sparse 1.3, not KLU: the drift bench's temperature sweeps hold nodes that only the
+* 1 TOhm shunts tie down, which KLU takes as singular. The supply ramp is stepped at 5 ns
+* or less by breakpoints (RAMP_STEP_S below).
 
 * supplies and enable ramp once
 vavdd  avdd  0 dc {{vdd}} pwl 0 0 {ramp} {{vdd}}

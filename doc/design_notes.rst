@@ -179,10 +179,13 @@ netlist, Sparse 1.3 against KLU, trapezoidal against Gear integration, or any on
 removed. Resistive and behavioural bias sources stopped the same way. On a third draw (24
 seeds a corner, scratch runs to 8 us) KLU with the 20 ns ceiling stopped 3 of 24 at ff_hot,
 Sparse 3 of 24, trapezoidal 1 of 24 and the fixture's nodes numbered last 2 of 24, while a
-5 ns ceiling stopped none of 48 (ff_hot and tt). The power-up benches now keep every step
-on the supply ramp at 5 ns or less: the trim tester (and with it drift and dac_steps) by
-breakpoints every 5 ns until 1 us after its 5 us ramp, startup and idle by a 5 ns ceiling.
-No tolerance was changed. The ceiling costs the tester about 33 s of a trim seed (78 s
+5 ns ceiling stopped none of 48 (ff_hot and tt) with KLU and none of the same 48 with
+Sparse. The power-up benches now keep every step on the supply ramp at 5 ns or less: the
+trim tester (and with it drift and dac_steps) by breakpoints every 5 ns until 1 us after its
+5 us ramp, startup and idle by a 5 ns ceiling. Startup and idle solve with KLU; the tester
+stays on Sparse, because with KLU the drift bench's temperature sweep met a singular first
+step on one seed of CI's 20 (tt sample 13, node xdut.xtrim.n0_1, a DAC node that only the
+1 TOhm shunt ties down while its switches are off). No tolerance was changed. The ceiling costs the tester about 33 s of a trim seed (78 s
 against 45 s at tt and ff_hot) and startup and idle about a minute a corner.
 
 The runs that cover the fix are ``make powerup-seed2`` (all 72 seeds of the second draw,

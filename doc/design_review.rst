@@ -7,8 +7,8 @@ faults they could show. A second reading of the plan added one more case (S1).
 Each finding is listed below with the case that fails, how serious it is, the fix,
 the test or run that now covers it, and its state. "Schematic" means the
 transistor netlists in cells/, simulated by the named bench through ``signoff``. The figures in the
-State column come from the CI run ``signoff run signoff/sadmpd.toml``, on the
-schematic, except where the row says otherwise.
+State column of this first table come from the CI run ``signoff run signoff/sadmpd.toml`` of
+the first landing, on the schematic, except where the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,8 @@ schematic, except where the row says otherwise.
        budget lists every pole and zero.
      - ``stb`` at five corners and both currents, on the schematic until the
        OTA and output stage are drawn
-     - Fixed on the schematic (worst 63.7 degrees, ff_hot). Extracted run pending
+     - Fixed. Worst 63.7 degrees (ff_hot) on the schematic at the first landing, and
+       @PM_EXTRACTED@ with the OTA and output stage extracted (CI run on @COMMIT@)
    * - R3
      - A sign-only binary search ends on the last code short of zero. With a
        0.44 mV step and +1.30 mV offset it stops at -2 with 420 uV left where
@@ -157,16 +158,17 @@ test that covers each, and its state. Figures name their run.
        the bias and the DAC together. ok now also waits for a replica level-shifter bit
        with a pull-down four times weaker. The benches meet ibias through a PMOS mirror
        on avdd (the chip's bias block) instead of a source that forced 10 uA from t = 0,
-       solve the power-ups with KLU, and keep steps at 5 ns or less on the supply ramp,
-       where a longer step over a snapping latch left Newton unable to converge on some
-       seeds (design notes, power-ups that stopped at the bias pin).
+       and keep steps at 5 ns or less on the supply ramp, where a longer step over a
+       snapping latch left Newton unable to converge on some seeds (design notes,
+       power-ups that stopped at the bias pin).
      - ``lvl_order`` bench (rows detector_order, detector_release, detector_clear) in
        CI; ``make powerup-seed2`` (72 seeds of draw 2, doc/records/powerup_seed2.csv);
        startup at the crossings in ``make crossings``
      - Fixed. All 72 seeds of draw 2 powered up and trimmed, the three named cases
        among them, worst residual 217.8 uV at ss (``make powerup-seed2`` on
        c51d70c3cd36). ok rises at least 140 mV of dvdd after the last code latch
-       (lvl_order, ff_cold). The startup bench at fs: see the crossings record
+       (lvl_order, ff_cold). The startup bench at fs ran through, 2.36 us to within
+       2 mV, final 100.0 mV (``make crossings``)
    * - L2
      - cells/sadmpd_trim.spice is a regular array of 248 devices with no generator
        beside it.
