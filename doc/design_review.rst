@@ -42,7 +42,7 @@ the first landing, on the schematic, except where the row says otherwise.
      - ``stb`` at five corners and both currents, on the schematic until the
        OTA and output stage are drawn
      - Fixed. Worst 63.7 degrees (ff_hot) on the schematic at the first landing, and
-       @PM_EXTRACTED@ with the OTA and output stage extracted (CI run on @COMMIT@)
+       64.5 degrees (ff_hot) with the OTA and output stage extracted (CI run on e1b26a6)
    * - R3
      - A sign-only binary search ends on the last code short of zero. With a
        0.44 mV step and +1.30 mV offset it stops at -2 with 420 uV left where
@@ -164,9 +164,9 @@ test that covers each, and its state. Figures name their run.
      - ``lvl_order`` bench (rows detector_order, detector_release, detector_clear) in
        CI; ``make powerup-seed2`` (72 seeds of draw 2, doc/records/powerup_seed2.csv);
        startup at the crossings in ``make crossings``
-     - Fixed. All 72 seeds of draw 2 powered up and trimmed, the three named cases
+     - Fixed. All 72 seeds of draw 2 powered up and trimmed, the two named trim cases
        among them, worst residual 217.8 uV at ss (``make powerup-seed2`` on
-       c51d70c3cd36). ok rises at least 140 mV of dvdd after the last code latch
+       5c3cdabef205). ok rises at least 140 mV of dvdd after the last code latch
        (lvl_order, ff_cold). The startup bench at fs ran through, 2.36 us to within
        2 mV, final 100.0 mV (``make crossings``)
    * - L2
@@ -219,4 +219,7 @@ test that covers each, and its state. Figures name their run.
      - ``make ci-time`` reads the reports of all three configurations and records the
        time of every check, bench and fault.
      - ``make ci-time`` in every CI run (build/signoff/ci-time.txt)
-     - M3_STATE
+     - Within the aim. The CI job on a clean clone took 966 s on 8 cores (CI run on
+       e1b26a6): the channel's sign-off 919 s in checks (330 bench runs, 6960 s of CPU,
+       trim the largest at 3737 s), its two faults 26 s, sadmpd_ota 14 s with its fault
+       and sadmpd_out 8 s. The model bench and the Miller fault come with the model

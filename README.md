@@ -22,31 +22,50 @@ logic.
 ## Results
 
 Each row is given twice. The extracted column comes from the CI run `signoff run
-signoff/sadmpd.toml` on commit @COMMIT@ (its report is build/signoff/sadmpd/report.json, and
+signoff/sadmpd.toml` on commit e1b26a6 (its report is build/signoff/sadmpd/report.json, and
 each run's log lies beside it). There sadmpd_ota and sadmpd_out are simulated from the
 netlists that signoff extracts from their drawn layouts, with wiring capacitance and no
 wiring resistance (the configuration keeps signoff's default, parasitics "c"), while
 sadmpd_bias, sadmpd_fb, sadmpd_trim and sadmpd_lvl are not drawn and are simulated from their
-schematics. signoff's own table labels these figures "schematic", because four of the six
-blocks are; the cells.spice of each run folder holds the extracted subcircuits. The schematic
+schematics. signoff's own table and values file label these figures "schematic"; the
+cells.spice of each run folder holds the two extracted subcircuits. The schematic
 column comes from `make schematic-rows` (doc/records/schematic_rows.csv), the same
-configuration run with `--schematic`. Worst means worst over the five corners and, where a
+configuration run with `--schematic` on commit a04e6f93b8f4, whose trim tester still solved
+with KLU (the tester has solved with Sparse since; design notes). Worst means worst over the five corners and, where a
 row has them, both photocurrents (0.5 and 50 uA). Mismatch rows use fixed seeds.
 
 | Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
-@ROWS@
+| Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | 20.007 kOhm | dc |
+| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | dc |
+| Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% (ff_hot) | 0.00009% (ff_hot) | dc |
+| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.48 MHz (ss_hot) | ac |
+| Phase margin | 55 deg, extracted | 63.7 deg (ff_hot) | 64.5 deg (ff_hot) | stb |
+| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.03 mV (ss_cold) to 1.16 mV (ff_hot) | offset |
+| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 0.814 (tt) | offset |
+| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.21 mV (ff_cold), 13.52 mV at tt | range |
+| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 204.2 uV (ff at 27 C) | trim |
+| Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 187.8 uA | idle |
+| Start-up to 2 mV of final | 20 us | 2.49 us (ff_hot) | 2.49 us (ff_hot) | startup |
+| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.83 mV (tt) | 0.51 mV (tt) | drift |
+| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us (ss_hot) | 0.81 us (ss_hot) | settle |
+
+Measured over predicted sigma divides by the prediction for the netlist that ran: the
+schematic's in the schematic column, the drawn OTA's (one instance a finger, as extracted) in
+the extracted column. The two columns draw their mismatch in a different order from the same
+seeds, so their 40-seed sigmas differ by more than the netlists do (design notes, untrimmed
+sigma below its prediction once the OTA was extracted).
 
 The project holds rows of its own. The start-up must end at the transfer's own value
-(out - ref within 87.5 to 112.5 mV at 5 uA, extracted @SF@), so that a channel that never
+(out - ref within 87.5 to 112.5 mV at 5 uA, extracted 89.2 to 111.7 mV), so that a channel that never
 starts cannot pass the start-up row. In power-down (en low with 50 uA of photocurrent) the
-channel draws @PD@ uA at most, and with dvdd absent or lost @OFF@ uA at most, against 1 uA
+channel draws 0.058 uA at most, and with dvdd absent or lost 0.059 uA at most, against 1 uA
 each. The dvdd-valid detector lets the channel run only after every code latch has
-resolved: ok rises at least @DO@ mV of dvdd after the last latch (limit 50 mV), at @DRL@ V
+resolved: ok rises at least 140 mV of dvdd after the last latch (limit 50 mV), at 0.935 V
 of dvdd at most (limit 1.0 V, below the lowest dvdd of 1.08 V), and falls again within 1 us
 of dvdd being lost (lvl_order bench, both supply orders, schematic: sadmpd_lvl is not drawn).
 
-The trim step referred to the input is @LSB@ uV at tt (range bench, the mean of the 62
+The trim step referred to the input is 436 uV at tt (range bench, the mean of the 62
 steps). Rows and parts that are not done yet are listed with their reasons in
 signoff/pending, which CI prints, so the run ends SIGNOFF OPEN.
 
@@ -74,11 +93,11 @@ to its wiring.
 
 | Block | Area | Wiring | Row | Limit | Extracted, worst corner |
 |---|---|---|---|---|---|
-| sadmpd_ota | @OTA_AREA@ um2 | @OTA_W@ fF | gain-bandwidth into its real loads | 4.2 MHz | @OTA_GBW@ MHz (ss_hot) |
-| sadmpd_out | @OUT_AREA@ um2 | @OUT_W@ fF | unity gain of the stage into its real loads | 9.3 MHz | @OUT_UGF@ MHz (ss_hot) |
+| sadmpd_ota | 6069 um2 | 257 fF | gain-bandwidth into its real loads | 4.2 MHz | 6.05 MHz (ss_hot) |
+| sadmpd_out | 7868 um2 | 101 fF | unity gain of the stage into its real loads | 9.3 MHz | 13.25 MHz (ss_hot) |
 
 Figures from the CI runs `signoff run signoff/sadmpd_ota.toml` and `signoff run
-signoff/sadmpd_out.toml` on commit @COMMIT@. tests/test_centroid.py checks from the GDS that
+signoff/sadmpd_out.toml` on commit e1b26a6. tests/test_centroid.py checks from the GDS that
 the two halves of the input pair share their centroid; a planted fault (the pair placed AABB)
 makes it fail. `make rules` measures, on both GDS, two rules that the kit's deck as run here
 leaves out (LU.b, the distance from any point of an active area to its nearest substrate or
@@ -87,13 +106,16 @@ well tie, and the spacing beside wide metal), and CI runs it.
 ## Records
 
 Runs that CI does not make, each by one make target, recorded with the command, date,
-netlists and commit in the first line of each file under doc/records/:
+netlists and commit in the first line of each file under doc/records/. All but the last
+simulate sadmpd_ota and sadmpd_out from their extracted layouts. The DAC steps and the
+crossings were recorded while the pending list had uncommitted edits, which no bench reads,
+so their first lines mark the commit as changed.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C | @PU2@ |
-| `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff | @DAC@ |
-| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb and settle at the seven crossings | @CROSS@ |
+| `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C | 72 of 72 seeds powered up and trimmed, no stops; worst residual 216.2 uV (tt), 217.8 uV (ss), 215.4 uV (ff) |
+| `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff | 60 of 60 runs; largest step error 0.184, 0.182 and 0.188 LSB on tt, ss and ff, DNL -0.160 to +0.188 LSB, LSB 435.8 to 437.9 uV |
+| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb and settle at the seven crossings | no stops; bandwidth 1.53 MHz and phase margin 63.3 deg at worst, transimpedance 17.85 to 21.80 kOhm, trim range 11.20 mV, trimmed residual 205.7 uV, start-up 2.46 us at worst; untrimmed sigma 1.02 to 1.15 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
 | `make schematic-rows` | every row of the channel with --schematic | the schematic column above |
 
 ## Pins
