@@ -39,8 +39,8 @@ the first landing, on the schematic, except where the row says otherwise.
      - An rppd nulling resistor above 1/gm_out at every corner is part of
        sadmpd_out, the mirror poles sit 7 times above unity gain, and the
        budget lists every pole and zero.
-     - ``stb`` at five corners and both currents, on the schematic until the
-       OTA and output stage are drawn
+     - ``stb`` at five corners and both currents, with the OTA and output stage
+       extracted since they were drawn
      - Fixed. Worst 63.7 degrees (ff_hot) on the schematic at the first landing, and
        64.5 degrees (ff_hot) with the OTA and output stage extracted (CI run on e1b26a6)
    * - R3
