@@ -46,8 +46,8 @@ xclr  okl  t1   dvdd avss sg13_hv_nmos w=4u l=0.45u
 xpl   okl  okb  avdd avdd sg13_hv_pmos w=0.3u l=8u
 xpb   okb  okl  avdd avdd sg13_hv_pmos w=0.3u l=4u
 
-* The set latch alone trips at dvdd of 0.42 to 0.74 V, before the level-shifter latches
-* resolve (0.30 to 0.75 V), and would let the channel run on a code that is still moving.
+* The set latch alone trips at dvdd of 0.24 to 0.74 V, before the level-shifter latches
+* resolve (0.29 to 0.75 V), and would let the channel run on a code that is still moving.
 * A replica of a level-shifter bit with its input at 0 and its pull-down four times weaker
 * (1u against 4u) resolves only after every real bit has, by the same contest of a dvdd
 * gate against an avdd load, so it tracks them over process, temperature and supply

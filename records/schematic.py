@@ -4,6 +4,7 @@ The CI run simulates sadmpd_ota and sadmpd_out from their extracted layouts. Thi
 the same configuration with --schematic, so that the two columns differ only in the netlists.
 """
 
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -33,7 +34,9 @@ def main():
     for line in says:
         print(line)
     unmeasured = [line for line in says if "not measured" in line]
-    extracted = [row for row in rows if row[4] != "schematic"]
+    # signoff labels channel figures "schematic" either way, so the run folders' cells decide
+    extracted = sorted(str(path.relative_to(ROOT)) for path in (ROOT / OUT / "spec").glob("*/*/cells.spice")
+                       if re.search(r"^\*\s*sadmpd_o(ta|ut), extracted\b", path.read_text(errors="replace"), re.M))
     if not rows or unmeasured or extracted:
         print(f"rows {len(rows)}, not measured {len(unmeasured)}, not on the schematic {len(extracted)} "
               f"(signoff exit {code})")

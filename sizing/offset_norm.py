@@ -31,12 +31,16 @@ def read_offset(log_text):
 
 
 def drawn_ota(cells_text):
-    """True where a run's cells hold sadmpd_ota as extracted from its layout, False for its schematic."""
-    if re.search(r"^\*\s*sadmpd_ota, extracted\b", cells_text, re.M):
-        return True
-    if re.search(r"^\.subckt\s+sadmpd_ota\s", cells_text, re.M | re.I):
-        return False
-    raise NormError("the run's cells hold no sadmpd_ota")
+    """True where a run's cells hold sadmpd_ota as extracted from its layout, False where they
+    hold its schematic (whose input pair is the instance xm1). Anything else fails."""
+    body = re.search(r"^\.subckt\s+sadmpd_ota\s.*?^\.ends", cells_text, re.M | re.S | re.I)
+    if not body:
+        raise NormError("the run's cells hold no sadmpd_ota")
+    extracted = bool(re.search(r"^\*\s*sadmpd_ota, extracted\b", cells_text, re.M))
+    schematic = bool(re.search(r"^xm1\s", body.group(0), re.M | re.I))
+    if extracted == schematic:
+        raise NormError("the run's sadmpd_ota is neither plainly extracted nor the schematic")
+    return extracted
 
 
 def read_sigma(prediction_text, corner, drawn=False):

@@ -81,7 +81,8 @@ def test_main_without_log(monkeypatch, tmp_path):
 
 DRAWN_PREDICTION = json.dumps({"sigma_mv": {"tt": 1.25}, "sigma_mv_drawn": {"tt": 1.0}})
 EXTRACTED_CELLS = "* The cells of bench offset\n* sadmpd_ota, extracted by Magic\n.subckt sadmpd_ota avdd avss\n.ends\n"
-SCHEMATIC_CELLS = "* The cells of bench offset\n.subckt sadmpd_ota avdd avss inp inn o1\n.ends\n"
+SCHEMATIC_CELLS = ("* The cells of bench offset\n.subckt sadmpd_ota avdd avss inp inn o1\n"
+                   "xm1 iup inp cs cs sg13_hv_pmos w=260u l=0.8u ng=16\n.ends\n")
 
 
 def test_extracted_ota_takes_the_drawn_prediction():
@@ -110,3 +111,9 @@ def test_main_without_cells(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(NormError, match="cells.spice"):
         offset_norm.main()
+
+
+def test_ota_of_unknown_origin():
+    # neither the extraction's note nor the schematic's pair instance: no guess is made
+    with pytest.raises(NormError):
+        offset_norm.drawn_ota("* The cells of bench offset\n.subckt sadmpd_ota a b\nX0 a b c d m\n.ends\n")
