@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup tables size layout layout-png build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows
+.PHONY: all setup tables size layout layout-png model build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows
 
 all: build
 
@@ -30,7 +30,14 @@ layout:
 layout-png:
 	$(KLAYOUT) -zz -rd png=1 -r layout/core.py
 
-build: size layout
+# the Verilog-A model of the amplifier and DAC
+model: build/model/sadmpd_amp.osdi
+
+build/model/sadmpd_amp.osdi: model/sadmpd_amp.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+build: size layout model
 
 test: setup layout
 	$(PYTHON) -m pytest -q

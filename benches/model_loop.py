@@ -1,0 +1,96 @@
+"""Loop gain of the fitted sadmpd_amp model: its phase margin and unity-gain frequency.
+
+The amplifier is fitted to the transistors at the run's corner and photocurrent, as in
+the model bench, and its model then runs alone in the channel's place with the kit's
+feedback network and the fixture's loads. The loop is broken at out by Tian's probe, as
+the stb bench breaks the transistors' loop. AC only, at one photocurrent.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.model_bench import (SimulationError, model_parameters, read_columns, run_deck,  # noqa: E402
+                                 signoff_env, transistor_fit)
+from model.fit import FitError, crossover  # noqa: E402
+
+MODEL_LOOP = """* sadmpd_amp model loop gain, Tian's probe between out and the feedback network
+.include "{header}"
+.include "{netlist}"
+.model amp sadmpd_amp {parameters}
+
+vavdd  avdd  0 {{vdd}}
+vref   refs  0 1.2
+rref   refs  ref 10k
+iph    pd    0 {iph}
+cpd    pd    0 10p
+cadc   out   0 2p
+cw_pd  pd    0 60f
+cw_ref ref   0 40f
+cw_out out   0 60f
+
+namp   avdd 0 ref pd out 0 0 0 0 0 0 amp
+vprobe out  fbo dc 0 ac 1
+iprobe 0    fbo dc 0 ac 0
+xfb    fbo  pd 0 sadmpd_fb
+
+.control
+save out fbo pd ref vprobe#branch
+ac dec 50 1k 1g
+wrdata {folder}/model_loop_v.dat v(out) v(fbo) v(ref) v(pd)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 50 1k 1g
+wrdata {folder}/model_loop_i.dat i(vprobe)
+.endc
+.end
+"""
+
+
+def unity_crossing(freq, transfer):
+    """Frequency at which |transfer| first falls through 1, and the phase there in degrees."""
+    fc = crossover(freq, transfer)
+    phase = np.unwrap(np.angle(transfer))
+    return fc, math.degrees(float(np.interp(math.log(fc), np.log(freq), phase)))
+
+
+def main():
+    try:
+        env = signoff_env()
+        fit = transistor_fit(env)
+        parameters = model_parameters(fit)
+        text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+        run_deck(env["folder"], "model_loop", MODEL_LOOP.format(parameters=text, **env))
+        folder = Path(env["folder"])
+        freq, (out, fbo, ref, pd) = read_columns(folder / "model_loop_v.dat", 4)
+        freq_i, (probe,) = read_columns(folder / "model_loop_i.dat", 1)
+        if len(freq_i) != len(freq) or not np.allclose(freq_i, freq, rtol=1e-9):
+            raise SimulationError("the two injections ran at different frequencies")
+        # Middlebrook's combination of voltage and current injection
+        tv = -out / fbo
+        ti = -probe / (probe + 1)
+        loop = (tv * ti - 1) / (tv + ti + 2)
+        loop_fc, loop_phase = unity_crossing(freq, loop)
+        # the amplifier alone, in its loads: out over ref - pd in the voltage injection
+        ugf, _ = unity_crossing(freq, out / (ref - pd))
+    except (SimulationError, FitError) as error:
+        print(f"model loop bench failed: {error}", file=sys.stderr)
+        return 1
+    figures = {"pm_deg": 180 + loop_phase, "crossover_mhz": loop_fc / 1e6, "ugf_mhz": ugf / 1e6,
+               "gbw_mhz": fit["amplifier"].gbw / 1e6, "fp2_mhz": fit["amplifier"].fp2 / 1e6,
+               "tz_ns": fit["amplifier"].tz * 1e9}
+    if not all(math.isfinite(value) for value in figures.values()):
+        print(f"model loop bench failed: a figure is not finite: {figures}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
