@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup tables size layout layout-png model build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows
+.PHONY: all setup tables size layout layout-png model build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows yield plots
 
 all: build
 
@@ -63,12 +63,21 @@ powerup-seed2: layout
 dac-steps: layout
 	$(PYTHON) records/dac_steps.py $(JOBS)
 
+# 500 drawn parts a process corner trimmed on the model, from the last make signoff run's folders
+yield: layout model
+	$(PYTHON) records/yield.py $(JOBS)
+
 crossings: layout
 	$(PYTHON) records/crossings.py $(JOBS)
 
 # every row with the schematics of the drawn blocks, for the README's schematic column
 schematic-rows:
 	$(PYTHON) records/schematic.py $(JOBS)
+
+# datasheet plots in doc/img from the last full sign-off run and the records
+plots: layout-png
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
 
 cases:
 	$(PYTHON) tests/cases/make_trim_tables.py

@@ -23,5 +23,7 @@ meas ac zt_peak max zt_db
 let bw_mhz = f3db / 1e6
 let peak_db = zt_peak - zt_low
 print bw_mhz peak_db
+* the response for the datasheet's plot, in the run's folder
+wrdata ac_response.dat v(out)
 .endc
 .end

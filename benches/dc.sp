@@ -19,5 +19,8 @@ let line = y[0] + (y[last] - y[0]) * (x - x[0]) / (x[last] - x[0])
 let inl_pct = 100 * vecmax(abs(y - line)) / (y[last] - y[0])
 
 print gain_kohm inl_pct
+* the transfer and its distance from the end-point line, for the datasheet's plot
+let inl_v = y - line
+wrdata dc_transfer.dat y inl_v
 .endc
 .end

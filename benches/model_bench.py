@@ -18,10 +18,14 @@ BAD_LOG = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\
                      r"singular matrix|is not a valid .* line|undefined parameter|unable to open|no such vector|"
                      r"unknown (model|subckt|device)|could not find")
 TRIM_C = 27
+# the code table runs at zero photocurrent, so one of the 27 C runs makes it: the 0.5 uA one
+TABLE_IPH = 5e-7
 # pd carries the photodiode's 10 pF and its wire load besides the OTA's input
 PD_F = 10e-12 + 60e-15
 # the fit runs from a third to three times the loop's crossover
 BAND = 3.0
+# the channel's reference, where the model's output sits at zero input
+REF_V = 1.2
 # the model's output is near ideal, because the fitted gain already holds the output stage's loading
 ROUT_OHM = 1.0
 
@@ -88,7 +92,8 @@ wrdata {folder}/channel_high.dat v(out)
 .endc
 .end
 """
-# the code's magnitude, and its bits as avdd levels
+# The code's magnitude, and its bits as avdd levels. cm can land a hair below the whole
+# number, so each bit is read a quarter code up.
 CODE_DRIVE = """* static drive of the level shifter's outputs from the code source
 bcm   cm      avss v=floor(abs(v(code, avss)) + 0.5)
 bsgn  sgn_h   avss v=v(avdd, avss) * (v(code, avss) < -0.5 ? 1 : 0)
@@ -131,8 +136,9 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_deck(folder, name, text):
-    """Run a deck in batch mode and return its log, failing on any error line."""
+def run_deck(folder, name, text, tolerate=None):
+    """Run a deck in batch mode and return its log, failing on any error line but those
+    that the tolerate pattern matches."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     try:
@@ -142,7 +148,7 @@ def run_deck(folder, name, text):
         raise SimulationError(f"{name}: ngspice ran past 600 s") from None
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if BAD_LOG.search(line)]
+    bad = [line for line in log.splitlines() if BAD_LOG.search(line) and not (tolerate and re.search(tolerate, line))]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: exit {done.returncode}, {bad[0].strip() if bad else 'no error line'}")
     return log
@@ -205,7 +211,7 @@ def static_top():
     if sum(line.startswith("xlvl") for line in lines) != 1 or top.count(header) != 1:
         raise SimulationError("cells/sadmpd.spice no longer holds one xlvl and one port line ending in trim0")
     drive = CODE_DRIVE + "".join(
-        CODE_BIT.format(bit=bit, level=f"(floor(v(cm, avss) / {2 ** bit}) - 2 * floor(v(cm, avss) / {2 ** (bit + 1)}))")
+        CODE_BIT.format(bit=bit, level=f"(floor((v(cm, avss) + 0.25) / {2 ** bit}) - 2 * floor((v(cm, avss) + 0.25) / {2 ** (bit + 1)}))")
         for bit in range(5))
     return top.replace(header, "trim2 trim1 trim0 code\n", 1).replace(".ends sadmpd", drive + ".ends sadmpd")
 
@@ -238,7 +244,7 @@ def read_real(path, rows):
 def model_parameters(fit, dac=None, limits=None, vdd=None):
     amplifier = fit["amplifier"]
     values = {"a0": amplifier.a0, "fp1": amplifier.fp1, "fp2": amplifier.fp2, "tz": amplifier.tz,
-              "cin": fit["cin"], "rout": ROUT_OHM}
+              "cin": fit["cin"], "rout": ROUT_OHM, "vo0": REF_V}
     if dac is not None:
         values["vos"] = dac.vos
         values.update({f"up{bit}": weight for bit, weight in enumerate(dac.up)})
@@ -272,7 +278,7 @@ def main():
         env = signoff_env()
         fit = transistor_fit(env)
         dac = limits = None
-        if env["temp"] == TRIM_C:
+        if env["temp"] == TRIM_C and env["iph"] == TABLE_IPH:
             dac, limits = transistor_static(env)
         parameters = model_parameters(fit, dac, limits, env["vdd"])
         model_bw = model_bandwidth(env, parameters)

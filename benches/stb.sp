@@ -41,5 +41,7 @@ let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf / 1e6
 let gm_db = -loop_db180
 print pm_deg ugf_mhz gm_db
+* the loop gain for the datasheet's plot, in the run's folder
+wrdata stb_loop.dat loop
 .endc
 .end

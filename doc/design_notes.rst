@@ -212,3 +212,77 @@ another draw at tt (``signoff sim signoff/sadmpd.toml offset --corner tt --sampl
 predicted 1.10. On CI's draw the row stands at 0.81 (tt). The schematic, whose draw also
 moved when the level shifters gained the replica bit, now gives 1.65 to 1.95 mV on the same
 seeds, 1.25 of its prediction at tt (``make schematic-rows``).
+
+A code table that took four seconds a code
+------------------------------------------
+
+The model bench first read the DAC's offset at each of the 63 codes as a fresh operating
+point of the whole channel, with the level shifters in. Every point went through gmin
+stepping, about 4 s each, so one 27 C table cost more than four minutes of a CI core. The
+table deck now leaves sadmpd_lvl out and drives its avdd-level outputs from one code
+source through behavioural sources, so a single DC sweep steps the code and each point
+starts from the one before. The level shifters still run in every other bench, and the
+trim bench still steps the real pins.
+
+The first sweep stopped short. At the configuration's reltol of 1e-4 (120 uV at 1.2 V)
+Newton accepted points up to 65 uV away from a fresh operating point at the same code,
+which is a sixth of an LSB. The table deck sets reltol=1e-6 for itself, and code 0 then
+reads 7.8 uV against 7.9 uV from a fresh operating point at tt (model bench, tt, 27 C).
+Nothing else was changed. The trim tester's transient runs at the configuration's
+reltol, and whether that moves its readings by tens of microvolts was not checked.
+
+A second pole that ran off to infinity
+--------------------------------------
+
+Around crossover a far second pole and a right-half-plane zero both look like extra lag,
+so the least-squares fit can trade one for the other. At ff_hot and 0.5 uA it did: the
+second pole went to 7e16 Hz and the zero to the right half-plane at 70 MHz. The fit still
+met its 2 degree bar at crossover and the bandwidth error was 1.5%, but above the band
+the model's gain stopped falling. With the Miller capacitor cut to a third (the planted
+fault's copy, tt, 0.5 uA) the same trade put the model's unity-gain frequency at 430 MHz,
+which made that figure useless as a check. The fit now holds the effective second pole
+between the bottom of the band and 1.5 times its top. On the unchanged design the bound
+moves only the ff_hot 0.5 uA fit, to a 12.4 MHz pole with a 15 MHz left-half-plane zero,
+and the bandwidth errors stay at 1.7 to 3.4% over the five corners. The faulted copy's
+unity-gain frequency then reads 20.5 to 26.9 MHz at tt, ss_cold and ff_hot, against 6.6
+to 14.1 MHz on the design. These figures come from the fit run offline on the model
+bench's open-loop data (channel_ac.dat of ``signoff sim signoff/sadmpd.toml model_loop``
+at each corner, on the design and on a copy with the fault's patch).
+
+A Miller capacitor a third of its size that the phase margin row does not catch
+-------------------------------------------------------------------------------
+
+The planted Miller fault (tests/faults/miller_third.patch) cuts the capacitor from 5.4 to
+1.8 pF in the schematic and the layout script. The architecture expected the phase margin
+row to catch it, but with the nulling resistor the loop keeps 61.4 degrees at tt and 55.8
+degrees at ff_hot (0.5 uA), above the 55 degree limit at every corner (stb bench on the
+patched copy, extracted, all five corners). The left-half-plane zero, which is set by the
+resistor and moves up with the smaller capacitor, gives back most of the margin that the
+higher crossover costs. The design is not changed to make the row catch it. The fault's
+phase margin entry stays in the configuration as a listed miss in signoff/pending, and
+its second entry, on the model's unity-gain frequency, catches it (20.5 MHz and more
+against the 18 MHz limit).
+
+The model's output referred to avss
+-----------------------------------
+
+The first model built its output as a0 times the input difference, referred to avss. To
+hold out at the 1.2 V reference it then needed 1.2 V / a0 across its inputs, so every copy
+of the yield record read 5.7 uV (tt) to 10 uV (ff_hot, lower a0) below its own fitted
+offset. The same operating point sat the first stage's tanh 1.2 V off its centre, which
+cut the small-signal gain by 1.4% and moved the bandwidth error at tt from 2.49 to 2.64%.
+The model now has an output level vo0 (1.2 V, the channel's reference) at zero input.
+Each yield copy reads its own equation within 0.08 uV at tt (``make yield``).
+
+The model's cold operating point
+--------------------------------
+
+Started from zero, Newton drives the internal node into one of the output clamp's flat
+regions on its first step and cannot get back, so an operating point of many model copies
+needed gmin stepping and, at some codes, ngspice's transient fallback. A deck of all 500
+yield copies ran past ten minutes, and a DC sweep of the code stepped through
+unconverged points. The yield bench now runs 50 copies a deck, sets a nodeset of out at
+the reference, moves the first stage's wind-up limit out of the way (it matters only in
+a transient), and solves a fresh operating point at each code. records/yield.py holds
+every reading to the copy's own equation within 1 uV, so a point left off its solution
+stops the record. A user of the model in a larger deck should give out a nodeset too.

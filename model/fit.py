@@ -9,6 +9,11 @@ from scipy.optimize import least_squares
 # the fit must follow the transistors this closely at crossover
 FIT_PHASE_DEG = 2.0
 FIT_GAIN_PCT = 5.0
+# Around crossover a far second pole and a right-half-plane zero both act as excess lag, and
+# the fit could trade one for the other until the pole runs off to infinity and the model's
+# gain stops falling above the band (design notes, the model's fit). The effective second
+# pole is therefore held between the band's bottom and 1.5 times its top.
+FP2_TOP = 1.5
 
 
 class FitError(RuntimeError):
@@ -74,7 +79,8 @@ def fit_amplifier(freq, gain, band):
     a0 is read at the lowest frequency, which must lie well below the dominant pole.
     The gain-bandwidth, second pole and zero are fitted by least squares on the log
     of the complex gain (magnitude in nepers, phase in radians) over band, whose
-    geometric centre is taken as the loop's crossover.
+    geometric centre is taken as the loop's crossover; the second pole stays between
+    the band's bottom and FP2_TOP times its top.
     """
     freq, gain = _clean(freq, gain, "open-loop gain")
     low, high = band
@@ -101,9 +107,10 @@ def fit_amplifier(freq, gain, band):
         error = weight * np.log(model(x).response(f_band) / g_band)
         return np.concatenate([error.real, error.imag])
 
-    # start from an integrator through the band's lowest point
-    start = [math.log(abs(g_band[0]) * f_band[0]), math.log(10 * high), 0.0]
-    result = least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
+    # start from an integrator through the band's lowest point, with the second pole at the band's top
+    start = [math.log(abs(g_band[0]) * f_band[0]), math.log(high), 0.0]
+    bounds = ([-np.inf, math.log(low), -np.inf], [np.inf, math.log(FP2_TOP * high), np.inf])
+    result = least_squares(residual, start, bounds=bounds, method="trf", xtol=1e-12, ftol=1e-12)
     if not result.success or not np.all(np.isfinite(result.x)):
         raise FitError(f"least squares did not converge: {result.message}")
     amplifier = model(result.x)

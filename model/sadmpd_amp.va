@@ -15,6 +15,7 @@ module sadmpd_amp(avdd, avss, inp, inn, out, trim5, trim4, trim3, trim2, trim1, 
     parameter real tz = 0;                       // effective zero as 1 / (2 pi fz) (s), negative in the right half-plane
     parameter real cin = 0.5e-12 from [0:inf);   // each input to avss (F)
     parameter real rout = 1 from (0:inf);        // output resistance (Ohm)
+    parameter real vo0 = 1.2;                    // out at zero input, above avss (V)
 
     // large signal
     parameter real voh = 0.2 from [0:inf);       // highest out below avdd (V)
@@ -55,10 +56,10 @@ module sadmpd_amp(avdd, avss, inp, inn, out, trim5, trim4, trim3, trim2, trim1, 
         I(n2, avss) <+ V(n2, avss) - V(n1, avss) - tz * ddt(V(n1, avss));
         I(n2, avss) <+ ddt(V(n2, avss)) / (2 * `M_PI * fp2);
 
-        // output limits, smooth at the knees: vo = vol + softplus(n2 - vol) - softplus(n2 - vhigh)
-        x = (V(n2, avss) - vol) / vclip;
+        // output limits, smooth at the knees: vo = vol + softplus(vo0 + n2 - vol) - softplus(vo0 + n2 - vhigh)
+        x = (vo0 + V(n2, avss) - vol) / vclip;
         vo = vol + vclip * (max(x, 0) + ln(1 + exp(-abs(x))));
-        x = (V(n2, avss) - V(avdd, avss) + voh) / vclip;
+        x = (vo0 + V(n2, avss) - V(avdd, avss) + voh) / vclip;
         vo = vo - vclip * (max(x, 0) + ln(1 + exp(-abs(x))));
         I(out, avss) <+ (V(out, avss) - vo) / rout;
     end
