@@ -104,21 +104,24 @@ benb  en_hb   avss v=0
 CODE_BIT = ("bm{bit}  mag{bit}_h  avss v=v(avdd, avss) * {level}\n"
             "bm{bit}b mag{bit}_hb avss v=v(avdd, avss) * (1 - {level})\n")
 
-MODEL_AC = """* sadmpd_amp model in the channel's place, with the kit's feedback network
-.include "{header}"
-.include "{netlist}"
-.model amp sadmpd_amp {parameters}
-
-vavdd  avdd  0 {{vdd}}
+# the channel's fixture and wire loads around the model
+MODEL_FIXTURE = """vavdd  avdd  0 {{vdd}}
 vref   refs  0 1.2
 rref   refs  ref 10k
 iph    pd    0 {iph}
-iac    pd    0 dc 0 ac 1
 cpd    pd    0 10p
 cadc   out   0 2p
 cw_pd  pd    0 60f
 cw_ref ref   0 40f
 cw_out out   0 60f
+"""
+
+MODEL_AC = """* sadmpd_amp model in the channel's place, with the kit's feedback network
+.include "{header}"
+.include "{netlist}"
+.model amp sadmpd_amp {parameters}
+{fixture}
+iac    pd    0 dc 0 ac 1
 
 namp   avdd 0 ref pd out 0 0 0 0 0 0 amp
 xfb    out  pd 0 sadmpd_fb
@@ -255,9 +258,13 @@ def model_parameters(fit, dac=None, limits=None, vdd=None):
     return values
 
 
+def model_fixture(env):
+    return MODEL_FIXTURE.format(iph=env["iph"])
+
+
 def model_bandwidth(env, parameters):
     text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    run_deck(env["folder"], "model_ac", MODEL_AC.format(parameters=text, **env))
+    run_deck(env["folder"], "model_ac", MODEL_AC.format(parameters=text, fixture=model_fixture(env), **env))
     freq, (out,) = read_columns(Path(env["folder"]) / "model_ac.dat", 1)
     return bandwidth(freq, out)
 
@@ -298,8 +305,13 @@ def main():
                         "voh_v": parameters["voh"], "vol_v": parameters["vol"]})
         figures.update({f"up{bit}_uv": weight * 1e6 for bit, weight in enumerate(dac.up)})
         figures.update({f"dn{bit}_uv": weight * 1e6 for bit, weight in enumerate(dac.down)})
+    return print_figures("model bench", figures)
+
+
+def print_figures(bench, figures):
+    """Print each figure as 'name = value'; exit code 1 when one is not finite."""
     if not all(math.isfinite(value) for value in figures.values()):
-        print(f"model bench failed: a figure is not finite: {figures}", file=sys.stderr)
+        print(f"{bench} failed: a figure is not finite: {figures}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -15,24 +15,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model_bench import (SimulationError, model_parameters, read_columns, run_deck,  # noqa: E402
-                                 signoff_env, transistor_fit)
+from benches.model_bench import (SimulationError, model_fixture, model_parameters, print_figures, read_columns,  # noqa: E402
+                                 run_deck, signoff_env, transistor_fit)
 from model.fit import FitError, crossover  # noqa: E402
 
 MODEL_LOOP = """* sadmpd_amp model loop gain, Tian's probe between out and the feedback network
 .include "{header}"
 .include "{netlist}"
 .model amp sadmpd_amp {parameters}
-
-vavdd  avdd  0 {{vdd}}
-vref   refs  0 1.2
-rref   refs  ref 10k
-iph    pd    0 {iph}
-cpd    pd    0 10p
-cadc   out   0 2p
-cw_pd  pd    0 60f
-cw_ref ref   0 40f
-cw_out out   0 60f
+{fixture}
 
 namp   avdd 0 ref pd out 0 0 0 0 0 0 amp
 vprobe out  fbo dc 0 ac 1
@@ -65,7 +56,7 @@ def main():
         fit = transistor_fit(env)
         parameters = model_parameters(fit)
         text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-        run_deck(env["folder"], "model_loop", MODEL_LOOP.format(parameters=text, **env))
+        run_deck(env["folder"], "model_loop", MODEL_LOOP.format(parameters=text, fixture=model_fixture(env), **env))
         folder = Path(env["folder"])
         freq, (out, fbo, ref, pd) = read_columns(folder / "model_loop_v.dat", 4)
         freq_i, (probe,) = read_columns(folder / "model_loop_i.dat", 1)
@@ -84,12 +75,7 @@ def main():
     figures = {"pm_deg": 180 + loop_phase, "crossover_mhz": loop_fc / 1e6, "ugf_mhz": ugf / 1e6,
                "gbw_mhz": fit["amplifier"].gbw / 1e6, "fp2_mhz": fit["amplifier"].fp2 / 1e6,
                "tz_ns": fit["amplifier"].tz * 1e9}
-    if not all(math.isfinite(value) for value in figures.values()):
-        print(f"model loop bench failed: a figure is not finite: {figures}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model loop bench", figures)
 
 
 if __name__ == "__main__":

@@ -134,7 +134,7 @@ Cases found after the first landing
 The landed channel was run outside CI: the trim bench on a second seed draw, the offset
 bench on further draws, and dc, ac, stb, range, idle and startup at seven crossings. The
 plan for the drawn core was then reviewed again. The cases below came from those runs and
-that review (L1 to L4 from the runs, M1 and M3 from the review), with the fix, the run or
+that review (L1 to L4 from the runs, M1 to M4 from the review), with the fix, the run or
 test that covers each, and its state. Figures name their run.
 
 .. list-table::
@@ -211,7 +211,10 @@ test that covers each, and its state. Figures name their run.
        ``signoff run signoff/sadmpd.toml`` (faults dac_msb_half_width_pos and _neg)
      - Fixed. The AABB copy fails the centroid test after its layout is rebuilt, and
        each half-width DAC copy fails its trim range row (CI runs). The Miller fault
-       comes with the model (pending fault_miller_third)
+       patches cells/sadmpd_out.spice and layout/core.py with ``build = "make layout"``.
+       Its copy fails model_ugf (CI run on 912991a), but keeps 55.8 deg or more of
+       phase margin at every corner, so its phase margin entry is a listed miss in
+       signoff/pending (design notes, a Miller capacitor a third of its size)
    * - M3
      - CI time after extraction, the model bench, four faults and two analog
        configurations was estimated at 1,450 to 2,000 s against the 1,800 s aim.
@@ -222,4 +225,41 @@ test that covers each, and its state. Figures name their run.
      - Within the aim. The CI job on a clean clone took 966 s on 8 cores (CI run on
        e1b26a6): the channel's sign-off 919 s in checks (330 bench runs, 6960 s of CPU,
        trim the largest at 3737 s), its two faults 26 s, sadmpd_ota 14 s with its fault
-       and sadmpd_out 8 s. The model bench and the Miller fault come with the model
+       and sadmpd_out 8 s. With the model, the 27 C fits and the Miller
+       fault the CI job on a clean clone took 1056 s (CI run on 912991a): the channel's
+       checks 1007 s (351 bench runs, the model benches 158 s of CPU) and its four faults
+       40 s
+   * - M2
+     - The model was to be fitted only at the five locked corners, all but tt at -40 or
+       105 C, while the yield record trims at 27 C on ss and ff: the ff_hot fit would give
+       an LSB near 520 uV and false failures, ss_cold near 357 uV and hidden losses. With
+       a nominal DAC table the 500-seed yield is 100% by construction.
+     - Wrong yield
+     - The CI run also fits the model at 27 C on tt, ss_cold and ff_hot (rows
+       model_bandwidth_27c and model_dac_fit), and the DAC code table is simulated only
+       there. ``make yield`` takes each corner's model from those runs and draws every
+       seed's bit weights from the spread of the step record's 20 seeds.
+     - Rows model_bandwidth_27c and model_dac_fit in CI; ``make yield``
+       (doc/records/yield_summary.csv)
+     - Fixed. The 27 C fits give an LSB of 435.0 to 437.1 uV (ff to ss) and meet
+       model_bandwidth_27c within 2.82% (CI run on 912991a). ``make yield`` on 912991a:
+       500 of 500 copies pass on each corner, worst residual 229.5 uV (ff), with bit
+       weights drawn from a spread of 1.45 to 1.50% (largest bit)
+   * - M4
+     - A model with its second pole and zero at their physical places lands 12 to 15%
+       low on closed-loop bandwidth, because the bandwidth is the Rf Cf pole lifted by
+       the loop's peaking and the lumped model misses about 15 degrees at crossover. The
+       Miller fault moves the model's bandwidth by about 1% only.
+     - Row missed, fault not caught
+     - model/fit.py fits the gain-bandwidth and the effective second pole and zero by
+       least squares on the complex open-loop gain from a third to three times the
+       crossover, read in the running channel with every load attached, with the input
+       capacitance fitted from the OTA's input current, at each photocurrent. The Miller
+       fault's model entry is aimed at the model's unity-gain frequency (row model_ugf).
+     - Row model_bandwidth at every corner and both currents in CI; tests/test_model_fit.py
+       (a three-pole response within 2 degrees at crossover, a factor of 2 and a swapped
+       pole and zero caught, garbled input fails); fault miller_third_model_ugf
+     - Fixed. model_bandwidth is met within 1.65 to 3.27% at every corner and both
+       currents (CI run on 912991a), and the Miller copy's model unity-gain frequency
+       reads 16.8 to 31.3 MHz against the 18 MHz limit, so that entry catches it. The
+       hand-placed model of the review's estimate was not built

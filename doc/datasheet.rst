@@ -1,0 +1,381 @@
+sadmpd datasheet
+================
+
+sadmpd is a monitor-photodiode transimpedance channel for SG13G2 optical-link
+transceivers. The photodiode's cathode sits on pd, and its current leaves the channel
+through a 20 kOhm rppd feedback resistor with a 4.9 pF cap_cmim across it, so out rests at
+the 1.2 V reference with no light and rises by 20 mV per microampere, to 2.2 V at 50 uA.
+The amplifier is a symmetric cascode OTA with a PMOS input pair followed by a class-A PMOS
+output stage with Miller compensation. Its input offset, about 1.1 mV sigma, is cancelled
+by a 6-bit sign-magnitude current DAC in the OTA's mirrors, set once by a production trim
+to 250 uV or less. The channel runs from a 3.0 to 3.6 V supply over -40 to 105 C, and its
+enable and trim pins are 1.2 V logic. The OTA and the output stage are drawn; the bias,
+feedback network, DAC and level shifters are placed as schematics until the top level is
+drawn.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - avdd, avss
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the pin receivers
+   * - ibias
+     - in
+     - 10 uA
+     - bias current into the pin, which sits about 2.1 V above avss
+   * - ref
+     - in
+     - 1.2 V
+     - reference, from a source of up to 10 kOhm
+   * - pd
+     - in
+     - about 1.2 V
+     - photodiode cathode, 0 to 50 uA out of the pin
+   * - out
+     - out
+     - 1.2 to 2.2 V
+     - ref + 20 kOhm x Iph, into a 2 pF ADC input
+   * - en
+     - in
+     - dvdd logic
+     - high runs the channel, low powers it down with out at avss
+   * - trim5
+     - in
+     - dvdd logic
+     - sign of the trim code: high lowers out
+   * - trim[4:0]
+     - in
+     - dvdd logic
+     - magnitude of the trim code, about 436 uV a step at the input
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Range
+     - Note
+   * - avdd
+     - 3.0 to 3.6 V
+     - 3.3 V typical
+   * - dvdd
+     - 1.08 to 1.32 V
+     - either supply may come up first
+   * - Temperature
+     - -40 to 105 C
+     - trim at 27 C
+   * - Photocurrent
+     - 0.5 to 50 uA
+     - out of pd
+   * - Photodiode capacitance on pd
+     - 10 pF
+     - the loop is designed with 11 pF at pd in all
+   * - Load on out
+     - 2 pF
+     - ADC input
+   * - ibias
+     - 10 uA
+     - from a PMOS mirror on avdd, as the chip's bias block gives it
+
+Electrical characteristics
+--------------------------
+
+Each figure is the least, typical (tt) and largest value over the five corners (tt at
+3.3 V and 27 C, ss and ff at 3.0 and 3.6 V, -40 and 105 C) and, where the row has them,
+over both photocurrents. Three views are given:
+
+- Schematic: every block from its SPICE netlist, ``make schematic-rows``
+  (doc/records/schematic_rows.csv, commit a04e6f93b8f4).
+- Extracted: sadmpd_ota and sadmpd_out from the netlists that signoff extracts from
+  their layout, the other blocks from their schematics. CI run ``signoff run
+  signoff/sadmpd.toml`` on commit 912991a.
+- Model: the Verilog-A model fitted to the extracted blocks at each corner in the same CI
+  run (model and model_loop benches), and the 500-seed trim record of ``make yield``
+  (doc/records/yield_summary.csv).
+
+Mismatch rows use fixed seeds: 40 a corner for the offset, 20 at 27 C on tt, ss and ff
+for the trim. A dash means that the view does not give the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 21 21 22
+
+   * - Parameter
+     - Limit
+     - Schematic min / typ / max
+     - Extracted min / typ / max
+     - Model min / typ / max
+   * - Transimpedance
+     - 17.5 to 22.5 kOhm (19.8 to 20.2 at tt)
+     - 17.85 / 20.007 / 22.34 kOhm
+     - 17.85 / 20.007 / 22.34 kOhm
+     - same feedback network
+   * - Transfer INL, 0.5 to 50 uA
+     - 0.05% max
+     - 0.000059 / 0.000060 / 0.000089%
+     - 0.000059 / 0.000060 / 0.000089%
+     - \-
+   * - Closed-loop -3 dB bandwidth
+     - 1 MHz min
+     - 1.49 / 1.89 / 2.45 MHz
+     - 1.48 / 1.88 / 2.43 MHz
+     - 1.45 / 1.83 / 2.35 MHz
+   * - Loop phase margin
+     - 55 deg min
+     - 63.7 / 75.1 / 86.9 deg
+     - 64.5 / 75.9 / 87.9 deg
+     - 64.7 / 75.2 / 85.4 deg (0.5 uA)
+   * - Model bandwidth against transistors
+     - 15% max
+     - \-
+     - \-
+     - 1.65 / 2.46 / 3.27%
+   * - Untrimmed offset sigma
+     - 2.5 mV max
+     - 1.65 / 1.80 / 1.95 mV
+     - 1.03 / 1.10 / 1.16 mV
+     - drawn from the extracted 27 C readings
+   * - Trim range each way
+     - 10 mV min
+     - 11.21 / 13.52 / 16.50 mV
+     - 11.21 / 13.52 / 16.50 mV
+     - 13.45 / 13.49 / 13.53 mV (27 C, tt, ss, ff)
+   * - Offset after trim at 27 C
+     - 250 uV max
+     - 11.2 / 94.5 (mean, tt) / 213.9 uV
+     - 2.0 / 101.4 (mean, tt) / 204.2 uV
+     - 500 of 500 copies a corner, worst 229.5 uV (ff)
+   * - Supply current at zero photocurrent, tt
+     - 250 uA max
+     - 187.8 uA
+     - 187.8 uA
+     - \-
+   * - Start-up to 2 mV of final
+     - 20 us max
+     - 2.28 / 2.35 / 2.49 us
+     - 2.28 / 2.36 / 2.49 us
+     - \-
+   * - Power-down current (en low, 50 uA light)
+     - 1 uA max
+     - 0.016 / 0.032 / 0.059 uA
+     - 0.016 / 0.032 / 0.058 uA
+     - \-
+   * - Offset drift after a 27 C trim, tt, 20 seeds (stretch)
+     - 1 mV max
+     - 0.12 / 0.28 (mean) / 0.83 mV
+     - 0.01 / 0.17 (mean) / 0.51 mV
+     - \-
+   * - Settling of a 5 to 50 uA step to 0.1% (stretch)
+     - 2 us max
+     - 0.61 / 0.64 / 0.81 us
+     - 0.51 / 0.65 / 0.81 us
+     - \-
+
+The schematic and extracted columns draw their mismatch in a different order from the
+same seeds, so their offset figures differ by more than the netlists do (design notes,
+untrimmed sigma below its prediction once the OTA was extracted).
+
+Typical curves
+--------------
+
+Every plot is drawn by ``make plots`` (doc/plots.py) from the CI run's folders and the
+records named under it, and its footer names its source.
+
+.. image:: img/transfer_inl.png
+
+Transfer and INL at the five corners (dc bench, extracted).
+
+.. image:: img/closed_loop.png
+
+Closed-loop transimpedance at 0.5 and 50 uA, tt thick and the other corners thin (ac
+bench, extracted).
+
+.. image:: img/loop_gain.png
+
+Loop gain and phase at tt, broken at out by Tian's probe (stb bench, extracted).
+
+.. image:: img/offset_histogram.png
+
+Untrimmed offset of 40 seeds at tt against the sizing script's prediction for the drawn
+OTA (offset bench, extracted).
+
+.. image:: img/trim_residual.png
+
+Offset left after the production trim: 20 seeds on each of tt, ss_cold and ff_hot at
+27 C on the transistors (trim bench, extracted), and 500 model copies a corner
+(``make yield``).
+
+.. image:: img/dac_transfer_dnl.png
+
+Offset against trim code and the DNL of each step, 20 seeds at 27 C on tt, ss_cold and
+ff_hot (``make dac-steps``, extracted).
+
+.. image:: img/drift.png
+
+Offset drift over temperature after a 27 C trim, 20 seeds at tt (drift and trim benches,
+extracted). The drift bench reports the ends of its sweep, so each seed is drawn through
+-40, 27 and 105 C only.
+
+.. image:: img/layout_sadmpd_ota.png
+
+.. image:: img/layout_sadmpd_out.png
+
+The drawn OTA (left: common-centroid input pair in its own well, interdigitated
+mirrors) and output stage (right: 60 um by 60 um Miller capacitor with its nulling
+resistor), from ``make layout-png``.
+
+Power-up and power-down
+-----------------------
+
+The channel is off, with out pulled to avss and only leakage drawn, whenever en is low
+or dvdd is absent. This holds in either supply order, because a dvdd-valid detector in
+the avdd domain keeps the internal enable low until every level shifter has resolved.
+Power-up is therefore:
+
+1. Bring up avdd and dvdd in either order, with ibias and ref present.
+2. Drive trim[5:0] with the part's stored code.
+3. Raise en. out reaches ref + 20 kOhm x Iph within 2.5 us at every corner (startup
+   bench, 5 uA).
+
+With en low the macro draws under 0.06 uA from avdd even with 50 uA of light, and the
+same holds with avdd up and dvdd lost. The trim code is read continuously from the pins,
+so it must stay static while en is high: a change moves out at once.
+
+Production trim
+---------------
+
+The tester trims each part once at 27 C, with the photodiode dark (zero photocurrent)
+and ref at 1.2 V. ``trim.trim(read)`` in trim/ runs the search. ``read(code)`` applies a
+signed code from -31 to +31 (trim5 high for a negative code, trim[4:0] the magnitude),
+waits for out to settle (the trim bench waits 4 us after each code on the transistors), and returns out - ref in volts. The procedure
+reads code 0, then sets the magnitude bits from the top, keeping each bit while the
+reading has not crossed zero, and finally compares the last code with the next one on
+the other side of zero and keeps the nearer. A part passes when the kept residual is
+250 uV or less. A reading that is missing, not a number or not finite raises
+``TrimError``, and the part gets no code.
+
+For example, a part that reads +1.520 mV at code 0 (436 uV a step) takes six readings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - out - ref
+     - Decision
+   * - 0
+     - +1.520 mV
+     - positive, so search the negative codes
+   * - -16
+     - -5.456 mV
+     - crossed, drop bit 4
+   * - -8
+     - -1.968 mV
+     - crossed, drop bit 3
+   * - -4
+     - -0.224 mV
+     - crossed, drop bit 2
+   * - -2
+     - +0.648 mV
+     - keep bit 1
+   * - -3
+     - +0.212 mV
+     - keep bit 0
+
+Codes -3 (+212 uV) and -4 (-224 uV) straddle zero, so -3 is kept and the part passes.
+The tester stores -3 and drives it on trim[5:0] (trim5 high, trim[4:0] = 00011) at
+every power-up.
+
+.. code-block:: python
+
+   from trim import trim
+
+   result = trim(lambda code: tester.apply_code_and_read(code))
+   if result.passed:
+       tester.store_code(result.code)
+   else:
+       tester.reject(result.reason)
+
+The 500-seed record (``make yield``) trims the model with this procedure at 27 C on tt,
+ss and ff, with offsets drawn from the CI run's untrimmed sigma and DAC bit weights
+drawn from the step record's spread. All 500 copies passed on each corner, with a residual sigma of 121 to 128 uV and a worst residual of 221.4, 228.0 and 229.5 uV on tt, ss and ff (``make yield`` on 912991a, doc/records/yield_summary.csv). The effective second pole and zero sit close together at tt; this is the fit's way of matching the phase at crossover, and the pair moves from corner to corner.
+
+Behavioural model
+-----------------
+
+model/sadmpd_amp.va is a Verilog-A model of the OTA and output stage as one two-stage
+amplifier, with the trim DAC, compiled by OpenVAF (``make model``). It is continuous-time
+only. The feedback network is not in the model: place cells/sadmpd_fb.spice between out
+and inn, as the channel does. The model's equations are
+
+.. code-block:: text
+
+   vd  = v(inp) - v(inn) + vos + vdac(code)
+   n1  = vsat tanh(a0 vd / vsat) / (1 + s / (2 pi fp1))
+   n2  = n1 (1 + s tz) / (1 + s / (2 pi fp2))
+   out = vo0 + n2, held between vol and avdd - voh with knees of width vclip
+   i(inp), i(inn) = s cin v(input)
+
+with vdac(code) the sum of the set magnitude bits' weights, up0 to up4 for a positive
+code and minus dn0 to dn4 for a negative one. Its parameters come from block simulations
+at the same corner. The gain-bandwidth, second pole and zero are fitted by least squares
+on the amplifier's complex open-loop response from a third to three times the loop's
+crossover, in the channel with all its loads, at each photocurrent; they are effective
+values that reproduce the phase at crossover, not the physical poles. The DAC weights and
+the output limits come from the channel's own code table at 27 C.
+
+.. list-table:: Model parameters fitted at tt, 27 C, 0.5 uA (CI run on commit 912991a)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - a0
+     - 106.5 dB (2.12e5)
+     - DC gain
+   * - fp1
+     - 39.35 Hz (gain-bandwidth 8.33 MHz)
+     - dominant pole
+   * - fp2
+     - 4.447 MHz
+     - effective second pole
+   * - tz
+     - 40.37 ns (left-half-plane zero at 3.94 MHz)
+     - effective zero as 1 / (2 pi fz), negative in the right half-plane
+   * - cin
+     - 0.260 pF
+     - each input to avss
+   * - vo0
+     - 1.2 V
+     - out at zero input
+   * - voh, vol
+     - 16.2 mV, 86.0 mV
+     - output limits below avdd and above avss
+   * - vos
+     - 7.84 uV
+     - offset at code 0, out - ref
+   * - up0 to up4
+     - 431.97, 867.84, 1739.9, 3483.9, 6968.9 uV
+     - bit weights, positive codes
+   * - dn0 to dn4
+     - 431.76, 867.62, 1739.4, 3481.9, 6965.4 uV
+     - bit weights, negative codes
+
+Started from zero, a deck of the model can meet a flat region of its output clamp on
+Newton's first step, so give out a nodeset near its working point (design notes, the
+model's cold operating point).

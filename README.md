@@ -21,8 +21,8 @@ logic.
 
 ## Results
 
-Each row is given twice. The extracted column comes from the CI run `signoff run
-signoff/sadmpd.toml` on commit e1b26a6 (its report is build/signoff/sadmpd/report.json, and
+Each row is given in three views. The extracted column comes from the CI run `signoff run
+signoff/sadmpd.toml` on commit 912991a (its report is build/signoff/sadmpd/report.json, and
 each run's log lies beside it). There sadmpd_ota and sadmpd_out are simulated from the
 netlists that signoff extracts from their drawn layouts, with wiring capacitance and no
 wiring resistance (the configuration keeps signoff's default, parasitics "c"), while
@@ -31,24 +31,28 @@ schematics. signoff's own table and values file label these figures "schematic";
 cells.spice of each run folder holds the two extracted subcircuits. The schematic
 column comes from `make schematic-rows` (doc/records/schematic_rows.csv), the same
 configuration run with `--schematic` on commit a04e6f93b8f4, whose trim tester still solved
-with KLU (the tester has solved with Sparse since; design notes). Worst means worst over the five corners and, where a
+with KLU (the tester has solved with Sparse since; design notes). The model column comes
+from the Verilog-A model fitted to the extracted blocks at each corner in the same CI run
+(model and model_loop benches), and for the trim from the 500-seed record of `make yield`
+(doc/records/yield_summary.csv). Worst means worst over the five corners and, where a
 row has them, both photocurrents (0.5 and 50 uA). Mismatch rows use fixed seeds.
 
-| Row | Limit | Schematic | Extracted | Bench |
-|---|---|---|---|---|
-| Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | 20.007 kOhm | dc |
-| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | dc |
-| Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% (ff_hot) | 0.00009% (ff_hot) | dc |
-| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.48 MHz (ss_hot) | ac |
-| Phase margin | 55 deg, extracted | 63.7 deg (ff_hot) | 64.5 deg (ff_hot) | stb |
-| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.03 mV (ss_cold) to 1.16 mV (ff_hot) | offset |
-| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 0.814 (tt) | offset |
-| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.21 mV (ff_cold), 13.52 mV at tt | range |
-| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 204.2 uV (ff at 27 C) | trim |
-| Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 187.8 uA | idle |
-| Start-up to 2 mV of final | 20 us | 2.49 us (ff_hot) | 2.49 us (ff_hot) | startup |
-| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.83 mV (tt) | 0.51 mV (tt) | drift |
-| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us (ss_hot) | 0.81 us (ss_hot) | settle |
+| Row | Limit | Schematic | Extracted | Model | Bench |
+|---|---|---|---|---|---|
+| Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | 20.007 kOhm | - | dc |
+| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | - | dc |
+| Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% (ff_hot) | 0.00009% (ff_hot) | - | dc |
+| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.48 MHz (ss_hot) | 1.45 MHz (ss_hot) | ac; model |
+| Phase margin | 55 deg, extracted | 63.7 deg (ff_hot) | 64.5 deg (ff_hot) | 64.7 deg (ff_hot) at 0.5 uA | stb; model_loop |
+| Model against transistors, closed-loop bandwidth | 15% | - | - | 3.27% (ff_cold) | model |
+| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.03 mV (ss_cold) to 1.16 mV (ff_hot) | - | offset |
+| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 0.814 (tt) | - | offset |
+| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.21 mV (ff_cold), 13.52 mV at tt | 13.45 mV (ff) at 27 C | range; model |
+| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 204.2 uV (ff at 27 C) | 229.5 uV (ff), 500 of 500 copies a corner | trim; make yield |
+| Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 187.8 uA | - | idle |
+| Start-up to 2 mV of final | 20 us | 2.49 us (ff_hot) | 2.49 us (ff_hot) | - | startup |
+| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.83 mV (tt) | 0.51 mV (tt) | - | drift |
+| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us (ss_hot) | 0.81 us (ss_hot) | - | settle |
 
 Measured over predicted sigma divides by the prediction for the netlist that ran: the
 schematic's in the schematic column, the drawn OTA's (one instance a finger, as extracted) in
@@ -64,6 +68,15 @@ each. The dvdd-valid detector lets the channel run only after every code latch h
 resolved: ok rises at least 140 mV of dvdd after the last latch (limit 50 mV), at 0.935 V
 of dvdd at most (limit 1.0 V, below the lowest dvdd of 1.08 V), and falls again within 1 us
 of dvdd being lost (lvl_order bench, both supply orders, schematic: sadmpd_lvl is not drawn).
+
+The model has rows of its own (model and model_loop benches, CI run on 912991a). Its loop
+keeps 64.7 deg (ff_hot) to 85.4 deg (ss_cold) of phase margin at 0.5 uA (model_phase_margin, at least 55 deg;
+the transistors' stb gives 64.5 to 84.6 deg there), and its amplifier's unity-gain frequency in
+its loads is 6.57 MHz (ss_hot) to 12.69 MHz (ff_cold) (model_ugf, 4 to 18 MHz, a factor of two about the loop
+budget's 8 MHz). Fitted again at 27 C on tt, ss_cold and ff_hot, where the yield record
+trims, its bandwidth lies within 2.82% (ff_hot) of the transistors' (model_bandwidth_27c,
+15%), and the channel's code table lies within 0.060 LSB (ff_hot) of the model's bit-weight sum
+(model_dac_fit, 0.25 LSB).
 
 The trim step referred to the input is 436 uV at tt (range bench, the mean of the 62
 steps). Rows and parts that are not done yet are listed with their reasons in
@@ -106,8 +119,9 @@ well tie, and the spacing beside wide metal), and CI runs it.
 ## Records
 
 Runs that CI does not make, each by one make target, recorded with the command, date,
-netlists and commit in the first line of each file under doc/records/. All but the last
-simulate sadmpd_ota and sadmpd_out from their extracted layouts. The DAC steps and the
+netlists and commit in the first line of each file under doc/records/. All but the
+schematic rows simulate sadmpd_ota and sadmpd_out from their extracted layouts, and the
+yield record runs the model fitted to them. The DAC steps and the
 crossings were recorded while the pending list had uncommitted edits, which no bench reads,
 so their first lines mark the commit as changed.
 
@@ -117,6 +131,7 @@ so their first lines mark the commit as changed.
 | `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff | 60 of 60 runs; largest step error 0.184, 0.182 and 0.188 LSB on tt, ss and ff, DNL -0.160 to +0.188 LSB, LSB 435.8 to 437.9 uV |
 | `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb and settle at the seven crossings | no stops; bandwidth 1.53 MHz and phase margin 63.3 deg at worst, transimpedance 17.85 to 21.80 kOhm, trim range 11.20 mV, trimmed residual 205.7 uV, start-up 2.46 us at worst; untrimmed sigma 1.02 to 1.15 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
 | `make schematic-rows` | every row of the channel with --schematic | the schematic column above |
+| `make yield` | 500 model copies a corner at 27 C on tt, ss and ff, offsets drawn from the CI run's untrimmed sigma and DAC bit weights from the step record's spread, each trimmed with trim/ | 500 of 500 copies trimmed within 250 uV on each corner; residual sigma 120.6, 125.5 and 128.2 uV, worst 221.4, 228.0 and 229.5 uV on tt, ss and ff (doc/records/yield_summary.csv, histogram and failures beside it) |
 
 ## Pins
 
@@ -191,8 +206,9 @@ The project needs these tools, which it does not install:
 - ngspice 45 with its shared library (libngspice), and the IHP SG13G2 kit under
   `$PDK_ROOT/ihp-sg13g2`.
 - KLayout (the `klayout` command), which draws the two blocks with the kit's PCells.
+- OpenVAF (the `openvaf` command), which compiles the Verilog-A model for ngspice.
 - Python 3.11 and make. The Python packages (numpy, scipy, pytest and the klayout
-  module) are installed by the make targets.
+  module, and matplotlib for `make plots`) are installed by the make targets.
 
 Two commands do everything on a fresh machine:
 
@@ -213,11 +229,38 @@ corner runs with `signoff sim signoff/sadmpd.toml BENCH --corner tt`.
 | `make layout-png` | the same, and writes the pictures in doc/img |
 | `make rules` | LU.b and wide-metal spacing on both GDS |
 | `make margins` | each device's smallest VDS - VDSAT over the corners on the schematic, series stacks judged as one device |
+| `make model` | compiles model/sadmpd_amp.va into build/model/sadmpd_amp.osdi |
+| `make plots` | the datasheet's plots in doc/img, from the last `make signoff` run and the records |
 | `make netlists` | writes cells/sadmpd_trim.spice from cells/make_trim.py |
 | `make cases` | writes the generated test inputs in tests/cases |
-| `make powerup-seed2`, `make dac-steps`, `make crossings`, `make schematic-rows` | the records above |
+| `make powerup-seed2`, `make dac-steps`, `make crossings`, `make schematic-rows`, `make yield` | the records above (`make yield` reads the folders of the last `make signoff` run) |
+
+## Model
+
+model/sadmpd_amp.va models the OTA and the output stage as one two-stage amplifier with the
+trim DAC (DC gain, dominant pole, an effective second pole and zero, input capacitance,
+output limits, offset and offset against code). The model bench fits it at the run's
+corner from the channel's own open-loop response, read in the running loop with every load
+attached, and from the channel's code table at 27 C. It then closes the model's loop with
+cells/sadmpd_fb.spice and compares the closed-loop bandwidth with the transistors'. The
+datasheet gives its equations and fitted parameters.
+
+## Planted faults
+
+Each fault is a patch under tests/faults/, applied by signoff to a copy of the project,
+whose first lines say that it is a deliberate test bug.
+
+| Fault | Patch | Must fail | Result (CI run on 912991a) |
+|---|---|---|---|
+| Input pair placed AABB | layout/core.py, rebuilt by make layout | tests/test_centroid.py | caught |
+| DAC MSB segments at half width | cells/make_trim.py and cells/sadmpd_trim.spice | trim_range_pos, trim_range_neg | caught |
+| Miller capacitor a third of its size | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | model_ugf | caught (unity-gain frequency 16.8 to 31.3 MHz, four of five corners over 18 MHz) |
+| the same | the same | phase_margin | missed, listed in signoff/pending: the copy keeps 55.8 deg at ff_hot (design notes) |
 
 ## Documents
+
+- doc/datasheet.rst: pins, operating conditions, electrical characteristics in the three
+  views, the main curves, power-up and the production trim.
 
 - doc/design_review.rst: the faults found in the plan and after the first landing,
   their fixes and the runs that cover them.
