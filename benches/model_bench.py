@@ -20,8 +20,11 @@ BAD_LOG = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\
 TRIM_C = 27
 # the code table runs at zero photocurrent, so one of the 27 C runs makes it: the 0.5 uA one
 TABLE_IPH = 5e-7
-# pd carries the photodiode's 10 pF and its wire load besides the OTA's input
-PD_F = 10e-12 + 60e-15
+# the fixture's photodiode on pd
+PHOTODIODE_F = 10e-12
+# top-level wire loads that the model's decks place, as estimated in cells/sadmpd.spice
+WIRE_NETS = ("pd", "ref", "out")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 # the fit runs from a third to three times the loop's crossover
 BAND = 3.0
 # the channel's reference, where the model's output sits at zero input
@@ -104,17 +107,14 @@ benb  en_hb   avss v=0
 CODE_BIT = ("bm{bit}  mag{bit}_h  avss v=v(avdd, avss) * {level}\n"
             "bm{bit}b mag{bit}_hb avss v=v(avdd, avss) * (1 - {level})\n")
 
-# the channel's fixture and wire loads around the model
+# the channel's fixture around the model, and the top level's wire loads
 MODEL_FIXTURE = """vavdd  avdd  0 {{vdd}}
 vref   refs  0 1.2
 rref   refs  ref 10k
 iph    pd    0 {iph}
 cpd    pd    0 10p
 cadc   out   0 2p
-cw_pd  pd    0 60f
-cw_ref ref   0 40f
-cw_out out   0 60f
-"""
+{wires}"""
 
 MODEL_AC = """* sadmpd_amp model in the channel's place, with the kit's feedback network
 .include "{header}"
@@ -191,7 +191,7 @@ def transistor_fit(env):
     omega = 2j * np.pi * freq
     feedback = -1 / fb_source
     cin = input_capacitance(freq, ota_in / pd, (1e5, 1e7))
-    pd_impedance = 1 / (omega * (PD_F + cin))
+    pd_impedance = 1 / (omega * (PHOTODIODE_F + wire_loads()["pd"] + cin))
     loop = gain * pd_impedance / (pd_impedance + feedback)
     fc = crossover(freq, loop)
     fit = fit_amplifier(freq, gain, (fc / BAND, fc * BAND))
@@ -258,8 +258,25 @@ def model_parameters(fit, dac=None, limits=None, vdd=None):
     return values
 
 
+def wire_loads():
+    """The estimated wire capacitance on pd, ref and out, in farads, from cells/sadmpd.spice."""
+    loads = {}
+    for line in (ROOT / "cells/sadmpd.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == f"cw_{words[1]}" and words[1] in WIRE_NETS and words[2] == "avss":
+            value = words[3].lower()
+            try:
+                loads[words[1]] = float(value[:-1]) * SUFFIX[value[-1]] if value[-1] in SUFFIX else float(value)
+            except ValueError:
+                raise SimulationError(f"cells/sadmpd.spice: wire load '{line}' is not a capacitance") from None
+    if sorted(loads) != sorted(WIRE_NETS):
+        raise SimulationError(f"cells/sadmpd.spice holds wire loads on {sorted(loads)}, not on {list(WIRE_NETS)}")
+    return loads
+
+
 def model_fixture(env):
-    return MODEL_FIXTURE.format(iph=env["iph"])
+    wires = "".join(f"cw_{net} {net} 0 {farads:.6g}\n" for net, farads in wire_loads().items())
+    return MODEL_FIXTURE.format(iph=env["iph"], wires=wires)
 
 
 def model_bandwidth(env, parameters):

@@ -43,9 +43,9 @@ rref   refs  ref 10k
 .endc
 .end
 """
-# Each copy follows with out on its own inverting input. The fitted offset is the
-# channel's code-0 reading, which already holds the feedback network's DC share, so the
-# network is left out here to avoid counting it twice (5 to 10 uV of rppd leakage).
+# Each copy follows with out on its own inverting input. At zero photocurrent the
+# feedback network only ties out to inn, and the fitted offset is the channel's code-0
+# reading, which already holds whatever the network adds at DC.
 COPY = "namp{k} avdd 0 ref out{k} out{k} t5 t4 t3 t2 t1 t0 amp{k}"
 READING = re.compile(r"^v\(out(\d+)\)-v\(ref\)\s*=\s*(\S+)$")
 

@@ -194,8 +194,8 @@ untrimmed sigma below its prediction once the OTA was extracted).
 Typical curves
 --------------
 
-Every plot is drawn by ``make plots`` (doc/plots.py) from the CI run's folders and the
-records named under it, and its footer names its source.
+Every plot is drawn by ``make plots`` (doc/plots.py) from the folders of the CI run on
+912991a and the records named under it, and its footer names its source.
 
 .. image:: img/transfer_inl.png
 

@@ -260,8 +260,9 @@ patched copy, extracted, all five corners). The left-half-plane zero, which is s
 resistor and moves up with the smaller capacitor, gives back most of the margin that the
 higher crossover costs. The design is not changed to make the row catch it. The fault's
 phase margin entry stays in the configuration as a listed miss in signoff/pending, and
-its second entry, on the model's unity-gain frequency, catches it (20.5 MHz and more
-against the 18 MHz limit).
+its second entry, on the model's unity-gain frequency, catches it: 16.8 to 31.3 MHz over
+the five corners, four of them above the 18 MHz limit (fault miller_third_model_ugf, CI run
+on 912991a).
 
 The model's output referred to avss
 -----------------------------------
@@ -285,4 +286,10 @@ unconverged points. The yield bench now runs 50 copies a deck, sets a nodeset of
 the reference, moves the first stage's wind-up limit out of the way (it matters only in
 a transient), and solves a fresh operating point at each code. records/yield.py holds
 every reading to the copy's own equation within 1 uV, so a point left off its solution
-stops the record. A user of the model in a larger deck should give out a nodeset too.
+stops the record.
+
+The first yield deck also decoded the code into trim pin levels with floor() in
+behavioural sources. The magnitude node settled a hair below the whole number, so at
+code 1 bit 0 read 0 and every copy sat at its code-0 offset. The yield bench now sets
+the six pins from plain sources at each code, and the model bench's code table, which
+keeps its behavioural sources for the DC sweep, reads each bit a quarter code up. A user of the model in a larger deck should give out a nodeset too.

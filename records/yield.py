@@ -24,7 +24,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.model_bench import REF_V, ROUT_OHM  # noqa: E402
 from model.fit import FitError, fit_dac  # noqa: E402
+from records.dac_steps import code_column  # noqa: E402
 from records.runs import ROOT, figures, log_text, signoff_sim, stop_message, title, write  # noqa: E402
 from trim import LIMIT_V, TrimError, trim  # noqa: E402
 
@@ -74,7 +76,7 @@ def fitted_model(corner):
     if not all(math.isfinite(found[name]) for name in MODEL_NAMES):
         raise RecordError(f"{folders[0]}: a parameter is not finite")
     parameters = {"a0": 10 ** (found["a0_db"] / 20), "fp1": found["fp1_hz"], "fp2": found["fp2_mhz"] * 1e6,
-                  "tz": found["tz_ns"] * 1e-9, "cin": found["cin_pf"] * 1e-12, "rout": 1.0, "vo0": 1.2,
+                  "tz": found["tz_ns"] * 1e-9, "cin": found["cin_pf"] * 1e-12, "rout": ROUT_OHM, "vo0": REF_V,
                   "vos": found["vos_uv"] * 1e-6, "voh": found["voh_v"], "vol": found["vol_v"]}
     parameters.update({f"{side}{bit}": found[f"{side}{bit}_uv"] * 1e-6 for side in ("up", "dn") for bit in range(5)})
     return parameters, found["lsb_uv"], folders[0]
@@ -103,7 +105,7 @@ def step_spread(corner):
     for row in rows:
         table = {}
         for code in range(-31, 32):
-            column = f"{'m' if code < 0 else 'p'}{abs(code):02d}_uv"
+            column = code_column(code)
             try:
                 table[code] = float(row[column]) * 1e-6
             except (KeyError, ValueError):
