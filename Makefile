@@ -23,12 +23,15 @@ build/sizing/gmid_pmos_ff_105.csv: sizing/tables.py
 size: tables
 	$(PYTHON) sizing/size.py
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temp
+# folder, so two layouts built at once (the planted faults' copies) raced on them. Each
+# build gets a temp folder of its own.
 layout:
-	$(KLAYOUT) -zz -r layout/core.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # doc/img pictures, written only here so that a build leaves the tree clean
 layout-png:
-	$(KLAYOUT) -zz -rd png=1 -r layout/core.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -rd png=1 -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # the Verilog-A model of the amplifier and DAC
 model: build/model/sadmpd_amp.osdi

@@ -293,3 +293,15 @@ behavioural sources. The magnitude node settled a hair below the whole number, s
 code 1 bit 0 read 0 and every copy sat at its code-0 offset. The yield bench now sets
 the six pins from plain sources at each code, and the model bench's code table, which
 keeps its behavioural sources for the DC sweep, reads each bit a quarter code up. A user of the model in a larger deck should give out a nodeset too.
+
+Two fault copies that drew their layouts at once
+------------------------------------------------
+
+Both Miller fault entries rebuild their copy's layout with ``make layout``, and signoff
+runs them side by side. In one CI run (on 381b65f) one build stopped with "No such file
+or directory: /tmp/via_stack_code_pre.py" and the fault counted as not caught. The kit's
+PCell library writes each preprocessed module to the temp folder under a fixed name and
+deletes it after loading, so two KLayout processes starting together removed each other's
+file. The two CI runs before it passed by timing alone. The layout targets now give each
+KLayout run a temp folder of its own (TMPDIR from mktemp), and three builds started
+together all finished.
