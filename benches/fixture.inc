@@ -1,4 +1,4 @@
-* sadmpd fixture: bias, reference, photodiode, ADC load and the channel
+* sadmpd fixture: bias, reference, photodiode and ADC load
 * the chip's bias block
 .include biasfix.inc
 vref   refs  0 1.2
@@ -6,5 +6,3 @@ rref   refs  ref 10k
 iph    pd    0 {iph}
 cpd    pd    0 10p
 cadc   out   0 2p
-
-xdut avdd 0 dvdd ibias ref pd out en trim5 trim4 trim3 trim2 trim1 trim0 sadmpd

@@ -1,6 +1,6 @@
 * sadmpd idle: supply currents while running and in power-down
 .include ../cells/sadmpd.spice
-.param vddd=1.2
+.param vddd=1.2 gain=0
 
 * dvdd, then avdd, from zero with real ramps
 vavdd  avdd  0 pwl(0 0 2u 0 4u {vdd})
@@ -19,12 +19,14 @@ rref   refs  ref 10k
 cpd    pd    0 10p
 cadc   out   0 2p
 
-xdut avdd 0 dvdd ibias ref pd out en trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
+xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
 
 * en high at 5 us and low again at 20 us, code 0
 ven    ens   0 pwl(0 0 5u 0 5.001u {vddd} 20u {vddd} 20.001u 0)
 ren    ens   en 1k
 vtrim  tlow  0 0
+vgain  gs    0 pwl(0 0 1u {gain*vddd})
+rgain  gs    gain 1k
 rt5    tlow  trim5 1k
 rt4    tlow  trim4 1k
 rt3    tlow  trim3 1k

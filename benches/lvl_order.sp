@@ -11,9 +11,9 @@ vdvdda dvdda 0 pwl(0 0 5u {vddd} 8u {vddd} 9u 0)
 vavddb avddb 0 pwl(0 0 1u {vdd})
 vdvddb dvddb 0 pwl(0 0 2u 0 52u {vddd})
 
-* en and trim5, trim3, trim1 high (their latches resolve on x), trim4, trim2, trim0 low (on xb)
-xa avdda 0 dvdda dvdda dvdda 0 dvdda 0 dvdda 0 ena enba sa sba m4a m3a m2a m1a m0a m4ba m3ba m2ba m1ba m0ba sadmpd_lvl
-xb avddb 0 dvddb dvddb dvddb 0 dvddb 0 dvddb 0 enb enbb sb sbb m4b m3b m2b m1b m0b m4bb m3bb m2bb m1bb m0bb sadmpd_lvl
+* en and trim5, trim3, trim1 high (their latches resolve on x), gain, trim4, trim2, trim0 low (on xb)
+xa avdda 0 dvdda dvdda 0 dvdda 0 dvdda 0 dvdda 0 ena enba ga gba sa sba m4a m3a m2a m1a m0a m4ba m3ba m2ba m1ba m0ba sadmpd_lvl
+xb avddb 0 dvddb dvddb 0 dvddb 0 dvddb 0 dvddb 0 enb enbb gb gbb sb sbb m4b m3b m2b m1b m0b m4bb m3bb m2bb m1bb m0bb sadmpd_lvl
 
 * the gates that the outputs drive in the channel, about 10 fF each
 .subckt lvlload y
@@ -78,6 +78,16 @@ let d_xa = v(xa.xs1.xb)-v(xa.xs1.x)
 meas tran tr_a when d_xa=half_a rise=last to=8u
 meas tran dr_a find v(dvdda) at=tr_a
 let d_xb = v(xb.xs1.xb)-v(xb.xs1.x)
+meas tran tr_b when d_xb=half_b rise=last
+meas tran dr_b find v(dvddb) at=tr_b
+let margin_mv = (dok_a - dr_a) * 1000
+print margin_mv
+let margin_mv = (dok_b - dr_b) * 1000
+print margin_mv
+let d_xa = v(xa.xgain.x)-v(xa.xgain.xb)
+meas tran tr_a when d_xa=half_a rise=last to=8u
+meas tran dr_a find v(dvdda) at=tr_a
+let d_xb = v(xb.xgain.x)-v(xb.xgain.xb)
 meas tran tr_b when d_xb=half_b rise=last
 meas tran dr_b find v(dvddb) at=tr_b
 let margin_mv = (dok_a - dr_a) * 1000

@@ -23,7 +23,7 @@ TABLE_IPH = 5e-7
 # the fixture's photodiode on pd
 PHOTODIODE_F = 10e-12
 # top-level wire loads that the model's decks place, as estimated in cells/sadmpd.spice
-WIRE_NETS = ("pd", "ref", "out")
+WIRE_NETS = ("pd", "ref", "out", "oa")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 # the fit runs from a third to three times the loop's crossover
 BAND = 3.0
@@ -41,19 +41,22 @@ CHANNEL_AC = """* sadmpd channel AC for the model fit
 .include "{netlist}"
 {top}
 .include "{root}/benches/channel.inc"
-.param iph={iph} code=0 en_v=1
+.param iph={iph} code=0 en_v=1 gain={gain}
 * as in the ac bench, KLU and no first full Newton step (design notes, ac and stb operating points)
 .option klu noopiter
 
-* small-signal photocurrent, and the feedback network alone for its impedance
+* small-signal photocurrent, and the feedback block alone in the run's range for the
+* impedance from its force input to pd, both held at the reference's 1.2 V
 iac    pd    0  dc 0 ac 1
-xfbt   ft    0  0 sadmpd_fb
-vft    ft    0  dc 0 ac 1
+{range}
+xfbt   avdd  0  ft fts fpd gain_h gain_hb sadmpd_fb
+vfpd   fpd   0  1.2
+vft    ft    fpd dc 0 ac 1
 
 .control
-save out pd ref v.xdut.vpdo#branch vft#branch
+save oa out pd ref v.xdut.vpdo#branch vft#branch
 ac dec 20 0.01 1g
-wrdata {folder}/channel_ac.dat v(out) v(pd) v(ref) i(v.xdut.vpdo) i(vft)
+wrdata {folder}/channel_ac.dat v(oa) v(out) v(pd) v(ref) i(v.xdut.vpdo) i(vft)
 .endc
 .end
 """
@@ -76,7 +79,7 @@ iph    pd    0 0
 cpd    pd    0 10p
 cadc   out   0 2p
 vcode  code  0 0
-xdut avdd 0 dvdd ibias ref pd out 0 0 0 0 0 0 0 code sadmpd
+xdut avdd 0 dvdd ibias ref pd out 0 0 0 0 0 0 0 0 oa oa code sadmpd_core
 * Each sweep point starts from the one before, and at the configuration's reltol of 1e-4
 * Newton stopped up to 65 uV short at 1.2 V; at 1e-6 code 0 agrees with a fresh
 * operating point (7.8 against 7.9 uV at tt) (design notes, the model bench's code table).
@@ -103,12 +106,17 @@ bsgn  sgn_h   avss v=v(avdd, avss) * (v(code, avss) < -0.5 ? 1 : 0)
 bsgnb sgn_hb  avss v=v(avdd, avss) * (v(code, avss) < -0.5 ? 0 : 1)
 ben   en_h    avss v=v(avdd, avss)
 benb  en_hb   avss v=0
+bgain  gain_h  avss v=0
+bgainb gain_hb avss v=v(avdd, avss)
 """
 CODE_BIT = ("bm{bit}  mag{bit}_h  avss v=v(avdd, avss) * {level}\n"
             "bm{bit}b mag{bit}_hb avss v=v(avdd, avss) * (1 - {level})\n")
 
 # the channel's fixture around the model, and the top level's wire loads
-MODEL_FIXTURE = """vavdd  avdd  0 {{vdd}}
+# Started from zero, the model's output can land in a flat region of its clamp (design
+# notes, the model's cold operating point), so the loop starts at the reference.
+MODEL_FIXTURE = """.nodeset v(pd)=1.2 v(oa)=1.2 v(out)=1.2
+vavdd  avdd  0 {{vdd}}
 vref   refs  0 1.2
 rref   refs  ref 10k
 iph    pd    0 {iph}
@@ -123,8 +131,9 @@ MODEL_AC = """* sadmpd_amp model in the channel's place, with the kit's feedback
 {fixture}
 iac    pd    0 dc 0 ac 1
 
-namp   avdd 0 ref pd out 0 0 0 0 0 0 amp
-xfb    out  pd 0 sadmpd_fb
+namp   avdd 0 ref pd oa 0 0 0 0 0 0 amp
+{range}
+xfb    avdd 0 oa out pd gain_h gain_hb sadmpd_fb
 
 .control
 save out
@@ -168,26 +177,41 @@ def read_columns(path, vectors):
     return data[:, 0], [data[:, 1 + 3 * k] + 1j * data[:, 2 + 3 * k] for k in range(vectors)]
 
 
-def probed_top():
+def core_text():
+    """The sadmpd_core subcircuit of cells/sadmpd.spice, from its .subckt line to its .ends."""
     top = (ROOT / "cells/sadmpd.spice").read_text()
-    if top.count(PROBE_FROM) != 1:
-        raise SimulationError(f"cells/sadmpd.spice no longer holds '{PROBE_FROM}' once")
-    top = top.replace(PROBE_FROM, PROBE_TO)
-    return top.replace(".ends sadmpd", "* OTA input current\nvpdo  pd pdo 0\n.ends sadmpd")
+    start, end = top.find(".subckt sadmpd_core "), top.find(".ends sadmpd_core")
+    if start < 0 or end < start:
+        raise SimulationError("cells/sadmpd.spice holds no sadmpd_core subcircuit")
+    return top[start:end + len(".ends sadmpd_core")] + "\n"
+
+
+def probed_top():
+    core = core_text()
+    if core.count(PROBE_FROM) != 1:
+        raise SimulationError(f"sadmpd_core no longer holds '{PROBE_FROM}' once")
+    core = core.replace(PROBE_FROM, PROBE_TO)
+    return core.replace(".ends sadmpd_core", "* OTA input current\nvpdo  pd pdo 0\n.ends sadmpd_core")
+
+
+def range_levels(gain):
+    """Sources for the feedback block's range inputs at avdd levels, as sadmpd_lvl drives them."""
+    high = 1 if gain > 0.5 else 0
+    return f"vgainh  gain_h  0 {{vdd*{high}}}\nvgainhb gain_hb 0 {{vdd*{1 - high}}}"
 
 
 def transistor_fit(env):
     """Closed-loop bandwidth of the transistors, and the amplifier fitted to their open-loop gain.
 
-    The gain is out over ref - pd, read in the running loop, so the output stage works
-    into every load it has in use (the feedback network with pd's 10 pF, the ADC, the
-    wire loads and the DAC on iup and idn), and the feedback network's current through
-    the output stage counts too.
+    The gain is oa over ref - pd, read in the running loop, so the output stage works
+    into every load it has in use (the feedback block with its switches and pd's 10 pF, the
+    ADC behind the sense switch, the wire loads and the DAC on iup and idn), and the
+    feedback network's current through the output stage counts too.
     """
     folder = env["folder"]
-    run_deck(folder, "channel_ac", CHANNEL_AC.format(top=probed_top(), **env))
-    freq, (out, pd, ref, ota_in, fb_source) = read_columns(Path(folder) / "channel_ac.dat", 5)
-    gain = out / (ref - pd)
+    run_deck(folder, "channel_ac", CHANNEL_AC.format(top=probed_top(), range=range_levels(env["gain"]), **env))
+    freq, (oa, out, pd, ref, ota_in, fb_source) = read_columns(Path(folder) / "channel_ac.dat", 6)
+    gain = oa / (ref - pd)
     omega = 2j * np.pi * freq
     feedback = -1 / fb_source
     cin = input_capacitance(freq, ota_in / pd, (1e5, 1e7))
@@ -199,8 +223,8 @@ def transistor_fit(env):
 
 
 def static_top():
-    """The top level with sadmpd_lvl taken out and its outputs driven from a code pin."""
-    lines, kept, skipping = (ROOT / "cells/sadmpd.spice").read_text().splitlines(), [], False
+    """sadmpd_core with sadmpd_lvl taken out and its outputs driven from a code pin."""
+    lines, kept, skipping = core_text().splitlines(), [], False
     for line in lines:
         if line.startswith("xlvl"):
             skipping = True
@@ -210,13 +234,13 @@ def static_top():
         skipping = False
         kept.append(line)
     top = "\n".join(kept) + "\n"
-    header = "trim2 trim1 trim0\n"
+    header = "+ oa force\n"
     if sum(line.startswith("xlvl") for line in lines) != 1 or top.count(header) != 1:
-        raise SimulationError("cells/sadmpd.spice no longer holds one xlvl and one port line ending in trim0")
+        raise SimulationError("sadmpd_core no longer holds one xlvl and one port line '+ oa force'")
     drive = CODE_DRIVE + "".join(
         CODE_BIT.format(bit=bit, level=f"(floor((v(cm, avss) + 0.25) / {2 ** bit}) - 2 * floor((v(cm, avss) + 0.25) / {2 ** (bit + 1)}))")
         for bit in range(5))
-    return top.replace(header, "trim2 trim1 trim0 code\n", 1).replace(".ends sadmpd", drive + ".ends sadmpd")
+    return top.replace(header, "+ oa force code\n", 1).replace(".ends sadmpd_core", drive + ".ends sadmpd_core")
 
 
 def transistor_static(env):
@@ -281,7 +305,8 @@ def model_fixture(env):
 
 def model_bandwidth(env, parameters):
     text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    run_deck(env["folder"], "model_ac", MODEL_AC.format(parameters=text, fixture=model_fixture(env), **env))
+    run_deck(env["folder"], "model_ac", MODEL_AC.format(parameters=text, fixture=model_fixture(env),
+                                                        range=range_levels(env["gain"]), **env))
     freq, (out,) = read_columns(Path(env["folder"]) / "model_ac.dat", 1)
     return bandwidth(freq, out)
 
@@ -291,9 +316,12 @@ def signoff_env():
         env = {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
                "netlist": os.environ["SIGNOFF_NETLIST"], "root": str(ROOT),
                "iph": float(os.environ["SIGNOFF_IPH"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
-               "vdd": float(os.environ["SIGNOFF_VDD"]), "vddd": float(os.environ["SIGNOFF_VDDD"])}
+               "vdd": float(os.environ["SIGNOFF_VDD"]), "vddd": float(os.environ["SIGNOFF_VDDD"]),
+               "gain": float(os.environ.get("SIGNOFF_GAIN", "0"))}
     except (KeyError, ValueError) as error:
         raise SimulationError(f"signoff's environment lacks {error}") from None
+    if env["gain"] not in (0.0, 1.0):
+        raise SimulationError(f"gain {env['gain']} is neither range")
     return env
 
 

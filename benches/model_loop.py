@@ -2,8 +2,9 @@
 
 The amplifier is fitted to the transistors at the run's corner and photocurrent, as in
 the model bench, and its model then runs alone in the channel's place with the kit's
-feedback network and the fixture's loads. The loop is broken at out by Tian's probe, as
-the stb bench breaks the transistors' loop. AC only, at one photocurrent.
+feedback block and the fixture's loads. The loop is broken between the amplifier's
+output oa and the block's force input by Tian's probe, as the stb bench breaks the
+transistors' loop. AC only, at one photocurrent.
 """
 
 import math
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model_bench import (SimulationError, model_fixture, model_parameters, print_figures, read_columns,  # noqa: E402
+from benches.model_bench import (SimulationError, model_fixture, model_parameters, print_figures, range_levels, read_columns,  # noqa: E402
                                  run_deck, signoff_env, transistor_fit)
 from model.fit import FitError, crossover  # noqa: E402
 
@@ -25,15 +26,16 @@ MODEL_LOOP = """* sadmpd_amp model loop gain, Tian's probe between out and the f
 .model amp sadmpd_amp {parameters}
 {fixture}
 
-namp   avdd 0 ref pd out 0 0 0 0 0 0 amp
-vprobe out  fbo dc 0 ac 1
+namp   avdd 0 ref pd oa 0 0 0 0 0 0 amp
+vprobe oa   fbo dc 0 ac 1
 iprobe 0    fbo dc 0 ac 0
-xfb    fbo  pd 0 sadmpd_fb
+{range}
+xfb    avdd 0 fbo out pd gain_h gain_hb sadmpd_fb
 
 .control
-save out fbo pd ref vprobe#branch
+save oa fbo pd ref vprobe#branch
 ac dec 50 1k 1g
-wrdata {folder}/model_loop_v.dat v(out) v(fbo) v(ref) v(pd)
+wrdata {folder}/model_loop_v.dat v(oa) v(fbo) v(ref) v(pd)
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 50 1k 1g
@@ -56,19 +58,20 @@ def main():
         fit = transistor_fit(env)
         parameters = model_parameters(fit)
         text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-        run_deck(env["folder"], "model_loop", MODEL_LOOP.format(parameters=text, fixture=model_fixture(env), **env))
+        run_deck(env["folder"], "model_loop", MODEL_LOOP.format(parameters=text, fixture=model_fixture(env),
+                                                            range=range_levels(env["gain"]), **env))
         folder = Path(env["folder"])
-        freq, (out, fbo, ref, pd) = read_columns(folder / "model_loop_v.dat", 4)
+        freq, (oa, fbo, ref, pd) = read_columns(folder / "model_loop_v.dat", 4)
         freq_i, (probe,) = read_columns(folder / "model_loop_i.dat", 1)
         if len(freq_i) != len(freq) or not np.allclose(freq_i, freq, rtol=1e-9):
             raise SimulationError("the two injections ran at different frequencies")
         # Middlebrook's combination of voltage and current injection
-        tv = -out / fbo
+        tv = -oa / fbo
         ti = -probe / (probe + 1)
         loop = (tv * ti - 1) / (tv + ti + 2)
         loop_fc, loop_phase = unity_crossing(freq, loop)
-        # the amplifier alone, in its loads: out over ref - pd in the voltage injection
-        ugf, _ = unity_crossing(freq, out / (ref - pd))
+        # the amplifier alone, in its loads: oa over ref - pd in the voltage injection
+        ugf, _ = unity_crossing(freq, oa / (ref - pd))
     except (SimulationError, FitError) as error:
         print(f"model loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-* sadmpd_out block: unity-gain frequency from o1 to out into the ADC and the feedback network
+* sadmpd_out block: unity-gain frequency from o1 to oa into the feedback block and the ADC
 .include ../cells/sadmpd_bias.spice
 .include ../cells/sadmpd_fb.spice
 
@@ -14,24 +14,25 @@ xbias  avdd 0 ibias avdd 0 vbp vbpc vbnc vbn sadmpd_bias
 vo1    o1s   0    dc 2.5 ac 1
 ro1    o1s   o1   45Meg
 
-xdut avdd 0 o1 out vbn avdd 0 sadmpd_out
+xdut avdd 0 o1 oa vbn avdd 0 sadmpd_out
 
-* ADC input, and the feedback network into pd with the photodiode's 10 pF
+* feedback block in the low range, the ADC input on its sense output, and the
+* photodiode's 10 pF on pd
+xfb    avdd  0    oa out pd 0 avdd sadmpd_fb
 cadc   out   0    2p
-xfb    out   pd   0 sadmpd_fb
 cpd    pd    0    10p
 
 .control
-save o1 out
+save o1 oa
 
-* o1 level that puts out at the 1.2 V it holds with no light
+* o1 level that puts oa at the 1.2 V it holds with no light
 dc vo1 1.5 3.2 1m
-meas dc o1_v when v(out) = 1.2
+meas dc o1_v when v(oa) = 1.2
 print o1_v
 alter vo1 dc = $&o1_v
 
 ac dec 50 1k 1g
-let stage_db = db(v(out) / v(o1))
+let stage_db = db(v(oa) / v(o1))
 meas ac gain_db find stage_db at = 1k
 meas ac ugf when stage_db = 0 fall = 1
 let ugf_mhz = ugf / 1e6

@@ -1,10 +1,11 @@
-* sadmpd settle: 5 to 50 uA photocurrent step, settling to 0.1% of the step
+* sadmpd settle: photocurrent step from a tenth of full scale to full scale, to 0.1% of the step
 .include ../cells/sadmpd.spice
 .include channel.inc
-.param iph=5u
+.param scale={1 + 9 * gain}
+.param iph={5u / scale}
 
-* 45 uA step on top of iph at 2 us, 1 ns edge
-istep pd 0 dc 0 pwl(0 0 2u 0 2.001u 45u)
+* step on top of iph at 2 us, 1 ns edge: 5 to 50 uA, or 0.5 to 5 uA in the high range
+istep pd 0 dc 0 pwl(0 0 2u 0 2.001u {45u / scale})
 
 * operating point as in the ac deck
 .option klu noopiter

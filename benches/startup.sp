@@ -1,6 +1,6 @@
 * sadmpd startup: power-up and enable settling, and the off state without dvdd
 .include ../cells/sadmpd.spice
-.param vddd=1.2
+.param vddd=1.2 gain=0
 
 * Two runs share this circuit. The first raises dvdd, then avdd with en already high, and
 * pulses en low from 26 us to 31 us. The second raises avdd without dvdd, then brings
@@ -17,20 +17,22 @@ vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_o
 * step on some seeds (design notes, power-ups that stopped at the bias pin)
 .option klu
 
-* reference, 5 uA photodiode and ADC load
+* reference, photodiode and ADC load; out settles 100 mV above ref in either range
 vref   refs  0 1.2
 rref   refs  ref 10k
-iph    pd    0 5u
+iph    pd    0 {5u / (1 + 9 * gain)}
 cpd    pd    0 10p
 cadc   out   0 2p
 
-xdut avdd 0 dvdd ibias ref pd out en trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
+xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
 
-* en follows dvdd except for its low pulse; code 0
+* en follows dvdd except for its low pulse, gain follows dvdd at its level; code 0
 ven    ens   0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {en_off} {vddd} {en_off+1n} 0
 +                {en_on} 0 {en_on+1n} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
 ren    ens   en 1k
 vtrim  tlow  0 0
+vgain  gs    0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {gain*vddd} {dvdd_off} {gain*vddd} {dvdd_off+1u} 0)
+rgain  gs    gain 1k
 rt5    tlow  trim5 1k
 rt4    tlow  trim4 1k
 rt3    tlow  trim3 1k
@@ -46,8 +48,9 @@ tran 5n 55u 0 5n
 let vo = v(out) - v(ref)
 
 * Final values from the ends of the two windows. Each must match the expected
-* 20 kOhm x 5 uA within the transimpedance limits (87.5 to 112.5 mV). A channel that
-* never started settles at once to a wrong value and must not pass.
+* 100 mV (20 kOhm x 5 uA, or 200 kOhm x 0.5 uA) within the transimpedance limits
+* (87.5 to 112.5 mV). A channel that never started settles at once to a wrong value
+* and must not pass.
 meas tran power_final avg vo from=25u to=26u
 meas tran enable_final avg vo from=54u to=55u
 let power_final_mv = 1000 * power_final

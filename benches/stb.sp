@@ -1,4 +1,4 @@
-* sadmpd stb: loop gain between out and the feedback network, Tian's method
+* sadmpd stb: loop gain between the output stage and the feedback block, Tian's method
 .include ../cells/sadmpd.spice
 .include loop.inc
 
@@ -8,16 +8,17 @@
 * and use KLU (this deck has no .noise)
 .option klu noopiter
 
-* probe, series voltage from out to fbo and shunt current into fbo
-vprobe out fbo dc 0 ac 1
+* Probe, series voltage from oa to fbo and shunt current into fbo. out is only the sense
+* node, so a probe there would measure the sense switch and the ADC, not the loop.
+vprobe oa  fbo dc 0 ac 1
 iprobe 0   fbo dc 0 ac 0
 
 .control
-save out fbo vprobe#branch
+save oa fbo vprobe#branch
 
 * voltage injection
 ac dec 50 1k 1g
-let tv = -v(out) / v(fbo)
+let tv = -v(oa) / v(fbo)
 
 * current injection
 alter vprobe acmag = 0

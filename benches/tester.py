@@ -23,6 +23,7 @@ DECK = """* sadmpd on the trim tester
 .include "{root}/cells/sadmpd.spice"
 .param iph=0
 .include "{root}/benches/fixture.inc"
+xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 oa oa sadmpd_core
 * Sparse 1.3, not KLU: the drift bench's temperature sweeps hold nodes that only the
 * 1 TOhm shunts tie down, which KLU takes as singular. The supply ramp is stepped at 5 ns
 * or less by breakpoints (RAMP_STEP_S below).
@@ -33,6 +34,9 @@ vdvdd  dvdd  0 dc {{vddd}} pwl 0 0 {ramp} {{vddd}}
 ven    ens   0 dc {{vddd}} pwl 0 0 {ramp} {{vddd}}
 ren    ens   en 1k
 cen    en    0 1p
+vgain  gs    0 dc 0
+rgain  gs    gain 1k
+cgain  gain  0 1p
 {pins}
 .tran 20n 5m
 .end

@@ -1,9 +1,58 @@
-* sadmpd_fb: transimpedance feedback network
-.subckt sadmpd_fb out pd avss
+* sadmpd_fb: feedback networks of both ranges with their force and sense switches
+.subckt sadmpd_fb avdd avss oa out pd gain_h gain_hb
 
-* 20.0 kOhm at tt with both heads; 22.3k at ss_hot and 17.8k at ff_cold
-xrf   out  pd   avss rppd w=1u l=77.6u b=0
+* Both resistors are strings of one rppd unit, 10.0 kOhm at tt with its heads, so that
+* the heads scale with the body and the range ratio stays at 10 over process and
+* temperature. Rf0 lands at 20.0 kOhm at tt, 22.3k at ss_hot and 17.8k at ff_cold.
 
-* Cf 4.9 pF, sets the feedback zero near 1.6 MHz
-xcf   out  pd   cap_cmim w=57u l=57u
+* low range: Rf0, two units
+xr0_1  f0    r0_1  avss rppd w=1u l=38.65u b=0
+xr0_2  r0_1  pd    avss rppd w=1u l=38.65u b=0
+
+* Cf0 4.9 pF, feedback zero near 1.6 MHz
+xcf0   f0    pd    cap_cmim w=57u l=57u
+
+* high range: Rf1, twenty units
+xr1_1  f1    r1_1  avss rppd w=1u l=38.65u b=0
+xr1_2  r1_1  r1_2  avss rppd w=1u l=38.65u b=0
+xr1_3  r1_2  r1_3  avss rppd w=1u l=38.65u b=0
+xr1_4  r1_3  r1_4  avss rppd w=1u l=38.65u b=0
+xr1_5  r1_4  r1_5  avss rppd w=1u l=38.65u b=0
+xr1_6  r1_5  r1_6  avss rppd w=1u l=38.65u b=0
+xr1_7  r1_6  r1_7  avss rppd w=1u l=38.65u b=0
+xr1_8  r1_7  r1_8  avss rppd w=1u l=38.65u b=0
+xr1_9  r1_8  r1_9  avss rppd w=1u l=38.65u b=0
+xr1_10 r1_9  r1_10 avss rppd w=1u l=38.65u b=0
+xr1_11 r1_10 r1_11 avss rppd w=1u l=38.65u b=0
+xr1_12 r1_11 r1_12 avss rppd w=1u l=38.65u b=0
+xr1_13 r1_12 r1_13 avss rppd w=1u l=38.65u b=0
+xr1_14 r1_13 r1_14 avss rppd w=1u l=38.65u b=0
+xr1_15 r1_14 r1_15 avss rppd w=1u l=38.65u b=0
+xr1_16 r1_15 r1_16 avss rppd w=1u l=38.65u b=0
+xr1_17 r1_16 r1_17 avss rppd w=1u l=38.65u b=0
+xr1_18 r1_17 r1_18 avss rppd w=1u l=38.65u b=0
+xr1_19 r1_18 r1_19 avss rppd w=1u l=38.65u b=0
+xr1_20 r1_19 pd    avss rppd w=1u l=38.65u b=0
+
+* Cf1 1.5 pF, feedback zero near 530 kHz
+xcf1   f1    pd    cap_cmim w=31.6u l=31.6u
+
+* Force switches, oa to the selected network. The PMOS carries the top of the swing alone
+* (out 2.2 V at avdd 3.0 V), so it is wide: 180 Ohm or less at every corner, against a
+* 300 Ohm budget for a pole above 50 MHz. Its well sits on oa rather than avdd. With the
+* well at avdd the idle switch leaked 0.23 nA into the idle network at ff_hot, which the
+* high range turns into 47 uV at out; on oa it leaks only while out is above the idle
+* node. The network side is the drain, which has the fewer diffusion strips.
+xfp0   f0    gain_h  oa  oa   sg13_hv_pmos w=60u l=0.45u ng=6
+xfn0   f0    gain_hb oa  avss sg13_hv_nmos w=20u l=0.45u ng=2
+xfp1   f1    gain_hb oa  oa   sg13_hv_pmos w=60u l=0.45u ng=6
+xfn1   f1    gain_h  oa  avss sg13_hv_nmos w=20u l=0.45u ng=2
+
+* Sense switches, the selected network's top node to out. They carry only the ADC's
+* current, so about 1 kOhm will do (a pole near 80 MHz with the 2 pF input). Wells on out
+* for the same reason as above.
+xsp0   f0    gain_h  out out  sg13_hv_pmos w=10u l=0.45u
+xsn0   f0    gain_hb out avss sg13_hv_nmos w=4u l=0.45u
+xsp1   f1    gain_hb out out  sg13_hv_pmos w=10u l=0.45u
+xsn1   f1    gain_h  out avss sg13_hv_nmos w=4u l=0.45u
 .ends sadmpd_fb

@@ -75,8 +75,8 @@ cw_rx  rx  avss 2f
 cw_rxb rxb avss 2f
 .ends sadmpd_lvldet
 
-.subckt sadmpd_lvl avdd avss dvdd en trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb sgn_h sgn_hb
-+ mag4_h mag3_h mag2_h mag1_h mag0_h mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb
+.subckt sadmpd_lvl avdd avss dvdd en gain trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb gain_h gain_hb
++ sgn_h sgn_hb mag4_h mag3_h mag2_h mag1_h mag0_h mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb
 
 * Wire loads on ok and on the latch nodes, estimated until the block is drawn. They were
 * first added against power-ups that stopped while a latch snapped; the cause of those was
@@ -84,6 +84,7 @@ cw_rxb rxb avss 2f
 cw_ok ok avss 20f
 xdet  avdd avss dvdd ok sadmpd_lvldet
 xen   avdd avss dvdd en    ok en_h   en_hb   sadmpd_lvlbit
+xgain avdd avss dvdd gain  ok gain_h gain_hb sadmpd_lvlbit
 xs5   avdd avss dvdd trim5 ok sgn_h  sgn_hb  sadmpd_lvlbit
 xs4   avdd avss dvdd trim4 ok mag4_h mag4_hb sadmpd_lvlbit
 xs3   avdd avss dvdd trim3 ok mag3_h mag3_hb sadmpd_lvlbit

@@ -244,15 +244,15 @@ def out():
     sheet = Sheet("sadmpd_out")
 
     # sink and power-down NMOS, ptap ring
-    row(sheet, 3.5, [mos("n", 2.0, 10.0, 4, "avss", "out", "vbn", 1),
-                     mos("n", 0.5, 4.0, 1, "avss", "out", "en_hb", -1)], {"avss": 1.0, "out": 2.5}, gap=2.0, x=3.5)
+    row(sheet, 3.5, [mos("n", 2.0, 10.0, 4, "avss", "oa", "vbn", 1),
+                     mos("n", 0.5, 4.0, 1, "avss", "oa", "en_hb", -1)], {"avss": 1.0, "oa": 2.5}, gap=2.0, x=3.5)
     ring(sheet, "p", 0.0, 0.0, 24.0, 17.0)
 
     # output PMOS and o1 pull-up, avdd well
     y_well = 21.0
-    row(sheet, y_well + 3.5, [mos("p", 0.5, 10.0, 8, "avdd", "out", "o1", 1),
+    row(sheet, y_well + 3.5, [mos("p", 0.5, 10.0, 8, "avdd", "oa", "o1", 1),
                               mos("p", 0.5, 2.0, 1, "avdd", "o1", "en_h", -1)],
-        {"avdd": 0.6, "o1": 1.4, "out": 5.0}, gap=2.0, x=3.5)
+        {"avdd": 0.6, "o1": 1.4, "oa": 5.0}, gap=2.0, x=3.5)
     ring(sheet, "n", 0.0, y_well, 24.0, y_well + 17.0)
     tie(sheet, "avss", 0.5)
     tie(sheet, "avdd", 0.5)
@@ -276,12 +276,12 @@ def out():
     sheet.stack("Metal2", "TopMetal1", x_cap - 5.0, y_cap + 30.0)
     sheet.segment("o1", y_cap + 30.0, x_cap - 5.0, x_cap - 5.0)
 
-    # out: resistor's lower head
+    # oa: resistor's lower head
     sheet.via("Metal1", "Metal2", x_res + 1.0, y_res - 0.28)
-    sheet.segment("out", y_res - 0.28, x_res + 1.0, x_res + 1.0)
+    sheet.segment("oa", y_res - 0.28, x_res + 1.0, x_res + 1.0)
     trunk(sheet, "o1", -2.0)
-    low, high = trunk(sheet, "out", 26.0)
-    sheet.label("Metal3", "out", 26.0, (low + high) / 2)
+    low, high = trunk(sheet, "oa", 26.0)
+    sheet.label("Metal3", "oa", 26.0, (low + high) / 2)
     sheet.label("Metal3", "o1", -2.0, y_well + 5.0)
     for net in ("vbn", "en_h", "en_hb"):
         y, x0, x1 = sheet.segments[net][0]

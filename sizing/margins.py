@@ -114,7 +114,7 @@ def flatten(table, cell):
     return devices
 
 
-def hierarchy(cell="sadmpd"):
+def hierarchy(cell="sadmpd_core"):
     """Every sg13_hv device under the top level, with its flat nets."""
     paths = sorted(CELLS.glob("sadmpd*.spice"))
     if TOP not in paths:
