@@ -39,10 +39,10 @@ xcf1   f1    pd    cap_cmim w=31.6u l=31.6u
 
 * Force switches, oa to the selected network. The PMOS carries the top of the swing alone
 * (out 2.2 V at avdd 3.0 V), so it is wide: 180 Ohm or less at every corner, against a
-* 300 Ohm budget for a pole above 50 MHz. Its well sits on oa rather than avdd. With the
-* well at avdd the idle switch leaked 0.23 nA into the idle network at ff_hot, which the
-* high range turns into 47 uV at out; on oa it leaks only while out is above the idle
-* node. The network side is the drain, which has the fewer diffusion strips.
+* 300 Ohm budget for a pole above 50 MHz. Its well sits on oa rather than avdd, which also
+* removes its body effect. With the wells at avdd the idle switches leaked 0.19 nA into
+* the idle network at ff_hot with out at 2.2 V, 37 uV at out in the high range; on oa and
+* out they leak 0.08 nA. The network side is the drain, which has the fewer strips.
 xfp0   f0    gain_h  oa  oa   sg13_hv_pmos w=60u l=0.45u ng=6
 xfn0   f0    gain_hb oa  avss sg13_hv_nmos w=20u l=0.45u ng=2
 xfp1   f1    gain_hb oa  oa   sg13_hv_pmos w=60u l=0.45u ng=6
