@@ -305,3 +305,45 @@ deletes it after loading, so two KLayout processes starting together removed eac
 file. The two CI runs before it passed by timing alone. The layout targets now give each
 KLayout run a temp folder of its own (TMPDIR from mktemp), and three builds started
 together all finished.
+
+Leakage of the idle range's switches
+------------------------------------
+
+The idle network's top node floats, so whatever its two off switches leak flows through
+its resistor into pd and on through the working resistor: in the high range the idle node
+is f0, and its leakage reaches out multiplied by 200 kOhm. With the switches' PMOS wells
+on avdd, both idle switches together leaked 0.19 nA into the idle node at ff_hot with out
+at 2.2 V and the idle node at 1.2 V, 37 uV at out, and a 80 um force PMOS alone leaked
+0.23 nA. In the kit's model this current flows from the PMOS well to the drain and grows
+with the voltage between them, not with the voltage across the switch. Each PMOS well now
+sits on the switch's own terminal on the working side (oa for the force switches, out for
+the sense switches), so the idle switch sees only out less the idle node, and the two leak
+0.08 nA at ff_hot (0.04 nA at ss_hot), 16 uV at out in the high range. The wells on oa
+also take away the body effect and lower the switch's resistance: with a 20 um NMOS beside
+it, a 60 um force PMOS gives 180 Ohm at worst (ss_hot), where a 40 um one with a 10 um NMOS
+and its well on avdd gave 425 Ohm. These figures come from scratch decks of the
+feedback block alone at ff_hot and ss_hot, outside signoff; the dc bench's force-switch
+figure (``dc.ron_ohm``) is 62 to 160 Ohm over the five corners
+(``signoff sim signoff/sadmpd.toml dc``).
+
+The Miller fault caught once the probe moved to oa
+--------------------------------------------------
+
+With the feedback block's sense switch between the network and out, the stb probe moved
+from out to the break between the output stage's oa and the force input, as the loop
+really runs. The Miller-third copy (tests/faults/miller_third.patch) then gives 54.0 deg
+at ff_hot and 0.5 uA, under the 55 deg of phase_margin, where the old probe read 55.8 deg
+(``signoff sim signoff/sadmpd.toml stb`` at the five corners, on a copy with the patch
+applied and its layout rebuilt). Its phase margin entry is no longer a listed miss. The
+second planted fault of the network, the nulling resistor left out
+(tests/faults/nulling_shorted.patch), gives 46.4 deg at ff_hot and misses the row at nine
+of the ten points (same runs).
+
+The model's operating point in the high range
+---------------------------------------------
+
+The model bench's closed model loop fell back to ngspice's transient operating point at
+0.05 uA in the high range (``signoff sim signoff/sadmpd.toml model --corner tt``). As in
+the cold start of the yield decks, Newton's first step put the model's output in a flat
+part of its clamp. The model decks now set a nodeset of pd, oa and out at the 1.2 V
+reference, and every point runs through.

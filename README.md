@@ -4,19 +4,21 @@ sadmpd is a hard macro for SG13G2 optical-link transceivers: a monitor-photodiod
 transimpedance channel. The photodiode current enters a two-stage amplifier whose
 feedback network is a 20 kOhm rppd resistor with a cap_cmim capacitor across it,
 so out sits at the 1.2 V reference with no light and rises by 20 kOhm per ampere,
-to 2.2 V at 50 uA. A 6-bit sign-magnitude current DAC cancels the amplifier's
+to 2.2 V at 50 uA. With the gain pin high a 200 kOhm network takes its place, and the
+same swing reads 0.05 to 5 uA. A 6-bit sign-magnitude current DAC cancels the amplifier's
 offset after a production trim, to 250 uV or less, and the trim procedure that the
 production tester runs is part of the deliverable (trim/). Every device is sg13_hv
-MOS or a kit passive on a 3.0 to 3.6 V supply. The trim and enable pins are 1.2 V
+MOS or a kit passive on a 3.0 to 3.6 V supply. The trim, gain and enable pins are 1.2 V
 logic.
 
 ```
  ibias ─►[bias]──vbp,vbpc,vbnc,vbn─────────────┬──────────────┬───────────┐
              ▲ en_h                            ▼              ▼           ▼
- en,trim[5:0]─►[lvl]──en_h, sgn_h, mag_h[4:0]─►[trim]──iup,idn─►[ota]──o1──►[out]──┬─► out ─► ADC 2 pF
- (dvdd logic)   (dvdd-valid gates en_h)                      inn ▲   ▲ inp              │
- ref ─(source impedance)─────────────────────────────────────────┘   │                  │
- pd ─(photodiode: current source, 10 pF, cathode on pd)──────────────┴───────[fb]───────┘
+ en,gain,  ──►[lvl]──en_h, sgn_h, mag_h[4:0]─►[trim]──iup,idn─►[ota]──o1──►[out]──oa───┐
+ trim[5:0]     │     (dvdd-valid gates en_h)                 inn ▲   ▲ inp              │ force
+ (dvdd logic)  └──gain_h─────────────────────────────────────────┼───┼──────────►[fb]◄─┘
+ ref ─(source impedance)─────────────────────────────────────────┘   │            │ │ sense
+ pd ─(photodiode: current source, 10 pF, cathode on pd)──────────────┴────────────┘ └──► out ─► ADC 2 pF
 ```
 
 ## Results
@@ -142,16 +144,20 @@ so their first lines mark the commit as changed.
 | ibias | in | 10 uA | bias current into the pin, which sits about 2.1 V above avss (schematic operating point at tt) |
 | ref | in | 1.2 V | reference, from a source of up to 10 kOhm |
 | pd | in | about 1.2 V | photodiode cathode, 0 to 50 uA out of the pin |
-| out | out | 1.2 to 2.2 V | ref + 20 kOhm x Iph, drives a 2 pF ADC input |
+| out | out | 1.2 to 2.2 V | ref + Rf x Iph (20 or 200 kOhm), drives a 2 pF ADC input |
 | en | in | dvdd logic | high runs the channel, low powers it down with out at avss |
+| gain | in | dvdd logic | range: low 20 kOhm (0.5 to 50 uA), high 200 kOhm (0.05 to 5 uA) |
 | trim[5:0] | in | dvdd logic | trim5 is the sign (0 raises out), trim[4:0] the magnitude |
 
 The benches feed ibias as the chip's bias block would, from a PMOS mirror on avdd
 (benches/biasfix.inc), so that the pin current runs out of headroom while avdd ramps.
 
-The subcircuit is `sadmpd avdd avss dvdd ibias ref pd out en trim5 trim4 trim3
-trim2 trim1 trim0` in cells/sadmpd.spice. The channel is off, drawing leakage
-only, whenever en is low or dvdd is absent, in either supply order.
+The subcircuit is `sadmpd avdd avss dvdd ibias ref pd out en gain trim5 trim4 trim3
+trim2 trim1 trim0` in cells/sadmpd.spice. It holds sadmpd_core, the analog channel,
+whose two extra ports (oa, the output stage's output, and force, the feedback block's
+input) sadmpd joins; the benches instantiate sadmpd_core so that the stability bench can
+open the loop there. The channel is off, drawing leakage only, whenever en is low or dvdd
+is absent, in either supply order and in both ranges.
 
 ## Blocks
 
@@ -160,9 +166,9 @@ only, whenever en is low or dvdd is absent, in either supply order.
 | sadmpd_ota | cells/sadmpd_ota.spice | symmetric cascode OTA, PMOS input pair, 30 uA tail, trim inputs on the NMOS mirror inputs |
 | sadmpd_out | cells/sadmpd_out.spice | class-A PMOS common-source stage, Miller cap_cmim with an rppd nulling resistor, power-down clamps |
 | sadmpd_bias | cells/sadmpd_bias.spice | cascode bias generator fed by ibias, gated by en_h |
-| sadmpd_fb | cells/sadmpd_fb.spice | 20.0 kOhm rppd with 4.9 pF cap_cmim across it |
+| sadmpd_fb | cells/sadmpd_fb.spice | both feedback networks, 20.0 kOhm with 4.9 pF and 200 kOhm with 1.5 pF, from one 10 kOhm rppd unit, with force switches from oa and sense switches to out |
 | sadmpd_trim | cells/sadmpd_trim.spice | 6-bit sign-magnitude current DAC, about 0.44 mV a step at the input; the netlist is written by cells/make_trim.py |
-| sadmpd_lvl | cells/sadmpd_lvl.spice | 1.2 V to avdd level shifters and the dvdd-valid detector, which releases the channel only after a replica level-shifter bit has resolved |
+| sadmpd_lvl | cells/sadmpd_lvl.spice | eight 1.2 V to avdd level shifters (en, gain, trim) and the dvdd-valid detector, which releases the channel only after a replica level-shifter bit has resolved |
 
 The OTA is sized by the gm/ID method of "Design Method for an Ultra Low Power, Low
 Offset, Symmetric OTA" (Pérez-Nicoli, Veirano, Rossi-Aicardi and Aguirre, section
