@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup tables size layout layout-png model build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows yield plots
+.PHONY: all setup tables size layout layout-png model build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows yield plots noise-plots
 
 all: build
 
@@ -81,6 +81,14 @@ schematic-rows:
 plots: layout-png
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py
+
+# the noise and supply rejection plots from a run of those two benches alone
+NOISE_RUN := build/signoff/sadmpd.noise
+
+noise-plots: setup layout model
+	signoff sim $(CONFIG) noise psrr -j $(JOBS) --out $(NOISE_RUN)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py --run $(NOISE_RUN) noise_density supply_rejection
 
 cases:
 	$(PYTHON) tests/cases/make_trim_tables.py

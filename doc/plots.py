@@ -1,5 +1,6 @@
 """Datasheet plots in doc/img from the last full sign-off run and the committed records."""
 
+import argparse
 import csv
 import json
 import math
@@ -23,6 +24,8 @@ from records.runs import figures, netlists, stop_message  # noqa: E402
 CONFIG = "signoff/sadmpd.toml"
 RUN = "build/signoff/sadmpd"
 SPEC = ROOT / RUN / "spec"
+RANGES = {"0": ("low range, 20 kOhm", ["0", "5e-05"]), "1": ("high range, 200 kOhm", ["0", "5e-06"])}
+BOLTZMANN = 1.380649e-23
 PREDICTION = ROOT / "build/sizing/prediction.json"
 STEPS = ROOT / "doc/records/dac_steps.csv"
 YIELD = ROOT / "doc/records/yield_histogram.csv"
@@ -49,6 +52,13 @@ def relative(path):
 
 def full_run(bench):
     return f"signoff run {CONFIG}, {RUN}/spec/{bench}"
+
+
+def noise_run(bench):
+    """A full run leaves report.json; make noise-plots runs the two benches alone."""
+    if (ROOT / RUN / "report.json").is_file():
+        return full_run(bench)
+    return f"signoff sim {CONFIG} noise psrr --out {RUN}, {RUN}/spec/{bench}"
 
 
 def transistors():
@@ -351,9 +361,91 @@ def drift():
     save(figure, "drift.png", f"{full_run('drift')}; 27 C point from {RUN}/spec/trim", transistors())
 
 
+def range_runs(bench, gain, current):
+    """Run folders of one range and photocurrent at every corner, tt last."""
+    return [(corner, folder(bench, f"{corner}_gain_{gain}_iph_{current}")) for corner in CORNERS[1:] + ["tt"]]
+
+
+def corner_style(corner, current, currents, label):
+    if corner != "tt":
+        return {"color": "0.65", "lw": 0.6}
+    return {"color": "black", "lw": 1.5 if current == currents[0] else 1.0,
+            "ls": "-" if current == currents[0] else "--", "label": label}
+
+
+def noise_density():
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axes, (gain, (title, currents)) in zip(panels, RANGES.items()):
+        for current in currents:
+            for corner, path in range_runs("noise", gain, current):
+                found, _ = log_figures(path, ["out_nv_10k", "out_uv_rms", "rf_kohm"])
+                data = table(path / "noise_spectrum.dat", 2)
+                frequency, density = data[:, 0], data[:, 1] * 1e9
+                at_10k = np.interp(4, np.log10(frequency), density)
+                if abs(at_10k / found["out_nv_10k"] - 1) > 0.01:
+                    raise PlotError(f"{relative(path)}: noise_spectrum.dat gives {at_10k:.2f} nV/rtHz at 10 kHz, "
+                                    f"the log {found['out_nv_10k']:.2f}")
+                amps = f"{float(current) * 1e6:g} uA"
+                label = f"tt, {amps}, {found['out_uv_rms']:.0f} uV rms"
+                axes.loglog(frequency, density, **corner_style(corner, current, currents, label))
+                if corner == "tt" and current == currents[0]:
+                    # the feedback resistor's own density, 27 C at tt
+                    own = 1e9 * math.sqrt(4 * BOLTZMANN * 300.15 * found["rf_kohm"] * 1e3)
+                    axes.axhline(own, color="tab:blue", lw=0.8, ls=":", label=f"sqrt(4kT Rf), {own:.0f} nV/rtHz")
+        axes.plot([], [], color="0.65", lw=0.6, label="other corners")
+        axes.set(xlabel="frequency (Hz)", title=title)
+        axes.grid(alpha=0.3, which="both")
+        axes.legend(fontsize=5.5, frameon=False, loc="upper right")
+    panels[0].set(ylabel="output noise (nV/rtHz)")
+    save(figure, "noise_density.png", noise_run("noise") + ", five corners, zero and full-scale current",
+         transistors())
+
+
+def supply_rejection():
+    figure, panels = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axes, (gain, (title, currents)) in zip(panels, RANGES.items()):
+        for current in currents:
+            for corner, path in range_runs("psrr", gain, current):
+                found, _ = log_figures(path, ["psrr_db_10k", "psrr_db_1m"])
+                data = table(path / "psrr_response.dat", 3)
+                frequency = data[:, 0]
+                rejection = -20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+                at_10k = np.interp(4, np.log10(frequency), rejection)
+                if abs(at_10k - found["psrr_db_10k"]) > 0.1:
+                    raise PlotError(f"{relative(path)}: psrr_response.dat gives {at_10k:.2f} dB at 10 kHz, "
+                                    f"the log {found['psrr_db_10k']:.2f}")
+                amps = f"{float(current) * 1e6:g} uA"
+                label = f"tt, {amps}, {found['psrr_db_10k']:.0f} dB at 10 kHz"
+                axes.semilogx(frequency, rejection, **corner_style(corner, current, currents, label))
+        axes.axhline(40, color="black", lw=0.6, ls=":")
+        axes.plot([], [], color="0.65", lw=0.6, label="other corners")
+        axes.set(xlabel="frequency (Hz)", title=title)
+        axes.grid(alpha=0.3, which="both")
+        axes.legend(fontsize=5.5, frameon=False, loc="lower left")
+    panels[0].set(ylabel="avdd to out rejection (dB)")
+    save(figure, "supply_rejection.png", noise_run("psrr") + ", five corners, zero and full-scale current",
+         transistors())
+
+
+PLOTS = (transfer_inl, closed_loop, loop_gain, offset_histogram, trim_residual, dac_transfer_dnl, drift,
+         noise_density, supply_rejection)
+
+
 def main():
+    global RUN, SPEC
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=RUN, help="run folder to read (default %(default)s)")
+    parser.add_argument("plot", nargs="*", help="plots to draw (default every one)")
+    arguments = parser.parse_args()
+    unknown = set(arguments.plot) - {plot.__name__ for plot in PLOTS}
+    if unknown:
+        parser.error(f"no plot {', '.join(sorted(unknown))}")
+    RUN, SPEC = arguments.run, ROOT / arguments.run / "spec"
+
     failed = 0
-    for plot in (transfer_inl, closed_loop, loop_gain, offset_histogram, trim_residual, dac_transfer_dnl, drift):
+    for plot in PLOTS:
+        if arguments.plot and plot.__name__ not in arguments.plot:
+            continue
         try:
             plot()
         except PlotError as error:
