@@ -26,11 +26,13 @@ setplot noise1
 let density = onoise_spectrum
 wrdata noise_spectrum.dat onoise_spectrum
 
-* 1 kHz to 10 MHz, each device's share in a file for the post script
+* 1 kHz to 10 MHz, each device's share in a file for the post script. Every noise run
+* makes two plots, so this run's integrated noise is noise4.
 noise v(out) iac dec 20 1k 10meg 1
 setplot noise4
 print all > noise_sources.txt
 
+* points 20, 60 and 100 of the spectrum are 100 Hz, 10 kHz and 1 MHz
 let out_nv_100 = noise1.density[20] * 1e9
 let out_nv_10k = noise1.density[60] * 1e9
 let out_nv_1m = noise1.density[100] * 1e9

@@ -421,7 +421,7 @@ def supply_rejection():
         axes.plot([], [], color="0.65", lw=0.6, label="other corners")
         axes.set(xlabel="frequency (Hz)", title=title)
         axes.grid(alpha=0.3, which="both")
-        axes.legend(fontsize=5.5, frameon=False, loc="lower left")
+        axes.legend(fontsize=5.5, frameon=False, loc="upper right")
     panels[0].set(ylabel="avdd to out rejection (dB)")
     save(figure, "supply_rejection.png", noise_run("psrr") + ", five corners, zero and full-scale current",
          transistors())

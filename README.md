@@ -231,6 +231,7 @@ corner runs with `signoff sim signoff/sadmpd.toml BENCH --corner tt`.
 | `make margins` | each device's smallest VDS - VDSAT over the corners on the schematic, series stacks judged as one device |
 | `make model` | compiles model/sadmpd_amp.va into build/model/sadmpd_amp.osdi |
 | `make plots` | the datasheet's plots in doc/img, from the last `make signoff` run and the records |
+| `make noise-plots` | the noise and psrr benches alone at every corner in both ranges, and their two plots in doc/img |
 | `make netlists` | writes cells/sadmpd_trim.spice from cells/make_trim.py |
 | `make cases` | writes the generated test inputs in tests/cases |
 | `make powerup-seed2`, `make dac-steps`, `make crossings`, `make schematic-rows`, `make yield` | the records above (`make yield` reads the folders of the last `make signoff` run) |
