@@ -186,10 +186,128 @@ for the trim. A dash means that the view does not give the figure.
      - 0.61 / 0.64 / 0.81 us
      - 0.51 / 0.65 / 0.81 us
      - \-
+   * - Output noise, 1 kHz to 10 MHz, low range
+     - 200 uV rms max
+     - \-
+     - 94.7 / 116.6 / 141.4 uV rms
+     - \-
+   * - Output noise, 1 kHz to 10 MHz, high range
+     - 350 uV rms max
+     - \-
+     - 165.1 / 199.6 / 241.9 uV rms
+     - \-
+   * - Output noise density at 10 kHz, low range
+     - \-
+     - \-
+     - 39.2 / 49.8 / 63.8 nV/rtHz
+     - \-
+   * - Output noise density at 10 kHz, high range
+     - \-
+     - \-
+     - 60.2 / 74.2 / 90.3 nV/rtHz
+     - \-
+   * - Density at 10 kHz over sqrt(4kT Rf1), high range
+     - 1 min
+     - \-
+     - 1.24 / 1.29 / 1.34
+     - \-
+   * - PSRR at 10 kHz, low range
+     - 40 dB min
+     - \-
+     - 55.8 / 58.6 / 61.5 dB
+     - \-
+   * - PSRR at 10 kHz, high range
+     - 40 dB min
+     - \-
+     - 56.6 / 59.7 / 62.8 dB
+     - \-
+   * - PSRR at 1 MHz, low range
+     - \-
+     - \-
+     - 9.1 / 12.4 / 15.9 dB
+     - \-
+   * - PSRR at 1 MHz, high range
+     - \-
+     - \-
+     - 0.5 / 1.9 / 3.2 dB
+     - \-
 
 The schematic and extracted columns draw their mismatch in a different order from the
 same seeds, so their offset figures differ by more than the netlists do (design notes,
 untrimmed sigma below its prediction once the OTA was extracted).
+
+The noise and PSRR rows are not from the CI run. They come from ``make noise-plots``
+(``signoff sim signoff/sadmpd.toml noise psrr``) on commit 375bd20, with the OTA and the
+output stage extracted and the other blocks on their schematics, at zero and full-scale
+photocurrent (0 and 50 uA in the low range, 0 and 5 uA in the high range). Their typical
+figure is tt at zero photocurrent. The schematic view was not run for them.
+
+Noise and supply rejection
+--------------------------
+
+The noise bench runs .noise on the closed channel at its operating point, with the
+photocurrent input as the noise source and out as the output, so every figure is referred
+to out. Three sources share the noise. The amplifier's input noise, mostly the OTA's
+flicker noise below 100 kHz, and the reference's 10 kOhm source (12.9 nV/rtHz at 27 C)
+both reach out with the loop's noise gain. That gain is 1 at low frequency and rises
+between the feedback zero and the loop's crossing, to about 8 in the high range. This is
+the hump in the plot below, near 2 MHz in the low range and 700 kHz in the high range.
+The feedback resistor adds its own sqrt(4kT Rf) at out, 18 nV/rtHz for Rf0 and 58 nV/rtHz
+for Rf1 at 27 C.
+
+.. list-table:: Share of each source at tt, zero photocurrent, 1 kHz to 10 MHz
+   :header-rows: 1
+
+   * - Source
+     - Low range
+     - High range
+   * - Amplifier
+     - 89.3 uV rms (59%)
+     - 149.9 uV rms (56%)
+   * - Feedback resistor (Rf0, Rf1)
+     - 25.7 uV rms (5%)
+     - 50.4 uV rms (6%)
+   * - 10 kOhm source of ref
+     - 70.4 uV rms (36%)
+     - 121.8 uV rms (37%)
+   * - Total
+     - 116.6 uV rms
+     - 199.6 uV rms
+
+The percentages are shares of the noise power. The shares come from ngspice's noise
+summary of each device in the same runs (benches/noise_share.py). Rf is every rppd unit
+of sadmpd_fb, the reference's source is the bench's 10 kOhm resistor, and everything else
+counts as the amplifier, because the extracted blocks renumber their devices. The
+amplifier's share therefore also holds the output stage, the bias block, the range
+switches and the bench's PMOS mirror that feeds ibias. A stiffer reference lowers its
+share, which goes with the square root of the source resistance.
+
+In the high range the noise bench also checks that the kit's rppd makes noise in the
+simulation at all. The density at 10 kHz is divided by sqrt(4kT Rf1), with T the run's
+temperature and Rf1 the channel's own transimpedance at 1 kHz in the same run, and the
+ratio must be at least 1. With Rf1 alone at 58 nV/rtHz and the other sources near 47
+nV/rtHz at 10 kHz (tt), a silent resistor gives a ratio below 1. The low range has no
+such check, because there the other sources are larger than Rf0's 18 nV/rtHz.
+
+.. image:: img/noise_density.png
+
+Output noise density at the five corners in both ranges, tt thick at zero photocurrent
+and dashed at full scale, the other corners thin (``make noise-plots``, that is ``signoff
+sim signoff/sadmpd.toml noise psrr``, on commit 375bd20; OTA and output stage extracted,
+the other blocks schematic).
+
+The psrr bench puts an ac source on avdd (3.0 to 3.6 V dc) and reads out. The rejection
+is 56 dB or more at 10 kHz in both ranges and falls with the loop gain at higher
+frequencies. At 1 MHz it is 9 to 16 dB in the low range and only 0.5 to 3.2 dB in the
+high range, whose loop crosses lower. Ripple on avdd near 1 MHz therefore reaches out
+almost unattenuated in the high range, and avdd needs its own filtering there.
+
+.. image:: img/supply_rejection.png
+
+Rejection of avdd at out at the five corners in both ranges, tt thick at zero
+photocurrent and dashed at full scale, the dotted line at the 40 dB limit (the same
+``make noise-plots`` run on commit 375bd20; OTA and output stage extracted, the other
+blocks schematic).
 
 Typical curves
 --------------
