@@ -5,11 +5,15 @@ sadmpd is a monitor-photodiode transimpedance channel for SG13G2 optical-link
 transceivers. The photodiode's cathode sits on pd, and its current leaves the channel
 through a 20 kOhm rppd feedback resistor with a 4.9 pF cap_cmim across it, so out rests at
 the 1.2 V reference with no light and rises by 20 mV per microampere, to 2.2 V at 50 uA.
+With the gain pin high a 200 kOhm network with 1.5 pF takes its place, and the same swing
+reads 0.05 to 5 uA. Switches inside the feedback block select the range: a force switch
+joins the output stage to the chosen network and a sense switch joins that network's top
+node to out, so no switch carries the photocurrent and none lies in the transimpedance.
 The amplifier is a symmetric cascode OTA with a PMOS input pair followed by a class-A PMOS
 output stage with Miller compensation. Its input offset, about 1.1 mV sigma, is cancelled
 by a 6-bit sign-magnitude current DAC in the OTA's mirrors, set once by a production trim
 to 250 uV or less. The channel runs from a 3.0 to 3.6 V supply over -40 to 105 C, and its
-enable and trim pins are 1.2 V logic. The OTA and the output stage are drawn; the bias,
+enable, gain and trim pins are 1.2 V logic. The OTA and the output stage are drawn; the bias,
 feedback network, DAC and level shifters are placed as schematics until the top level is
 drawn.
 
@@ -47,11 +51,15 @@ Pins
    * - out
      - out
      - 1.2 to 2.2 V
-     - ref + 20 kOhm x Iph, into a 2 pF ADC input
+     - ref + Rf x Iph (20 or 200 kOhm), into a 2 pF ADC input
    * - en
      - in
      - dvdd logic
      - high runs the channel, low powers it down with out at avss
+   * - gain
+     - in
+     - dvdd logic
+     - range: low 20 kOhm (0.5 to 50 uA), high 200 kOhm (0.05 to 5 uA)
    * - trim5
      - in
      - dvdd logic
@@ -81,8 +89,8 @@ Operating conditions
      - -40 to 105 C
      - trim at 27 C
    * - Photocurrent
-     - 0.5 to 50 uA
-     - out of pd
+     - 0.5 to 50 uA, or 0.05 to 5 uA
+     - out of pd, low or high range
    * - Photodiode capacitance on pd
      - 10 pF
      - the loop is designed with 11 pF at pd in all
@@ -438,8 +446,10 @@ Behavioural model
 
 model/sadmpd_amp.va is a Verilog-A model of the OTA and output stage as one two-stage
 amplifier, with the trim DAC, compiled by OpenVAF (``make model``). It is continuous-time
-only. The feedback network is not in the model: place cells/sadmpd_fb.spice between out
-and inn, as the channel does. The model's equations are
+only. The feedback block is not in the model: place cells/sadmpd_fb.spice with its force
+input on the model's out and its pd terminal on inn, drive its range inputs at avdd levels
+and take the channel's out from the block's sense output, as the channel does. Give pd,
+the model's out and the sense output a nodeset at the reference. The model's equations are
 
 .. code-block:: text
 

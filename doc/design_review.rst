@@ -213,8 +213,10 @@ test that covers each, and its state. Figures name their run.
        each half-width DAC copy fails its trim range row (CI runs). The Miller fault
        patches cells/sadmpd_out.spice and layout/core.py with ``build = "make layout"``.
        Its copy fails model_ugf (CI run on 912991a), but keeps 55.8 deg or more of
-       phase margin at every corner, so its phase margin entry is a listed miss in
-       signoff/pending (design notes, a Miller capacitor a third of its size)
+       phase margin at every corner, so its phase margin entry was a listed miss in
+       signoff/pending (design notes, a Miller capacitor a third of its size). With the
+       stb probe moved to oa (P1) the copy gives 54.0 deg at ff_hot and fails
+       phase_margin, and the listed miss is gone
    * - M3
      - CI time after extraction, the model bench, four faults and two analog
        configurations was estimated at 1,450 to 2,000 s against the 1,800 s aim.
