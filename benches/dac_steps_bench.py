@@ -8,10 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.tester import SimulationError, from_signoff  # noqa: E402
 from trim.steps import CODES, TableError, steps  # noqa: E402
 
-# 2 us a code rather than the trim's 4 us, to halve the run. The loop settles a 5 to 50 uA
-# step to 0.1% in 0.81 us at worst (settle bench), and a one-code step is far smaller.
-SETTLE_S = 2e-6
-
 
 def main():
     tester = from_signoff()
@@ -19,7 +15,7 @@ def main():
     try:
         tester.power_up()
         for code in CODES:
-            table[code] = tester.apply(code, SETTLE_S)
+            table[code] = tester.apply(code)
         result = steps(table)
     except (SimulationError, TableError) as error:
         print(f"dac step bench failed: {error}", file=sys.stderr)

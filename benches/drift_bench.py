@@ -25,7 +25,9 @@ def largest_drift(offsets, reference=TRIM_C):
 
 
 def main():
-    tester = from_signoff()
+    # Sparse 1.3: with KLU the temperature sweep met a singular first step on one seed, at a
+    # DAC node that only the 1 TOhm shunt ties down while its switches are off
+    tester = from_signoff(solver="sparse")
     try:
         tester.power_up()
         result = trim(tester.apply)

@@ -12,8 +12,10 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SETTLE_S = 4e-6
-POWER_UP_S = 30e-6
+# out is within 0.02 uV of its final value 1.5 us after the largest code step and 8 us
+# after the supplies start (design notes, trim seeds of over a minute)
+SETTLE_S = 2e-6
+POWER_UP_S = 10e-6
 BAD_LOG = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient op started|"
                      r"singular matrix|is not a valid .* line|undefined parameter|unable to open")
 
@@ -23,9 +25,8 @@ DECK = """* sadmpd on the trim tester
 .include "{root}/cells/sadmpd.spice"
 .param iph=0
 .include "{root}/benches/fixture.inc"
-* Sparse 1.3, not KLU: the drift bench's temperature sweeps hold nodes that only the
-* 1 TOhm shunts tie down, which KLU takes as singular. The supply ramp is stepped at 5 ns
-* or less by breakpoints (RAMP_STEP_S below).
+* solver from the bench: KLU, or Sparse 1.3 for the drift bench's temperature sweeps
+.option {solver}
 
 * supplies and enable ramp once
 vavdd  avdd  0 dc {{vdd}} pwl 0 0 {ramp} {{vdd}}
@@ -43,8 +44,10 @@ EDGE_S = 1e-9
 LEAD_S = 10e-9
 # The supplies ramp over RAMP_S, and the level-shifter latches snap somewhere on the ramp.
 # On some seeds a 20 ns step stepped over a snap and Newton then failed at every smaller
-# step (design notes, power-ups that stopped at the bias pin). Breakpoints every
-# RAMP_STEP_S until a microsecond after the ramp keep the steps short there only.
+# step (design notes, power-ups that stopped at the bias pin). Until a microsecond after
+# the ramp the sync callback caps every step at RAMP_STEP_S. Breakpoints every RAMP_STEP_S
+# kept the same ceiling with 3.5 times the time points, because ngspice restarts at first
+# order with a tenth of the step after each breakpoint.
 RAMP_S = 5e-6
 RAMP_STEP_S = 5e-9
 RAMP_END_S = RAMP_S + 1e-6
@@ -76,7 +79,7 @@ def ramp(before, after, start, time, edge=EDGE_S):
 
 
 class Tester:
-    def __init__(self, folder, header, netlist, vddd):
+    def __init__(self, folder, header, netlist, vddd, solver="klu"):
         self.folder, self.vddd, self.log = Path(folder), float(vddd), []
         self._lib = ctypes.CDLL("libngspice.so")
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
@@ -91,12 +94,15 @@ class Tester:
         self._callbacks = [text(self._take), status(lambda *_: 0), leave(self._exit), data(lambda *_: 0),
                            init(lambda *_: 0), running(lambda *_: 0)]
         self._source = source(self._pin_voltage)
+        sync = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                                ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+        self._sync = sync(self._step_limit)
         self._lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
         self.before, self.after = code_levels(0, self.vddd), code_levels(0, self.vddd)
         self.step_at, self.settled = 0.0, False
         if self._lib.ngSpice_Init(*self._callbacks, None) != 0:
             raise SimulationError("libngspice did not start")
-        if self._lib.ngSpice_Init_Sync(self._source, None, None, None, None) != 0:
+        if self._lib.ngSpice_Init_Sync(self._source, None, self._sync, None, None) != 0:
             raise SimulationError("libngspice took no external sources")
         # the shared library reads no start-up file, so replay signoff's
         init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
@@ -107,7 +113,8 @@ class Tester:
                 self._command(line)
         pins = "\n".join(PIN.format(bit=bit) for bit in range(5, -1, -1))
         deck = self.folder / "tester.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, ramp=f"{RAMP_S:.9g}", pins=pins))
+        deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, solver=solver, ramp=f"{RAMP_S:.9g}",
+                                    pins=pins))
         self._command(f"source {deck}")
         self.time = 0.0
 
@@ -121,6 +128,11 @@ class Tester:
         bit = int(name.decode().lower().removeprefix("vt"))
         start = float("-inf") if self.settled else self.step_at
         value[0] = ramp(self.before[bit], self.after[bit], start, time)
+        return 0
+
+    def _step_limit(self, time, delta, _old_delta, _redo, _ident, _location, _user):
+        if time < RAMP_END_S and delta[0] > RAMP_STEP_S:
+            delta[0] = RAMP_STEP_S
         return 0
 
     def _exit(self, status, _unload, _quit, _ident, _user):
@@ -158,10 +170,6 @@ class Tester:
             raise SimulationError(f"the transient stopped at {self.time:.4g} s, short of {time:.4g} s")
 
     def power_up(self):
-        self._run_until(RAMP_STEP_S)
-        for step in range(2, int(round(RAMP_END_S / RAMP_STEP_S)) + 1):
-            if not self._lib.ngSpice_SetBkpt(step * RAMP_STEP_S):
-                raise SimulationError(f"ngspice took no breakpoint at {step * RAMP_STEP_S:.6g} s")
         self._run_until(POWER_UP_S)
         return self.offset()
 
@@ -200,7 +208,8 @@ class Tester:
         (self.folder / "tester.log").write_text("".join(line if line.endswith("\n") else line + "\n" for line in self.log))
 
 
-def from_signoff():
+def from_signoff(solver="klu"):
     """A Tester on the netlist and corner that signoff hands a command bench."""
     folder = os.environ["SIGNOFF_DIR"]
-    return Tester(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDDD"])
+    return Tester(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_VDDD"],
+                  solver)
