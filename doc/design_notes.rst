@@ -305,3 +305,64 @@ deletes it after loading, so two KLayout processes starting together removed eac
 file. The two CI runs before it passed by timing alone. The layout targets now give each
 KLayout run a temp folder of its own (TMPDIR from mktemp), and three builds started
 together all finished.
+
+Trim seeds of over a minute
+---------------------------
+
+Once the power-up benches kept their steps at 5 ns on the supply ramp, a trim seed took 68 s
+of a core at tt, 72 to 78 s at ss_cold and 63 to 64 s at ff_hot (``signoff sim
+signoff/sadmpd.toml trim --corner CORNER --samples 2 --at temp=27 -j 2``, the run time of
+each run folder), about twice the 30 to 42 s given in the note on the DAC step above. We
+split one seed (tt, sample 1) by taking ngspice's ``rusage`` at every stop of the tester, in
+a scratch script that drives the tester on that run's netlist outside signoff. Device
+evaluation took 47 of the 61 s of analysis, so the time follows the Newton iterations, and
+more than half of those went into the first 6 us. The seconds below are the script's CPU
+time, which varies by about a tenth from run to run on the shared machine.
+
+=============================================  ================================  ===============================
+Phase                                          Before: points, iterations, time  After: points, iterations, time
+=============================================  ================================  ===============================
+Ramp and the microsecond after it (0 to 6 us)  5615, 13765, 36.5 s               1568, 5310, 11.7 s
+Rest of the power-up                           1205, 2410, 6.4 s (to 30 us)      205, 410, 0.9 s (to 10 us)
+First reading, code 0                          214, 428, 1.0 s (4 us)            114, 228, 1.1 s (2 us)
+Six code steps                                 2342, 6993, 17.2 s (4 us each)    1742, 5793, 12.7 s (2 us each)
+Whole seed                                     9376, 23596, 62.0 s               3629, 11741, 27.2 s
+=============================================  ================================  ===============================
+
+The breakpoints every 5 ns were the main cost. At each breakpoint ngspice drops to first
+order and cuts the next step to a tenth of the last one, so the 6 us took four to five
+points every 5 ns instead of one. The shared library can shorten any step that ngspice
+proposes through the sync callback of ``ngSpice_Init_Sync``, and the tester now uses it to
+cap every step at 5 ns until 1 us after the ramp, with no breakpoints there. The ceiling,
+the 5 us ramp, the breakpoints of the pin steps and every tolerance are unchanged (the
+longest step before 6 us was 5 ns on each seed checked).
+
+The waits were longer than the channel needs. With 8 us a code and 30 us of power-up on
+samples 1 and 2 at tt, ss_cold and ff_hot (27 C, the same scratch script), out was within
+0.012 uV of its final value 1.5 us after the largest step (16 codes, about 6 mV, at
+ss_cold), and the power-up value at 8 us matched the one at 30 us within 0.001 uV on all
+six seeds (en_h rose at 2.5 us at ff_hot and at 4.05 us at ss_cold). The tester now waits
+10 us for the power-up and 2 us a code, which the DAC step bench already used.
+
+The trim and DAC step benches solve with KLU, which cut the factor and solve time of the
+tt seed from 4.0 to 2.4 s with the other changes in. The drift bench keeps Sparse 1.3 for its temperature
+sweeps (power-ups that stopped at the bias pin, above). Saving only the vectors that the
+tester reads changed nothing measurable, because the matrix load dominates, so it was
+left out.
+
+=======  ==========================  =========================
+Corner   Before, samples 1 and 2     After, samples 1 and 2
+=======  ==========================  =========================
+tt       68.3 s, 68.0 s              24.7 s, 22.8 s
+ss_cold  78.0 s, 71.8 s              25.7 s, 24.1 s
+ff_hot   64.2 s, 63.1 s              24.3 s, 23.0 s
+=======  ==========================  =========================
+
+The six seeds printed the same untrimmed offset, code and residual before and after, to the
+printed 0.001 uV. On the second draw (``make powerup-seed2 JOBS=2``) all 72 seeds powered up
+and trimmed with no stop, each with the code of the recorded run, and their untrimmed and
+trimmed offsets agreed with the record within 0.001 uV (worst residual 216.2 uV at tt,
+217.8 uV at ss_cold and 215.4 uV at ff_hot). Those seeds took 22 to 27 s each. The drift
+bench at tt (``--samples 2``) printed the same drift as before, 0.0814 and 0.1920 mV, in 33 s
+a seed against 63 s, and the DAC step bench at ff_hot (samples 1 and 2 of its
+configuration) read every code within 0.0006 uV of the step record.
