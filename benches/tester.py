@@ -35,15 +35,16 @@ vdvdd  dvdd  0 dc {{vddd}} pwl 0 0 {ramp} {{vddd}}
 ven    ens   0 dc {{vddd}} pwl 0 0 {ramp} {{vddd}}
 ren    ens   en 1k
 cen    en    0 1p
-vgain  gs    0 dc 0
-rgain  gs    gain 1k
-cgain  gain  0 1p
 {pins}
 .tran 20n 5m
 .end
 """
-PIN = "vt{bit} t{bit}s 0 dc 0 external\nrt{bit} t{bit}s trim{bit} 1k\nct{bit} trim{bit} 0 1p"
+PIN = "v{pin} {pin}s 0 dc 0 external\nr{pin} {pin}s {net} 1k\nc{pin} {net} 0 1p"
+PINS = {"t5": "trim5", "t4": "trim4", "t3": "trim3", "t2": "trim2", "t1": "trim1", "t0": "trim0", "gain": "gain"}
 EDGE_S = 1e-9
+# After a range change out moves through the high range's slower loop (0.1% in about
+# 2.2 us at worst, rangestep bench); 10 us leaves it well under a microvolt.
+RANGE_SETTLE_S = 10e-6
 # a step starts this long after the stop, so that its breakpoints lie ahead
 LEAD_S = 10e-9
 # The supplies ramp over RAMP_S, and the level-shifter latches snap somewhere on the ramp.
@@ -102,7 +103,8 @@ class Tester:
                                 ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
         self._sync = sync(self._step_limit)
         self._lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
-        self.before, self.after = code_levels(0, self.vddd), code_levels(0, self.vddd)
+        self.code, self.gain = 0, 0
+        self.before = self.after = self._levels()
         self.step_at, self.settled = 0.0, False
         if self._lib.ngSpice_Init(*self._callbacks, None) != 0:
             raise SimulationError("libngspice did not start")
@@ -115,7 +117,7 @@ class Tester:
         for line in init.read_text().splitlines():
             if line.strip() and not line.lstrip().startswith("*"):
                 self._command(line)
-        pins = "\n".join(PIN.format(bit=bit) for bit in range(5, -1, -1))
+        pins = "\n".join(PIN.format(pin=pin, net=net) for pin, net in PINS.items())
         deck = self.folder / "tester.sp"
         deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, solver=solver, ramp=f"{RAMP_S:.9g}",
                                     pins=pins))
@@ -129,9 +131,9 @@ class Tester:
         return 0
 
     def _pin_voltage(self, value, time, name, _ident, _user):
-        bit = int(name.decode().lower().removeprefix("vt"))
+        pin = name.decode().lower()
         start = float("-inf") if self.settled else self.step_at
-        value[0] = ramp(self.before[bit], self.after[bit], start, time)
+        value[0] = ramp(self.before[pin], self.after[pin], start, time)
         return 0
 
     def _step_limit(self, time, delta, _old_delta, _redo, _ident, _location, _user):
@@ -180,9 +182,26 @@ class Tester:
     def offset(self):
         return self._last("out") - self._last("ref")
 
+    def _levels(self):
+        """Level of every driven pin's source for the present code and range."""
+        levels = {f"vt{bit}": level for bit, level in code_levels(self.code, self.vddd).items()}
+        levels["vgain"] = self.gain * self.vddd
+        return levels
+
     def apply(self, code, settle=SETTLE_S):
         """Set the trim pins, let the channel settle, return out - ref in volts."""
-        self.before, self.after = self.after, code_levels(code, self.vddd)
+        self.code = code
+        return self._step(settle)
+
+    def select_range(self, gain, settle=RANGE_SETTLE_S):
+        """Drive the gain pin (0 low range, 1 high range), let out settle, return out - ref."""
+        if gain not in (0, 1):
+            raise ValueError(f"gain {gain} is neither range")
+        self.gain = gain
+        return self._step(settle)
+
+    def _step(self, settle):
+        self.before, self.after = self.after, self._levels()
         self.step_at = self.time + LEAD_S
         for corner in (self.step_at, self.step_at + EDGE_S):
             if not self._lib.ngSpice_SetBkpt(corner):
@@ -198,8 +217,8 @@ class Tester:
         """
         # a DC analysis reads the external sources' dc values
         self.settled = True
-        for bit, level in self.after.items():
-            self._command(f"alter vt{bit} dc = {level:.6g}")
+        for pin, level in self.after.items():
+            self._command(f"alter {pin} dc = {level:.6g}")
         self._command("delete all")
         self._command(f"dc temp {start} {stop} {step}")
         temps, outs, refs = (self._vector(name) for name in ("temp-sweep", "out", "ref"))

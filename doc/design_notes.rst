@@ -411,3 +411,20 @@ trimmed offsets agreed with the record within 0.001 uV (worst residual 216.2 uV 
 bench at tt (``--samples 2``) printed the same drift as before, 0.0814 and 0.1920 mV, in 33 s
 a seed against 63 s, and the DAC step bench at ff_hot (samples 1 and 2 of its
 configuration) read every code within 0.0006 uV of the step record.
+
+An offset shift of the high range that comes from the node shunts
+-----------------------------------------------------------------
+
+The trim bench reads out - ref in the high range with the low range's code after each
+seed's trim. On every seed the reading sat about 11 uV away from the low range's (tt and
+ff_hot, ``signoff sim signoff/sadmpd.toml trim --samples 2 --at temp=27``), and waiting 30 us
+instead of 10 us after the range change moved nothing. The offset bench without mismatch
+showed the same step, 9.4 uV in the low range and 20.3 uV in the high range at tt, that is
+about 60 pA leaving pd, which the high range's 200 kOhm turns into 11 uV more than the low
+range's 20 kOhm. With the configuration's node shunt raised from 1 TOhm to 100 TOhm for one
+run the two ranges agreed within 0.1 uV (7.41 and 7.53 uV), so the current is the 1.2 pA
+that each 1 TOhm shunt draws from the nodes of the two networks near 1.2 V, not the
+circuit. The shunt stays, since it is what lets the rppd operating points converge (note
+above, operating points that end in NaN), and the high range's figures carry this shift
+of about 11 uV. The junction leakage of the idle switches, which the shift would hide at
+105 C, is given in the note on the idle range's switches.
