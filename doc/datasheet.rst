@@ -109,13 +109,14 @@ Each figure is the least, typical (tt) and largest value over the five corners (
 over both photocurrents. Three views are given:
 
 - Schematic: every block from its SPICE netlist, ``make schematic-rows``
-  (doc/records/schematic_rows.csv, commit a04e6f93b8f4).
+  (doc/records/schematic_rows.csv, commit a04e6f93b8f4). This record predates the second
+  range, the stb probe at oa and the faster trim tester, so it has no high-range rows.
 - Extracted: sadmpd_ota and sadmpd_out from the netlists that signoff extracts from
-  their layout, the other blocks from their schematics. CI run ``signoff run
-  signoff/sadmpd.toml`` on commit 912991a.
-- Model: the Verilog-A model fitted to the extracted blocks at each corner in the same CI
+  their layout, the other blocks from their schematics. ``signoff run
+  signoff/sadmpd.toml`` on commit 7aff3a5, the command that CI runs.
+- Model: the Verilog-A model fitted to the extracted blocks at each corner in the same
   run (model and model_loop benches), and the 500-seed trim record of ``make yield``
-  (doc/records/yield_summary.csv).
+  (doc/records/yield_summary.csv, on 912991a, before the second range).
 
 Mismatch rows use fixed seeds: 40 a corner for the offset, 20 at 27 C on tt, ss and ff
 for the trim. A dash means that the view does not give the figure.
@@ -132,42 +133,42 @@ for the trim. A dash means that the view does not give the figure.
    * - Transimpedance
      - 17.5 to 22.5 kOhm (19.8 to 20.2 at tt)
      - 17.85 / 20.007 / 22.34 kOhm
-     - 17.85 / 20.007 / 22.34 kOhm
+     - 17.85 / 20.000 / 22.32 kOhm
      - same feedback network
    * - Transfer INL, 0.5 to 50 uA
      - 0.05% max
      - 0.000059 / 0.000060 / 0.000089%
-     - 0.000059 / 0.000060 / 0.000089%
+     - 0.000059 / 0.000060 / 0.000094%
      - \-
    * - Closed-loop -3 dB bandwidth
      - 1 MHz min
      - 1.49 / 1.89 / 2.45 MHz
-     - 1.48 / 1.88 / 2.43 MHz
-     - 1.45 / 1.83 / 2.35 MHz
+     - 1.50 / 1.87 / 2.45 MHz
+     - 1.46 / 1.82 / 2.36 MHz
    * - Loop phase margin
      - 55 deg min
      - 63.7 / 75.1 / 86.9 deg
-     - 64.5 / 75.9 / 87.9 deg
-     - 64.7 / 75.2 / 85.4 deg (0.5 uA)
+     - 63.4 / 73.2 / 86.4 deg
+     - 63.6 / 74.1 / 84.1 deg (0.5 uA)
    * - Model bandwidth against transistors
      - 15% max
      - \-
      - \-
-     - 1.65 / 2.46 / 3.27%
+     - 1.62 / 2.49 / 3.27%
    * - Untrimmed offset sigma
      - 2.5 mV max
      - 1.65 / 1.80 / 1.95 mV
-     - 1.03 / 1.10 / 1.16 mV
+     - 1.43 / 1.55 / 1.66 mV
      - drawn from the extracted 27 C readings
    * - Trim range each way
      - 10 mV min
      - 11.21 / 13.52 / 16.50 mV
-     - 11.21 / 13.52 / 16.50 mV
+     - 11.21 / 13.51 / 16.50 mV
      - 13.45 / 13.49 / 13.53 mV (27 C, tt, ss, ff)
    * - Offset after trim at 27 C
      - 250 uV max
      - 11.2 / 94.5 (mean, tt) / 213.9 uV
-     - 2.0 / 101.4 (mean, tt) / 204.2 uV
+     - 0.05 / 109.6 (mean, tt) / 209.4 uV
      - 500 of 500 copies a corner, worst 229.5 uV (ff)
    * - Supply current at zero photocurrent, tt
      - 250 uA max
@@ -177,22 +178,77 @@ for the trim. A dash means that the view does not give the figure.
    * - Start-up to 2 mV of final
      - 20 us max
      - 2.28 / 2.35 / 2.49 us
-     - 2.28 / 2.36 / 2.49 us
+     - 2.28 / 2.35 / 2.49 us
      - \-
    * - Power-down current (en low, 50 uA light)
      - 1 uA max
      - 0.016 / 0.032 / 0.059 uA
-     - 0.016 / 0.032 / 0.058 uA
+     - 0.016 / 0.032 / 0.059 uA
      - \-
    * - Offset drift after a 27 C trim, tt, 20 seeds (stretch)
      - 1 mV max
      - 0.12 / 0.28 (mean) / 0.83 mV
-     - 0.01 / 0.17 (mean) / 0.51 mV
+     - 0.02 / 0.22 (mean) / 0.51 mV
      - \-
    * - Settling of a 5 to 50 uA step to 0.1% (stretch)
      - 2 us max
      - 0.61 / 0.64 / 0.81 us
-     - 0.51 / 0.65 / 0.81 us
+     - 0.62 / 0.77 / 0.99 us
+     - \-
+   * - Force switch resistance at 50 uA
+     - 300 Ohm max
+     - \-
+     - 62 / 113 / 160 Ohm
+     - \-
+   * - High range: transimpedance
+     - 175 to 225 kOhm (198 to 202 at tt)
+     - \-
+     - 178.5 / 200.0 / 223.2 kOhm
+     - same feedback network
+   * - High range: transfer INL, 0.05 to 5 uA
+     - 0.05% max
+     - \-
+     - 0.000036 / 0.000039 / 0.00011%
+     - \-
+   * - High range: closed-loop -3 dB bandwidth
+     - 0.3 MHz min
+     - \-
+     - 0.56 / 0.69 / 0.87 MHz
+     - 0.56 / 0.69 / 0.86 MHz
+   * - High range: loop phase margin
+     - 55 deg min
+     - \-
+     - 62.4 / 70.7 / 78.5 deg
+     - \-
+   * - High range: model bandwidth against transistors
+     - 15% max
+     - \-
+     - \-
+     - 0.49 / 0.88 / 1.14%
+   * - High range: offset with the low range's trimmed code, 27 C
+     - 250 uV max
+     - \-
+     - 3.3 / 111.1 (mean, tt) / 199.6 uV
+     - \-
+   * - High range: power-down current (en low, 50 uA light)
+     - 1 uA max
+     - \-
+     - 0.016 / 0.032 / 0.059 uA
+     - \-
+   * - Range change at 4 uA, low to high, to 0.1%
+     - 10 us max
+     - \-
+     - 1.39 / 1.74 / 2.19 us
+     - \-
+   * - Range change at 4 uA, high to low, to 0.1%
+     - 10 us max
+     - \-
+     - 1.07 / 1.31 / 1.56 us
+     - \-
+   * - Return from the clipped high range at 50 uA to the low range
+     - 10 us max
+     - \-
+     - 1.62 / 1.64 / 1.86 us
      - \-
    * - Output noise, 1 kHz to 10 MHz, low range
      - 200 uV rms max
@@ -244,8 +300,8 @@ The schematic and extracted columns draw their mismatch in a different order fro
 same seeds, so their offset figures differ by more than the netlists do (design notes,
 untrimmed sigma below its prediction once the OTA was extracted).
 
-The noise and PSRR rows are not from the CI run. They come from ``make noise-plots``
-(``signoff sim signoff/sadmpd.toml noise psrr``) on commit 375bd20, with the OTA and the
+The noise and PSRR rows come from ``make noise-plots`` (``signoff sim signoff/sadmpd.toml
+noise psrr``) on commit 375bd20, and the run on 7aff3a5 printed the same figures, with the OTA and the
 output stage extracted and the other blocks on their schematics, at zero and full-scale
 photocurrent (0 and 50 uA in the low range, 0 and 5 uA in the high range). Their typical
 figure is tt at zero photocurrent. The schematic view was not run for them.
@@ -334,7 +390,8 @@ bench, extracted).
 
 .. image:: img/loop_gain.png
 
-Loop gain and phase at tt, broken at out by Tian's probe (stb bench, extracted).
+Loop gain and phase at tt, broken between the output stage's oa and the feedback block's
+force input by Tian's probe (stb bench, extracted).
 
 .. image:: img/offset_histogram.png
 
@@ -366,6 +423,18 @@ The drawn OTA (left: common-centroid input pair in its own well, interdigitated
 mirrors) and output stage (right: 60 um by 60 um Miller capacitor with its nulling
 resistor), from ``make layout-png``.
 
+Range selection
+---------------
+
+gain selects the range at any time while the channel runs. Both networks switch at once,
+and out settles to 0.1% of its new value within 2.2 us at every corner at 4 uA, in either
+direction (rangestep bench, run on 7aff3a5). The change up overshoots by about 2.5% and
+the change down dips about 55 mV below ref on the way. A photocurrent above 5 uA in the
+high range drives out to the rail and pulls pd down, in the bench to -0.8 to -1.2 V, where
+the idle network's switch junctions conduct to the substrate. A real photodiode's own
+junction would conduct before that, which the bench's current source does not model. The channel comes back within 1.9 us of a change to the low
+range from that state.
+
 Power-up and power-down
 -----------------------
 
@@ -389,12 +458,18 @@ Production trim
 The tester trims each part once at 27 C, with the photodiode dark (zero photocurrent)
 and ref at 1.2 V. ``trim.trim(read)`` in trim/ runs the search. ``read(code)`` applies a
 signed code from -31 to +31 (trim5 high for a negative code, trim[4:0] the magnitude),
-waits for out to settle (the trim bench waits 4 us after each code on the transistors), and returns out - ref in volts. The procedure
+waits for out to settle (the trim bench waits 2 us after each code on the transistors), and returns out - ref in volts. The procedure
 reads code 0, then sets the magnitude bits from the top, keeping each bit while the
 reading has not crossed zero, and finally compares the last code with the next one on
 the other side of zero and keeps the nearer. A part passes when the kept residual is
 250 uV or less. A reading that is missing, not a number or not finite raises
 ``TrimError``, and the part gets no code.
+
+The trim is made in the low range, and the same code serves the high range: the offset
+is referred to the amplifier's input and the DC noise gain is 1 in both ranges. On the 60
+seeds of the trim bench, out - ref in the high range with the low range's code stayed
+within 199.6 uV (trim bench, ``signoff run signoff/sadmpd.toml`` on 7aff3a5). About 11 uV
+of that reading comes from the simulator's 1 TOhm node shunts, not from the circuit.
 
 For example, a part that reads +1.520 mV at code 0 (436 uV a step) takes six readings:
 
@@ -467,7 +542,7 @@ crossover, in the channel with all its loads, at each photocurrent; they are eff
 values that reproduce the phase at crossover, not the physical poles. The DAC weights and
 the output limits come from the channel's own code table at 27 C.
 
-.. list-table:: Model parameters fitted at tt, 27 C, 0.5 uA (CI run on commit 912991a)
+.. list-table:: Model parameters fitted at tt, 27 C, 0.5 uA (``signoff run signoff/sadmpd.toml`` on commit 7aff3a5)
    :header-rows: 1
 
    * - Parameter
@@ -477,13 +552,13 @@ the output limits come from the channel's own code table at 27 C.
      - 106.5 dB (2.12e5)
      - DC gain
    * - fp1
-     - 39.35 Hz (gain-bandwidth 8.33 MHz)
+     - 39.33 Hz (gain-bandwidth 8.35 MHz)
      - dominant pole
    * - fp2
-     - 4.447 MHz
+     - 4.220 MHz
      - effective second pole
    * - tz
-     - 40.37 ns (left-half-plane zero at 3.94 MHz)
+     - 41.80 ns (left-half-plane zero at 3.81 MHz)
      - effective zero as 1 / (2 pi fz), negative in the right half-plane
    * - cin
      - 0.260 pF
@@ -492,10 +567,10 @@ the output limits come from the channel's own code table at 27 C.
      - 1.2 V
      - out at zero input
    * - voh, vol
-     - 16.2 mV, 86.0 mV
+     - 25.5 mV, 94.3 mV
      - output limits below avdd and above avss
    * - vos
-     - 7.84 uV
+     - 9.33 uV
      - offset at code 0, out - ref
    * - up0 to up4
      - 431.97, 867.84, 1739.9, 3483.9, 6968.9 uV

@@ -23,65 +23,91 @@ logic.
 
 ## Results
 
-Each row is given in three views. The extracted column comes from the CI run `signoff run
-signoff/sadmpd.toml` on commit 912991a (its report is build/signoff/sadmpd/report.json, and
-each run's log lies beside it). There sadmpd_ota and sadmpd_out are simulated from the
-netlists that signoff extracts from their drawn layouts, with wiring capacitance and no
-wiring resistance (the configuration keeps signoff's default, parasitics "c"), while
-sadmpd_bias, sadmpd_fb, sadmpd_trim and sadmpd_lvl are not drawn and are simulated from their
-schematics. signoff's own table and values file label these figures "schematic"; the
-cells.spice of each run folder holds the two extracted subcircuits. The schematic
-column comes from `make schematic-rows` (doc/records/schematic_rows.csv), the same
-configuration run with `--schematic` on commit a04e6f93b8f4, whose trim tester still solved
-with KLU (the tester has solved with Sparse since; design notes). The model column comes
-from the Verilog-A model fitted to the extracted blocks at each corner in the same CI run
-(model and model_loop benches), and for the trim from the 500-seed record of `make yield`
-(doc/records/yield_summary.csv). Worst means worst over the five corners and, where a
-row has them, both photocurrents (0.5 and 50 uA). Mismatch rows use fixed seeds.
+Each row is given in three views. The extracted column comes from `signoff run
+signoff/sadmpd.toml` on commit 7aff3a5, the command that CI runs (its report is
+build/signoff/sadmpd/report.json, and each run's log lies beside it). There sadmpd_ota and
+sadmpd_out are simulated from the netlists that signoff extracts from their drawn layouts,
+with wiring capacitance and no wiring resistance (the configuration keeps signoff's default,
+parasitics "c"), while sadmpd_bias, sadmpd_fb, sadmpd_trim and sadmpd_lvl are not drawn and
+are simulated from their schematics. signoff's own table and values file label these
+figures "schematic"; the cells.spice of each run folder holds the two extracted
+subcircuits. The model column comes from the Verilog-A model fitted to the extracted blocks
+at each corner in the same run (model and model_loop benches), and for the trim from the
+500-seed record of `make yield` (doc/records/yield_summary.csv, on 912991a, before the
+second range). The schematic column comes from `make schematic-rows`
+(doc/records/schematic_rows.csv) on commit a04e6f93b8f4, before the second range, the probe
+at oa and the faster tester: it has no high-range rows and is not rerun until every block
+is drawn. Worst means worst over the five corners and, where a row has them, both
+photocurrents (0.5 and 50 uA, or 0.05 and 5 uA in the high range). Mismatch rows use fixed
+seeds.
 
 | Row | Limit | Schematic | Extracted | Model | Bench |
 |---|---|---|---|---|---|
-| Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | 20.007 kOhm | - | dc |
-| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | - | dc |
+| Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | 20.000 kOhm | - | dc |
+| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.32 kOhm (ss_hot) | - | dc |
 | Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% (ff_hot) | 0.00009% (ff_hot) | - | dc |
-| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.48 MHz (ss_hot) | 1.45 MHz (ss_hot) | ac; model |
-| Phase margin | 55 deg, extracted | 63.7 deg (ff_hot) | 64.5 deg (ff_hot) | 64.7 deg (ff_hot) at 0.5 uA | stb; model_loop |
+| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.50 MHz (ss_hot) | 1.46 MHz (ss_hot) | ac; model |
+| Phase margin | 55 deg, extracted | 63.7 deg (ff_hot) | 63.4 deg (ff_hot) | 63.6 deg (ff_hot) at 0.5 uA | stb; model_loop |
 | Model against transistors, closed-loop bandwidth | 15% | - | - | 3.27% (ff_cold) | model |
-| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.03 mV (ss_cold) to 1.16 mV (ff_hot) | - | offset |
-| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 0.814 (tt) | - | offset |
-| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.21 mV (ff_cold), 13.52 mV at tt | 13.45 mV (ff) at 27 C | range; model |
-| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 204.2 uV (ff at 27 C) | 229.5 uV (ff), 500 of 500 copies a corner | trim; make yield |
+| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.43 mV (ss_cold) to 1.66 mV (ff_hot) | - | offset |
+| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 1.147 (tt) | - | offset |
+| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.21 mV (ff_cold), 13.51 mV at tt | 13.45 mV (ff) at 27 C | range; model |
+| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 209.4 uV (ff at 27 C) | 229.5 uV (ff), 500 of 500 copies a corner | trim; make yield |
 | Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 187.8 uA | - | idle |
 | Start-up to 2 mV of final | 20 us | 2.49 us (ff_hot) | 2.49 us (ff_hot) | - | startup |
 | Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.83 mV (tt) | 0.51 mV (tt) | - | drift |
-| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us (ss_hot) | 0.81 us (ss_hot) | - | settle |
+| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us (ss_hot) | 0.99 us (ss_hot) | - | settle |
+| High range: transimpedance at tt | 198 to 202 kOhm | - | 200.00 kOhm | - | dc |
+| High range: transimpedance, every corner | 175 to 225 kOhm | - | 178.5 kOhm (ff_cold) to 223.2 kOhm (ss_hot) | - | dc |
+| High range: phase margin | 55 deg, extracted | - | 62.4 deg (ff_hot) | - | stb |
+| High range: model against transistors, bandwidth | 15% (project) | - | - | 1.14% (ff_cold) | model |
+
+The untrimmed sigma's extracted figures are a new draw from the same seeds: the feedback
+block's switches and the eighth level-shifter bit changed the order in which the netlist's
+instances draw their mismatch, so the offsets of every seed moved (the figures on 912991a
+were 1.03 to 1.16 mV, measured over predicted 0.81). 200 seeds of another draw gave 1.49 mV
+on a04e6f93b8f4 (design notes, untrimmed sigma below its prediction once the OTA was
+extracted).
 
 Measured over predicted sigma divides by the prediction for the netlist that ran: the
 schematic's in the schematic column, the drawn OTA's (one instance a finger, as extracted) in
-the extracted column. The two columns draw their mismatch in a different order from the same
-seeds, so their 40-seed sigmas differ by more than the netlists do (design notes, untrimmed
-sigma below its prediction once the OTA was extracted).
+the extracted column.
 
-The project holds rows of its own. The start-up must end at the transfer's own value
-(out - ref within 87.5 to 112.5 mV at 5 uA, extracted 89.2 to 111.7 mV), so that a channel that never
-starts cannot pass the start-up row. In power-down (en low with 50 uA of photocurrent) the
-channel draws 0.058 uA at most, and with dvdd absent or lost 0.059 uA at most, against 1 uA
-each. The dvdd-valid detector lets the channel run only after every code latch has
-resolved: ok rises at least 140 mV of dvdd after the last latch (limit 50 mV), at 0.935 V
-of dvdd at most (limit 1.0 V, below the lowest dvdd of 1.08 V), and falls again within 1 us
-of dvdd being lost (lvl_order bench, both supply orders, schematic: sadmpd_lvl is not drawn).
+The project holds rows of its own, all met in the same run with the OTA and the output
+stage extracted:
 
-The model has rows of its own (model and model_loop benches, CI run on 912991a). Its loop
-keeps 64.7 deg (ff_hot) to 85.4 deg (ss_cold) of phase margin at 0.5 uA (model_phase_margin, at least 55 deg;
-the transistors' stb gives 64.5 to 84.6 deg there), and its amplifier's unity-gain frequency in
-its loads is 6.57 MHz (ss_hot) to 12.69 MHz (ff_cold) (model_ugf, 4 to 18 MHz, a factor of two about the loop
-budget's 8 MHz). Fitted again at 27 C on tt, ss_cold and ff_hot, where the yield record
-trims, its bandwidth lies within 2.82% (ff_hot) of the transistors' (model_bandwidth_27c,
-15%), and the channel's code table lies within 0.060 LSB (ff_hot) of the model's bit-weight sum
-(model_dac_fit, 0.25 LSB).
+| Row | Limit | Extracted, worst | Bench |
+|---|---|---|---|
+| Start-up ends at the transfer's own value (out - ref at 5 uA) | 87.5 to 112.5 mV | 89.3 mV (ff_cold) to 111.6 mV (ss_hot) | startup |
+| Power-down current, en low with 50 uA of light, low range | 1 uA | 0.059 uA (ff_hot) | idle |
+| the same, high range | 1 uA | 0.059 uA (ff_hot) | idle |
+| avdd current with dvdd absent or lost | 1 uA | 0.059 uA (ff_hot) | startup |
+| dvdd-valid detector after the last level-shifter latch | 50 mV | 140 mV (ff_cold) | lvl_order |
+| dvdd at which the detector releases | 1.0 V | 0.935 V (ss_cold) | lvl_order |
+| High range: closed-loop bandwidth at 0.05 and 5 uA | 0.3 MHz | 0.56 MHz (ss_hot) | ac |
+| High range: transfer INL, 0.05 to 5 uA | 0.05% | 0.0001% (ss_hot) | dc |
+| Force switch resistance at 50 uA | 300 Ohm | 160 Ohm (ss_hot) | dc |
+| High range: out - ref with the low range's trimmed code, 27 C, 20 seeds on tt, ss, ff | 250 uV | 199.6 uV (ff at 27 C) | trim |
+| Range change at 4 uA, low to high, to 0.1% | 10 us | 2.19 us (ff_hot) | rangestep |
+| Range change at 4 uA, high to low, to 0.1% | 10 us | 1.56 us (ss_hot) | rangestep |
+| Return from the clipped high range at 50 uA to the low range, to 0.1% | 10 us | 1.86 us (ss_hot) | rangestep |
+| Output noise, 1 kHz to 10 MHz, low range, 0 and 50 uA | 200 uV rms | 141.4 uV rms (ff_hot) | noise |
+| Output noise, 1 kHz to 10 MHz, high range, 0 and 5 uA | 350 uV rms | 241.9 uV rms (ff_hot) | noise |
+| High range: density at 10 kHz over sqrt(4kT Rf1) | 1 or more | 1.24 (ss_cold) | noise |
+| PSRR from avdd at 10 kHz, low range | 40 dB | 55.8 dB (ss_hot) | psrr |
+| PSRR from avdd at 10 kHz, high range | 40 dB | 56.6 dB (ss_hot) | psrr |
+| Model's phase margin at 0.5 uA | 55 deg | 63.6 deg (ff_hot) | model_loop |
+| Model's unity-gain frequency in its loads | 4 to 18 MHz | 6.51 (ss_hot) to 12.53 MHz (ff_cold) | model_loop |
+| Model against transistors, bandwidth, fitted at 27 C | 15% | 2.85% (ff_hot) | model |
+| Channel's code table against the model's bit weights | 0.25 LSB | 0.060 LSB (ff_hot) | model |
 
-The trim step referred to the input is 436 uV at tt (range bench, the mean of the 62
-steps). Rows and parts that are not done yet are listed with their reasons in
+The start-up row keeps a channel that never starts from passing the start-up time. The
+detector rows hold the dvdd-valid detector's release after every code latch has resolved,
+in both supply orders (sadmpd_lvl is not drawn, so these run on its schematic). The high
+range's trimmed reading carries about 11 uV from the simulator's 1 TOhm node shunts, which
+draw 60 pA from pd through the two networks (design notes, an offset shift of the high
+range). The trim step referred to the input is 436 uV at tt (range bench, the mean of the
+62 steps). Rows and parts that are not done yet are listed with their reasons in
 signoff/pending, which CI prints, so the run ends SIGNOFF OPEN.
 
 ## Drawn blocks
@@ -109,10 +135,12 @@ to its wiring.
 | Block | Area | Wiring | Row | Limit | Extracted, worst corner |
 |---|---|---|---|---|---|
 | sadmpd_ota | 6069 um2 | 257 fF | gain-bandwidth into its real loads | 4.2 MHz | 6.05 MHz (ss_hot) |
-| sadmpd_out | 7868 um2 | 101 fF | unity gain of the stage into its real loads | 9.3 MHz | 13.25 MHz (ss_hot) |
+| sadmpd_out | 7868 um2 | 101 fF | unity gain of the stage from o1 to oa into its real loads | 9.3 MHz | 12.25 MHz (ss_hot) |
 
-Figures from the CI runs `signoff run signoff/sadmpd_ota.toml` and `signoff run
-signoff/sadmpd_out.toml` on commit e1b26a6. tests/test_centroid.py checks from the GDS that
+Figures from `signoff run signoff/sadmpd_ota.toml` and `signoff run
+signoff/sadmpd_out.toml` on commit b589d73. The output stage's row moved from 13.25 MHz
+(e1b26a6) when its output became oa, loaded by the feedback block with the ADC behind the
+sense switch. tests/test_centroid.py checks from the GDS that
 the two halves of the input pair share their centroid; a planted fault (the pair placed AABB)
 makes it fail. `make rules` measures, on both GDS, two rules that the kit's deck as run here
 leaves out (LU.b, the distance from any point of an active area to its nearest substrate or
@@ -257,12 +285,13 @@ datasheet gives its equations and fitted parameters.
 Each fault is a patch under tests/faults/, applied by signoff to a copy of the project,
 whose first lines say that it is a deliberate test bug.
 
-| Fault | Patch | Must fail | Result (CI run on 912991a) |
+| Fault | Patch | Must fail | Result (`signoff run signoff/sadmpd.toml` on 7aff3a5; AABB from `signoff/sadmpd_ota.toml` on b589d73) |
 |---|---|---|---|
 | Input pair placed AABB | layout/core.py, rebuilt by make layout | tests/test_centroid.py | caught |
-| DAC MSB segments at half width | cells/make_trim.py and cells/sadmpd_trim.spice | trim_range_pos, trim_range_neg | caught |
-| Miller capacitor a third of its size | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | model_ugf | caught (unity-gain frequency 16.8 to 31.3 MHz, four of five corners over 18 MHz) |
-| the same | the same | phase_margin | missed, listed in signoff/pending: the copy keeps 55.8 deg at ff_hot (design notes) |
+| DAC MSB segments at half width | cells/make_trim.py and cells/sadmpd_trim.spice | trim_range_pos, trim_range_neg | caught (8.58 mV at ss_cold, two corners under 10 mV) |
+| Miller capacitor a third of its size | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | model_ugf | caught (unity-gain frequency 16.7 to 31.7 MHz, four of five corners over 18 MHz) |
+| the same | the same | phase_margin | caught (54.0 deg at ff_hot, 0.5 uA), since the stb probe opens the loop at oa (design notes) |
+| Nulling resistor of the Miller network left out | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | phase_margin | caught (46.4 deg at ff_hot, nine of ten points under 55 deg) |
 
 ## Documents
 
