@@ -265,3 +265,137 @@ test that covers each, and its state. Figures name their run.
        currents (CI run on 912991a), and the Miller copy's model unity-gain frequency
        reads 16.8 to 31.3 MHz against the 18 MHz limit, so that entry catches it. The
        hand-placed model of the review's estimate was not built
+
+Cases found after the model landed
+----------------------------------
+
+The landed project (with the model) was run outside its own CI: CI on a clean clone, the
+trim bench on a third seed draw of 72 seeds, stb, ac and startup at five crossings, and
+review decks for noise and supply rejection. N1 records what held; N2 to N6 are the
+cases, each with its fix, the run or test that covers it and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - N1
+     - None. The third draw trimmed every seed within 210.1 uV with no stopped
+       power-up, and the crossings held phase margin, bandwidth and start-up.
+     - None
+     - None needed
+     - The held-out runs of that review
+     - Closed
+   * - N2
+     - A trim seed cost 68 s of one core in CI (4100 s of 7586 s of bench CPU), twice the
+       36 s of the first landing, and the high range and the register add runs on top.
+     - CI time at risk
+     - Nothing in the tolerances was loosened. The 5 ns steps on the supply ramp are now
+       held by the shared library's step callback instead of breakpoints, after each of
+       which ngspice restarted at first order with a tenth of the step (4.7 points every
+       5 ns). The tester waits 10 us for power-up and 2 us a code, which the channel
+       needs to within 0.02 uV, and the trim and DAC step benches solve with KLU (design
+       notes, trim seeds of over a minute).
+     - ``make ci-time`` (build/signoff/ci-time.txt) in every CI run
+     - Fixed. A trim seed took 31.4 s on average and 36.0 s at most over the 60 runs of
+       ``signoff run signoff/sadmpd.toml`` on 7aff3a5, with the high range's reading
+       added and eight runs at once (``make ci-time``), against 68 s in CI on 118d47c.
+       The channel's bench CPU fell from 7586 s to 5389 s with the new benches in. All
+       72 seeds of draw 2 still powered up and trimmed with the same codes
+       (``make powerup-seed2``, on the tester before the second range)
+   * - N3
+     - signoff/pending did not list the parts of the specification not built yet (the
+       second gain range, the trim register with its rows and its logic fault).
+     - Open items hidden
+     - signoff/pending lists every locked row whose part is not built, the register
+       itself and its logic fault, with reasons, and loses each as it lands.
+     - signoff/pending, printed by every CI run
+     - Fixed. The high range's three locked rows left the list when they were met;
+       the register's seven rows, the register and its fault remain
+   * - N4
+     - No planted fault reached phase_margin: the Miller capacitor at a third kept
+       55.8 deg with the probe at out.
+     - Fault coverage
+     - A second fault of the Miller network, its nulling resistor left out
+       (tests/faults/nulling_shorted.patch, schematic and layout script, rebuilt by
+       ``make layout``), aimed at phase_margin.
+     - Faults nulling_shorted_pm and miller_third_pm in CI
+     - Fixed. The copy without Rz gives 46.4 deg at ff_hot and 0.5 uA and misses the
+       row at nine of ten points. With the probe moved to oa (P1) the Miller-third copy
+       gives 54.0 deg there and fails the row too, so it is no longer a listed miss
+       (stb at five corners on patched copies, design notes)
+   * - N5
+     - The datasheet gave no noise and no supply rejection, although a designer placing
+       the macro reads those first.
+     - Missing data
+     - noise and psrr benches in both ranges with project rows, and the datasheet's
+       plots and each source's share of the noise.
+     - Rows output_noise, output_noise_high, rf_noise_high, psrr and psrr_high at every
+       corner in CI; ``make noise-plots``; tests/test_noise_share.py
+     - Fixed. 94.7 to 141.4 uV rms (low range) and 165.1 to 241.9 uV rms (high range)
+       from 1 kHz to 10 MHz, PSRR 55.8 dB or more at 10 kHz in both ranges
+       (``make noise-plots`` on 375bd20, extracted OTA and output stage)
+   * - N6
+     - The records behind the README's schematic column, the crossings, the DAC steps
+       and the second power-up draw predate the solver change, the model and the
+       second range.
+     - Stale figures
+     - Every record is run again once every block is drawn; until then the README and
+       the datasheet name the commit of each record and what has changed since.
+     - README, section Records; datasheet
+     - Open until the remaining blocks are drawn
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the second gain range, noise and supply rejection, the trim register and the
+rest of the drawing was reviewed against the landed netlists. The reviewer confirmed the
+high range's loop (crossing near 1.16 MHz, about 66 degrees), the force switch's pole
+near 100 MHz, the PMOS-only switch at the top of the swing, the idle switches' leakage and
+the range steps at 4 uA. P2 and P4 concern the trim register and are entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - P1
+     - With force and sense switches, out is only the sense node. A stb probe between
+       out and the network drives the 2 pF ADC while the loop holds its other side
+       through the sense switch, so Tian's voltage ratio near 1 MHz describes the switch,
+       not the loop, and both phase margin rows would be judged on it.
+     - Blocks phase_margin and phase_margin_high
+     - sadmpd_core brings the output stage's oa and the feedback block's force input out
+       as two ports, which sadmpd joins, and the stb probe opens the loop between them.
+       The model's loop bench breaks the model's loop at the same place.
+     - stb at five corners and both currents in each range; model_loop
+     - Fixed. Phase margin 63.4 deg at worst in the low range and 62.4 deg in the high
+       range (ff_hot, 0.5 uA and 0.05 uA; ``signoff sim signoff/sadmpd.toml stb`` at
+       the five corners on cda2393, extracted OTA and output stage)
+   * - P3
+     - The noise budget left out the reference's 10 kOhm source (12.9 nV/rtHz), which
+       reaches out with the amplifier's noise gain, about 8 in the high range. With it the
+       high range comes to about 180 uV rms at tt and 230 uV rms at ff_hot before flicker
+       noise, and in the low range the other white sources at 10 kHz are as large as
+       Rf0's own 18 nV/rtHz, so a silent resistor would pass there.
+     - Rows set wrong
+     - Project rows of 200 uV rms (low range) and 350 uV rms (high range) from the budget
+       of all three sources, each source's share in the datasheet, and the check for a
+       silent resistor in the high range only.
+     - Rows output_noise and output_noise_high; rf_noise_high in the high range only;
+       the datasheet's noise table
+     - Fixed. The share at tt and zero photocurrent is 89.3, 25.7 and 70.4 uV rms
+       (amplifier, Rf0, reference source) in the low range and 149.9, 50.4 and 121.8
+       uV rms in the high range. With every Rf unit replaced by a noiseless resistor in
+       a scratch copy, rf_ratio fell to 0.72 to 0.91 and the row failed at every corner
+       (``make noise-plots`` on 375bd20)
