@@ -151,15 +151,21 @@ well tie, and the spacing beside wide metal), and CI runs it.
 Runs that CI does not make, each by one make target, recorded with the command, date,
 netlists and commit in the first line of each file under doc/records/. All but the
 schematic rows simulate sadmpd_ota and sadmpd_out from their extracted layouts, and the
-yield record runs the model fitted to them. The DAC steps and the
-crossings were recorded while the pending list had uncommitted edits, which no bench reads,
-so their first lines mark the commit as changed.
+yield record runs the model fitted to them. Only the crossings were run again with the
+second range, on b589d73. The others ran before it: the schematic rows on a04e6f93b8f4, the
+DAC steps on 8c26a40 (while the pending list had uncommitted edits, which no bench reads),
+the second power-up draw on 5c3cdab and the yield on 912991a. Since then the feedback block
+gained the high range's network and its switches, the output stage drives oa, the level
+shifters have an eighth bit, and the trim tester caps its steps through a callback, waits
+less and solves with KLU. The second power-up draw was run once more on the faster tester
+before the second range, with the same code and offsets on every seed within 0.001 uV (design
+notes, trim seeds of over a minute). These records are run again once every block is drawn.
 
 | Target | What it runs | Result |
 |---|---|---|
 | `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C | 72 of 72 seeds powered up and trimmed, no stops; worst residual 216.2 uV (tt), 217.8 uV (ss), 215.4 uV (ff) |
 | `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff | 60 of 60 runs; largest step error 0.184, 0.182 and 0.188 LSB on tt, ss and ff, DNL -0.160 to +0.188 LSB, LSB 435.8 to 437.9 uV |
-| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb and settle at the seven crossings | no stops; bandwidth 1.53 MHz and phase margin 63.3 deg at worst, transimpedance 17.85 to 21.80 kOhm, trim range 11.20 mV, trimmed residual 205.7 uV, start-up 2.46 us at worst; untrimmed sigma 1.02 to 1.15 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
+| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb, settle and rangestep at the seven crossings, both ranges where a row has them (on b589d73) | no stops, 959 figures; bandwidth 1.53 MHz and phase margin 62.0 deg at worst in the low range, 0.56 MHz and 61.4 deg in the high range, transimpedance 17.85 to 21.79 kOhm and 178.5 to 217.9 kOhm, trim range 11.20 mV, trimmed residual 175.5 uV and 164.6 uV in the high range with the same code, start-up 2.48 us, range changes 2.23 us at worst; untrimmed sigma 1.43 to 1.66 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
 | `make schematic-rows` | every row of the channel with --schematic | the schematic column above |
 | `make yield` | 500 model copies a corner at 27 C on tt, ss and ff, offsets drawn from the CI run's untrimmed sigma and DAC bit weights from the step record's spread, each trimmed with trim/ | 500 of 500 copies trimmed within 250 uV on each corner; residual sigma 120.6, 125.5 and 128.2 uV, worst 221.4, 228.0 and 229.5 uV on tt, ss and ff (doc/records/yield_summary.csv, histogram and failures beside it) |
 
