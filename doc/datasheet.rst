@@ -356,9 +356,8 @@ such check, because there the other sources are larger than Rf0's 18 nV/rtHz.
 .. image:: img/noise_density.png
 
 Output noise density at the five corners in both ranges, tt thick at zero photocurrent
-and dashed at full scale, the other corners thin (``make noise-plots``, that is ``signoff
-sim signoff/sadmpd.toml noise psrr``, on commit 375bd20; OTA and output stage extracted,
-the other blocks schematic).
+and dashed at full scale, the other corners thin (``make plots`` from ``signoff run signoff/sadmpd.toml`` on commit
+7aff3a5; OTA and output stage extracted, the other blocks schematic).
 
 The psrr bench puts an ac source on avdd (3.0 to 3.6 V dc) and reads out. The rejection
 is 56 dB or more at 10 kHz in both ranges and falls with the loop gain at higher
@@ -369,15 +368,16 @@ almost unattenuated in the high range, and avdd needs its own filtering there.
 .. image:: img/supply_rejection.png
 
 Rejection of avdd at out at the five corners in both ranges, tt thick at zero
-photocurrent and dashed at full scale, the dotted line at the 40 dB limit (the same
-``make noise-plots`` run on commit 375bd20; OTA and output stage extracted, the other
-blocks schematic).
+photocurrent and dashed at full scale, the dotted line at the 40 dB limit (the same run on
+7aff3a5; OTA and output stage extracted, the other blocks schematic).
 
 Typical curves
 --------------
 
-Every plot is drawn by ``make plots`` (doc/plots.py) from the folders of the CI run on
-912991a and the records named under it, and its footer names its source.
+Every plot is drawn by ``make plots`` (doc/plots.py) from the folders of ``signoff run
+signoff/sadmpd.toml`` on 7aff3a5 and the records named under it, and its footer names its
+source. The DAC steps and the 500-seed yield come from records made before the second
+range (README, section Records).
 
 .. image:: img/transfer_inl.png
 
