@@ -20,7 +20,7 @@ from benches.model_bench import (SimulationError, model_fixture, model_parameter
                                  run_deck, signoff_env, transistor_fit)
 from model.fit import FitError, crossover  # noqa: E402
 
-MODEL_LOOP = """* sadmpd_amp model loop gain, Tian's probe between out and the feedback network
+MODEL_LOOP = """* sadmpd_amp model loop gain, Tian's probe between oa and the feedback block's force input
 .include "{header}"
 .include "{netlist}"
 .model amp sadmpd_amp {parameters}

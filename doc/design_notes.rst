@@ -182,7 +182,8 @@ Sparse 3 of 24, trapezoidal 1 of 24 and the fixture's nodes numbered last 2 of 2
 5 ns ceiling stopped none of 48 (ff_hot and tt) with KLU and none of the same 48 with
 Sparse. The power-up benches now keep every step on the supply ramp at 5 ns or less: the
 trim tester (and with it drift and dac_steps) by breakpoints every 5 ns until 1 us after its
-5 us ramp, startup and idle by a 5 ns ceiling. Startup and idle solve with KLU; the tester
+5 us ramp (later by a step callback, and trim and dac_steps on KLU; note on trim seeds of
+over a minute), startup and idle by a 5 ns ceiling. Startup and idle solve with KLU; the tester
 stays on Sparse, because with KLU the drift bench's temperature sweep met a singular first
 step on one seed of CI's 20 (tt sample 13, node xdut.xtrim.n0_1, a DAC node that only the
 1 TOhm shunt ties down while its switches are off). No tolerance was changed. The ceiling costs the tester about 33 s of a trim seed (78 s
