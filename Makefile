@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup tables size layout layout-png model build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows yield plots noise-plots
+.PHONY: all setup tables size layout layout-png model build test signoff margins rules ci-time cases clean netlists powerup-seed2 dac-steps crossings schematic-rows yield plots noise-plots reg reg-png
 
 all: build
 
@@ -40,7 +40,21 @@ build/model/sadmpd_amp.osdi: model/sadmpd_amp.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-build: size layout model
+build: size layout model reg
+
+# the trim register through the stock OpenROAD flow into build/reg, then its netlist on the
+# kit's standard-cell transistors. A run starts from nothing, so no stage is reused.
+REG := build/reg
+REG_CORES ?= 2
+
+reg:
+	rm -rf $(REG)/logs $(REG)/objects $(REG)/reports $(REG)/results $(REG)/flow.log
+	bash flow/run.sh $(REG) $(REG_CORES)
+	$(PYTHON) flow/write_spice.py $(REG)/results/ihp-sg13g2/sadmpd_reg/base/6_final.v $(REG)/sadmpd_reg.spice
+
+# doc/img picture of the routed register
+reg-png: reg
+	$(KLAYOUT) -zz -rd gds=$(REG)/results/ihp-sg13g2/sadmpd_reg/base/6_final.gds -rd png=doc/img/layout_sadmpd_reg.png -r flow/layout_png.py
 
 test: setup layout
 	$(PYTHON) -m pytest -q
