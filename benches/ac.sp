@@ -1,5 +1,6 @@
 * sadmpd ac: closed-loop transimpedance bandwidth at {iph}
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .include channel.inc
 
 * pd and the nulling resistor's node reach DC only through rppd, whose model leaves

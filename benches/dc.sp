@@ -1,5 +1,6 @@
 * sadmpd dc: transfer over the range's photocurrent, 0.5 to 50 uA or 0.05 to 5 uA
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .include channel.inc
 .csparam high = {gain}
 

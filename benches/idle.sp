@@ -1,5 +1,6 @@
 * sadmpd idle: supply currents while running and in power-down
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .param vddd=1.2 gain=0
 
 * dvdd, then avdd, from zero with real ramps
@@ -19,7 +20,7 @@ rref   refs  ref 10k
 cpd    pd    0 10p
 cadc   out   0 2p
 
-xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
+xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 oa oa sadmpd_core
 
 * en high at 5 us and low again at 20 us, code 0
 ven    ens   0 pwl(0 0 5u 0 5.001u {vddd} 20u {vddd} 20.001u 0)

@@ -1,4 +1,5 @@
 * sadmpd lvl_order: the dvdd-valid detector releases only after every level shifter has resolved
+* sadmpd_lvl alone, driven from the pins as the trim register passes them after reset (sel = 0)
 .include ../cells/sadmpd_lvl.spice
 .param vddd=1.2
 

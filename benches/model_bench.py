@@ -22,7 +22,7 @@ TRIM_C = 27
 TABLE_IPH = 5e-7
 # the fixture's photodiode on pd
 PHOTODIODE_F = 10e-12
-# top-level wire loads that the model's decks place, as estimated in cells/sadmpd.spice
+# top-level wire loads that the model's decks place, as estimated in cells/sadmpd_core.spice
 WIRE_NETS = ("pd", "ref", "out", "oa")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 # the fit runs from a third to three times the loop's crossover
@@ -37,6 +37,7 @@ PROBE_FROM = "xota  avdd avss pd ref"
 PROBE_TO = "xota  avdd avss pdo ref"
 
 CHANNEL_AC = """* sadmpd channel AC for the model fit
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
 .include "{header}"
 .include "{netlist}"
 {top}
@@ -66,6 +67,7 @@ wrdata {folder}/channel_ac.dat v(oa) v(out) v(pd) v(ref) i(v.xdut.vpdo) i(vft)
 # code was a fresh operating point through gmin stepping, 4 s each (design notes, the
 # model bench's code table).
 CHANNEL_STATIC = """* sadmpd channel offset at every code, and output limits
+* sadmpd_core alone as after the register's reset (sel = 0), sadmpd_lvl's outputs from one code source
 .include "{header}"
 .include "{netlist}"
 {top}
@@ -178,11 +180,11 @@ def read_columns(path, vectors):
 
 
 def core_text():
-    """The sadmpd_core subcircuit of cells/sadmpd.spice, from its .subckt line to its .ends."""
-    top = (ROOT / "cells/sadmpd.spice").read_text()
+    """The sadmpd_core subcircuit of cells/sadmpd_core.spice, from its .subckt line to its .ends."""
+    top = (ROOT / "cells/sadmpd_core.spice").read_text()
     start, end = top.find(".subckt sadmpd_core "), top.find(".ends sadmpd_core")
     if start < 0 or end < start:
-        raise SimulationError("cells/sadmpd.spice holds no sadmpd_core subcircuit")
+        raise SimulationError("cells/sadmpd_core.spice holds no sadmpd_core subcircuit")
     return top[start:end + len(".ends sadmpd_core")] + "\n"
 
 
@@ -283,18 +285,18 @@ def model_parameters(fit, dac=None, limits=None, vdd=None):
 
 
 def wire_loads():
-    """The estimated wire capacitance on pd, ref and out, in farads, from cells/sadmpd.spice."""
+    """The estimated wire capacitance on pd, ref and out, in farads, from cells/sadmpd_core.spice."""
     loads = {}
-    for line in (ROOT / "cells/sadmpd.spice").read_text().splitlines():
+    for line in (ROOT / "cells/sadmpd_core.spice").read_text().splitlines():
         words = line.split()
         if len(words) == 4 and words[0] == f"cw_{words[1]}" and words[1] in WIRE_NETS and words[2] == "avss":
             value = words[3].lower()
             try:
                 loads[words[1]] = float(value[:-1]) * SUFFIX[value[-1]] if value[-1] in SUFFIX else float(value)
             except ValueError:
-                raise SimulationError(f"cells/sadmpd.spice: wire load '{line}' is not a capacitance") from None
+                raise SimulationError(f"cells/sadmpd_core.spice: wire load '{line}' is not a capacitance") from None
     if sorted(loads) != sorted(WIRE_NETS):
-        raise SimulationError(f"cells/sadmpd.spice holds wire loads on {sorted(loads)}, not on {list(WIRE_NETS)}")
+        raise SimulationError(f"cells/sadmpd_core.spice holds wire loads on {sorted(loads)}, not on {list(WIRE_NETS)}")
     return loads
 
 

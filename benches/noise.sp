@@ -1,5 +1,6 @@
 * sadmpd noise: output noise of the closed channel at {gain} and {iph}
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .include channel.inc
 
 * The rppd operating point needs the first full Newton step skipped, as in the ac deck.

@@ -1,5 +1,6 @@
 * sadmpd psrr: rejection of avdd at out, at {gain} and {iph}
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .include channel.inc
 
 * the same operating point trouble as the ac deck, and no .noise here

@@ -1,5 +1,6 @@
 * sadmpd range: trim DAC span at zero photocurrent
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .include channel.inc
 .param iph=0 code=0 en_v=1
 

@@ -1,5 +1,6 @@
 * sadmpd rangestep: settling of out after each change of range at a steady photocurrent
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .include fixture.inc
 .param vddd=1.2 iph=4u
 
@@ -33,8 +34,8 @@ rgain  gs    gain 1k
 istep  pd    0 dc 0 pwl(0 0 {rise} 0 {rise + 1n} 46u)
 
 * start near the working point, as channel.inc does
-.nodeset v(pd)=1.2 v(out)=1.2 v(ref)=1.2 v(xdut.xcore.vbp)={vdd-1} v(xdut.xcore.o1)={vdd-1}
-xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
+.nodeset v(pd)=1.2 v(out)=1.2 v(ref)=1.2 v(xdut.vbp)={vdd-1} v(xdut.o1)={vdd-1}
+xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 oa oa sadmpd_core
 
 * operating point as in the settle deck
 .option klu noopiter

@@ -1,5 +1,6 @@
 * sadmpd settle: photocurrent step from a tenth of full scale to full scale, to 0.1% of the step
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .include channel.inc
 .param scale={1 + 9 * gain}
 .param iph={5u / scale}

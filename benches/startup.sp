@@ -12,10 +12,20 @@ vavdd  avdd  0 pwl(0 0 {avdd_on} 0 {avdd_on+2u} {vdd})
 vdvdd  dvdd  0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
 * the chip's bias block
 .include biasfix.inc
-* KLU and a 5 ns step ceiling: with 20 ns or longer steps a step could pass over a
-* level-shifter latch snapping on the supply ramp, and Newton then failed at every smaller
-* step on some seeds (design notes, power-ups that stopped at the bias pin)
+* KLU, and steps of 5 ns or less on every supply ramp: with 20 ns or longer steps a step
+* could pass over a level-shifter latch snapping on the ramp, and Newton then failed at
+* every smaller step on some seeds (design notes, power-ups that stopped at the bias pin).
+* The whole macro, with the register's 1740 transistors, made a 5 ns ceiling over the
+* whole run cost 510 s at tt, so the ceiling is 20 ns and these sources set a breakpoint
+* every 5 ns from the start of each ramp to 0.2 us after its end (design notes, the
+* register's cost in every deck). Nothing else is connected to them.
 .option klu
+vbrka  brka  0 pulse(0 1 {avdd_on} 5n 5n 0 10n 220)
+rbrka  brka  0 1meg
+vbrkd  brkd  0 pulse(0 1 {dvdd_on} 5n 5n 0 10n 120)
+rbrkd  brkd  0 1meg
+vbrko  brko  0 pulse(0 1 {dvdd_off} 5n 5n 0 10n 120)
+rbrko  brko  0 1meg
 
 * reference, photodiode and ADC load; out settles 100 mV above ref in either range
 vref   refs  0 1.2
@@ -24,7 +34,7 @@ iph    pd    0 {5u / (1 + 9 * gain)}
 cpd    pd    0 10p
 cadc   out   0 2p
 
-xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 sadmpd
+xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 rstb csb sclk sdi sdo sadmpd
 
 * en follows dvdd except for its low pulse, gain follows dvdd at its level; code 0
 ven    ens   0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {en_off} {vddd} {en_off+1n} 0
@@ -40,11 +50,22 @@ rt2    tlow  trim2 1k
 rt1    tlow  trim1 1k
 rt0    tlow  trim0 1k
 
+* Serial port as the chip leaves it: rstb from the power-on reset, low while dvdd rises
+* and released 0.5 us after, csb high with dvdd, sclk and sdi low
+vrstb  rs    0 pwl(0 0 {dvdd_on+1.5u} 0 {dvdd_on+1.501u} {vddd} {dvdd_off} {vddd} {dvdd_off+1n} 0)
+rrstb  rs    rstb 1k
+vcsb   cs    0 pwl(0 0 {dvdd_on} 0 {dvdd_on+1u} {vddd} {dvdd_off} {vddd} {dvdd_off+1u} 0)
+rcsb   cs    csb 1k
+rsclk  tlow  sclk 1k
+rsdi   tlow  sdi 1k
+csdo   sdo   0 1p
+
 .save v(out) v(ref) i(vavdd)
 
 .control
-* the 5 ns step ceiling of the note above
-tran 5n 55u 0 5n
+* the 20 ns step ceiling of the note above; the settling time below is read to the
+* nearest time point, 20 ns or less after the ramps
+tran 5n 55u 0 20n
 let vo = v(out) - v(ref)
 
 * Final values from the ends of the two windows. Each must match the expected
@@ -81,7 +102,7 @@ alterparam dvdd_off=15u
 alterparam en_off=12u
 alterparam en_on=13u
 reset
-tran 5n 22u 0 5n
+tran 5n 22u 0 20n
 meas tran absent_avg avg i(vavdd) from=6u to=8u
 meas tran lost_avg avg i(vavdd) from=20u to=22u
 let off_iavdd_ua = 1e6 * abs(lost_avg)

@@ -1,5 +1,6 @@
 * sadmpd stb: loop gain between the output stage and the feedback block, Tian's method
-.include ../cells/sadmpd.spice
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
+.include ../cells/sadmpd_core.spice
 .include loop.inc
 
 * pd and the nulling resistor's node reach DC only through rppd, whose model leaves

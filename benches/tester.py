@@ -20,9 +20,10 @@ BAD_LOG = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\
                      r"singular matrix|is not a valid .* line|undefined parameter|unable to open")
 
 DECK = """* sadmpd on the trim tester
+* sadmpd_core alone, driven from the pins as the trim register passes them after reset (sel = 0)
 .include "{header}"
 .include "{netlist}"
-.include "{root}/cells/sadmpd.spice"
+.include "{root}/cells/sadmpd_core.spice"
 .param iph=0
 .include "{root}/benches/fixture.inc"
 xdut avdd 0 dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 oa oa sadmpd_core

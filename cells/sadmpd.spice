@@ -1,37 +1,13 @@
-* sadmpd: monitor-photodiode transimpedance channel, top level
+* sadmpd: monitor-photodiode transimpedance channel with its trim register, top level
+.include sadmpd_core.spice
 
-* The analog channel. The output stage drives oa and the feedback block's force switches
-* take force; sadmpd joins the two, and the stability bench opens the loop between them.
-.subckt sadmpd_core avdd avss dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0
-+ oa force
-
-xlvl  avdd avss dvdd en gain trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb gain_h gain_hb
-+     sgn_h sgn_hb mag4_h mag3_h mag2_h mag1_h mag0_h mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb
-+     sadmpd_lvl
-xbias avdd avss ibias en_h en_hb vbp vbpc vbnc vbn sadmpd_bias
-xtrim avdd avss vbp vbpc sgn_h sgn_hb mag4_h mag3_h mag2_h mag1_h mag0_h
-+     mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb iup idn sadmpd_trim
-xota  avdd avss pd ref o1 iup idn vbp vbpc vbnc sadmpd_ota
-xout  avdd avss o1 oa vbn en_h en_hb sadmpd_out
-xfb   avdd avss force out pd gain_h gain_hb sadmpd_fb
-
-* estimated wire loads of the routed nets
-cw_pd    pd    avss 60f
-cw_ref   ref   avss 40f
-cw_out   out   avss 60f
-cw_oa    oa    avss 30f
-cw_o1    o1    avss 30f
-cw_iup   iup   avss 20f
-cw_idn   idn   avss 20f
-cw_vbp   vbp   avss 40f
-cw_vbpc  vbpc  avss 40f
-cw_vbnc  vbnc  avss 40f
-cw_vbn   vbn   avss 40f
-cw_en    en_h  avss 30f
-cw_gain  gain_h  avss 30f
-cw_gainb gain_hb avss 30f
-.ends sadmpd_core
-
+* The gain and trim pins reach the channel through the register's select: the pins
+* themselves while sel = 0 (after rstb), the stored word once sel = 1. The register
+* runs on dvdd and returns to avss. en goes straight to the channel.
 .subckt sadmpd avdd avss dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0
-xcore avdd avss dvdd ibias ref pd out en gain trim5 trim4 trim3 trim2 trim1 trim0 oa oa sadmpd_core
++ rstb csb sclk sdi sdo
+xreg  rstb csb sclk sdi sdo gain trim5 trim4 trim3 trim2 trim1 trim0
++     gain_r trim5_r trim4_r trim3_r trim2_r trim1_r trim0_r dvdd avss sadmpd_reg
+xcore avdd avss dvdd ibias ref pd out en gain_r trim5_r trim4_r trim3_r trim2_r trim1_r trim0_r
++     oa oa sadmpd_core
 .ends sadmpd
