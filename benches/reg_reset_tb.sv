@@ -9,16 +9,7 @@ module reg_reset_tb;
   logic sdi = 1'b0;
   logic [6:0] pins = 7'b1010011;
 
-  wire sdo;
-  wire [6:0] outs;
-
-  sadmpd_reg dut (
-    .rstb(rstb), .csb(csb), .sclk(sclk), .sdi(sdi), .sdo(sdo),
-    .gain(pins[6]), .trim5(pins[5]), .trim4(pins[4]), .trim3(pins[3]),
-    .trim2(pins[2]), .trim1(pins[1]), .trim0(pins[0]),
-    .gain_out(outs[6]), .trim5_out(outs[5]), .trim4_out(outs[4]), .trim3_out(outs[3]),
-    .trim2_out(outs[2]), .trim1_out(outs[1]), .trim0_out(outs[0])
-  );
+  `include "reg_dut.svh"
 
   string names [0:7] = '{"trim0_out", "trim1_out", "trim2_out", "trim3_out",
                          "trim4_out", "trim5_out", "gain_out", "sdo"};

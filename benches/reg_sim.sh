@@ -8,7 +8,7 @@ top=$(basename "$bench" .sv)
 dir=${SIGNOFF_DIR:-build/reg_sim}
 mkdir -p "$dir"
 
-iverilog -g2012 -Wall -Wno-timescale -o "$dir/$top.vvp" -s "$top" rtl/sadmpd_reg.sv "$bench" ||
+iverilog -g2012 -Wall -Wno-timescale -I "$(dirname "$bench")" -o "$dir/$top.vvp" -s "$top" rtl/sadmpd_reg.sv "$bench" ||
   { echo "$top: compile failed" >&2; exit 1; }
 
 # The bench stops itself well before this time-out, so hitting it means a hang.

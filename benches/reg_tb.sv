@@ -18,16 +18,7 @@ module reg_tb;
   logic sdi = 1'bx;
   logic [6:0] pins = 7'b0;
 
-  wire sdo;
-  wire [6:0] outs;
-
-  sadmpd_reg dut (
-    .rstb(rstb), .csb(csb), .sclk(sclk), .sdi(sdi), .sdo(sdo),
-    .gain(pins[6]), .trim5(pins[5]), .trim4(pins[4]), .trim3(pins[3]),
-    .trim2(pins[2]), .trim1(pins[1]), .trim0(pins[0]),
-    .gain_out(outs[6]), .trim5_out(outs[5]), .trim4_out(outs[4]), .trim3_out(outs[3]),
-    .trim2_out(outs[2]), .trim1_out(outs[1]), .trim0_out(outs[0])
-  );
+  `include "reg_dut.svh"
 
   // Reference model. It keeps the bits of the current frame as a list and decides at
   // csb rising from the list's length alone.

@@ -6,25 +6,26 @@
 * The photocurrent stays at 0.5 uA, 10 mV at out in the low range and 100 mV in the high
 * range. The run:
 *   0 to tr    rstb low, the operating point taken with every flip-flop cleared
-*   to tp1     pins at the high range and code +10 (sel = 0)
-*   to tp2     pins at the low range and code -21
-*   to fa      pins at code 0
-*   fa         frame A writes word 181 (sel, sign, magnitude 21: code -21); sdo reads 0
-*   fb         frame B of seven bits, which must be dropped; sdo reads the top of word A
-*   fc         frame C writes word 202 (sel, gain, magnitude 10: the high range at code
-*              +10); sdo reads word A, so frame B left it alone
-* out - ref after each frame must equal the pins' reading for the same range and code.
-* Words A and C are complements in bits 6 to 0, so every bit is written at both levels.
-* Frame B carries the low seven bits of word C. A register that took it would hold word C
-* (the eighth bit back is word A's last, a 1) and head for the high range at once.
-.param tr=0.1u tp1=0.3u tp2=2.8u fa=3.8u fb=5.3u fc=5.9u t_end=9.5u
-.param pin_code=-21 high_code=10
+*   to tz      pins at the high range and code 0 (sel = 0)
+*   to tc      pins at the high range and code -21
+*   to fa      pins at the low range and code 0
+*   fa         frame A writes word 245 (sel, gain, sign, magnitude 21: the high range at
+*              code -21); sdo reads 0, the word after rstb
+*   fb         frame B of seven bits, which must be dropped; sdo reads the top seven bits
+*              of word A, the word written before it
+* out - ref after frame A must equal the pins' reading for the same range and code, and
+* frame B must leave it there. A register that took frame B would hold word 138 (word A's
+* last bit, a 1, then frame B's seven bits): sel, the low range and code +10, which moves
+* out - ref by some 80 mV.
+* Each frame's sclk edges cost some 1600 to 4700 time points on the register's 1740
+* transistors, so the run has two frames (design notes, the serial bench's time).
+.param tr=0.1u tz=0.3u tc=3.3u fa=5.8u fb=9.8u t_end=10.4u
+.param code=-21 word_b=138
 .func bit(word, k) {floor(word / 2**k) - 2 * floor(word / 2**(k + 1))}
 .func code_bit(code, k) {k > 4.5 ? (code < 0 ? 1 : 0) : bit(abs(code), k)}
-.param word_a={128 + 32 * code_bit(pin_code, 5) + abs(pin_code)}
-.param word_c={192 + 32 * code_bit(high_code, 5) + abs(high_code)}
-.csparam t_high={tp1} t_low={tp2} t_a={fa} t_b={fb} t_c={fc} t_end={t_end}
-.csparam pin_code={pin_code} high_code={high_code} word_a={word_a} i_pd={iph} v_logic={vddd}
+.param word_a={192 + 32 * code_bit(code, 5) + abs(code)}
+.csparam t_zero={tz} t_code={tc} t_a={fa} t_b={fb} t_end={t_end}
+.csparam code={code} word_a={word_a} i_pd={iph} v_logic={vddd}
 
 vavdd  avdd  0 {vdd}
 vdvdd  dvdd  0 {vddd}
@@ -32,25 +33,19 @@ vdvdd  dvdd  0 {vddd}
 * logic pins through 1 kOhm from {vddd} levels, 1 ns edges; en high
 ven    ens   0 {vddd}
 ren    ens   en 1k
-vgain  gs    0 pwl(0 {vddd} {tp1} {vddd} {tp1+1n} 0)
+vgain  gs    0 pwl(0 {vddd} {tc} {vddd} {tc+1n} 0)
 rgain  gs    gain 1k
-vt5    t5s   0 pwl(0 {vddd*code_bit(high_code, 5)} {tp1} {vddd*code_bit(high_code, 5)}
-+                {tp1+1n} {vddd*code_bit(pin_code, 5)} {tp2} {vddd*code_bit(pin_code, 5)} {tp2+1n} 0)
+vt5    t5s   0 pwl(0 0 {tz} 0 {tz+1n} {vddd*code_bit(code, 5)} {tc} {vddd*code_bit(code, 5)} {tc+1n} 0)
 rt5    t5s   trim5 1k
-vt4    t4s   0 pwl(0 {vddd*code_bit(high_code, 4)} {tp1} {vddd*code_bit(high_code, 4)}
-+                {tp1+1n} {vddd*code_bit(pin_code, 4)} {tp2} {vddd*code_bit(pin_code, 4)} {tp2+1n} 0)
+vt4    t4s   0 pwl(0 0 {tz} 0 {tz+1n} {vddd*code_bit(code, 4)} {tc} {vddd*code_bit(code, 4)} {tc+1n} 0)
 rt4    t4s   trim4 1k
-vt3    t3s   0 pwl(0 {vddd*code_bit(high_code, 3)} {tp1} {vddd*code_bit(high_code, 3)}
-+                {tp1+1n} {vddd*code_bit(pin_code, 3)} {tp2} {vddd*code_bit(pin_code, 3)} {tp2+1n} 0)
+vt3    t3s   0 pwl(0 0 {tz} 0 {tz+1n} {vddd*code_bit(code, 3)} {tc} {vddd*code_bit(code, 3)} {tc+1n} 0)
 rt3    t3s   trim3 1k
-vt2    t2s   0 pwl(0 {vddd*code_bit(high_code, 2)} {tp1} {vddd*code_bit(high_code, 2)}
-+                {tp1+1n} {vddd*code_bit(pin_code, 2)} {tp2} {vddd*code_bit(pin_code, 2)} {tp2+1n} 0)
+vt2    t2s   0 pwl(0 0 {tz} 0 {tz+1n} {vddd*code_bit(code, 2)} {tc} {vddd*code_bit(code, 2)} {tc+1n} 0)
 rt2    t2s   trim2 1k
-vt1    t1s   0 pwl(0 {vddd*code_bit(high_code, 1)} {tp1} {vddd*code_bit(high_code, 1)}
-+                {tp1+1n} {vddd*code_bit(pin_code, 1)} {tp2} {vddd*code_bit(pin_code, 1)} {tp2+1n} 0)
+vt1    t1s   0 pwl(0 0 {tz} 0 {tz+1n} {vddd*code_bit(code, 1)} {tc} {vddd*code_bit(code, 1)} {tc+1n} 0)
 rt1    t1s   trim1 1k
-vt0    t0s   0 pwl(0 {vddd*code_bit(high_code, 0)} {tp1} {vddd*code_bit(high_code, 0)}
-+                {tp1+1n} {vddd*code_bit(pin_code, 0)} {tp2} {vddd*code_bit(pin_code, 0)} {tp2+1n} 0)
+vt0    t0s   0 pwl(0 0 {tz} 0 {tz+1n} {vddd*code_bit(code, 0)} {tc} {vddd*code_bit(code, 0)} {tc+1n} 0)
 rt0    t0s   trim0 1k
 
 vrstb  rs    0 pwl(0 0 {tr} 0 {tr+1n} {vddd})
@@ -60,14 +55,12 @@ rrstb  rs    rstb 1k
 * 50 ns after, high for 25 ns. sdi changes with csb falling and at each sclk falling,
 * 25 ns of setup and hold. csb rises 26 ns after the last sclk falling.
 vcsb   css   0 pwl(0 {vddd} {fa} {vddd} {fa+1n} 0 {fa+426n} 0 {fa+427n} {vddd}
-+                {fb} {vddd} {fb+1n} 0 {fb+376n} 0 {fb+377n} {vddd}
-+                {fc} {vddd} {fc+1n} 0 {fc+426n} 0 {fc+427n} {vddd})
++                {fb} {vddd} {fb+1n} 0 {fb+376n} 0 {fb+377n} {vddd})
 rcsb   css   csb 1k
 
 * one source a frame in series, each idle outside its own frame
 vska   sks   ska pulse(0 {vddd} {fa+25n} 1n 1n 24n 50n 8)
-vskb   ska   skb pulse(0 {vddd} {fb+25n} 1n 1n 24n 50n 7)
-vskc   skb   0   pulse(0 {vddd} {fc+25n} 1n 1n 24n 50n 8)
+vskb   ska   0   pulse(0 {vddd} {fb+25n} 1n 1n 24n 50n 7)
 rsclk  sks   sclk 1k
 
 vsda   sds   sda pwl(0 0 1n {vddd*bit(word_a, 7)} 50n {vddd*bit(word_a, 7)} 51n {vddd*bit(word_a, 6)}
@@ -76,17 +69,11 @@ vsda   sds   sda pwl(0 0 1n {vddd*bit(word_a, 7)} 50n {vddd*bit(word_a, 7)} 51n 
 +                250n {vddd*bit(word_a, 3)} 251n {vddd*bit(word_a, 2)} 300n {vddd*bit(word_a, 2)}
 +                301n {vddd*bit(word_a, 1)} 350n {vddd*bit(word_a, 1)} 351n {vddd*bit(word_a, 0)}
 +                400n {vddd*bit(word_a, 0)} 401n 0) td={fa}
-vsdb   sda   sdb pwl(0 0 1n {vddd*bit(word_c, 6)} 50n {vddd*bit(word_c, 6)} 51n {vddd*bit(word_c, 5)}
-+                100n {vddd*bit(word_c, 5)} 101n {vddd*bit(word_c, 4)} 150n {vddd*bit(word_c, 4)}
-+                151n {vddd*bit(word_c, 3)} 200n {vddd*bit(word_c, 3)} 201n {vddd*bit(word_c, 2)}
-+                250n {vddd*bit(word_c, 2)} 251n {vddd*bit(word_c, 1)} 300n {vddd*bit(word_c, 1)}
-+                301n {vddd*bit(word_c, 0)} 350n {vddd*bit(word_c, 0)} 351n 0) td={fb}
-vsdc   sdb   0   pwl(0 0 1n {vddd*bit(word_c, 7)} 50n {vddd*bit(word_c, 7)} 51n {vddd*bit(word_c, 6)}
-+                100n {vddd*bit(word_c, 6)} 101n {vddd*bit(word_c, 5)} 150n {vddd*bit(word_c, 5)}
-+                151n {vddd*bit(word_c, 4)} 200n {vddd*bit(word_c, 4)} 201n {vddd*bit(word_c, 3)}
-+                250n {vddd*bit(word_c, 3)} 251n {vddd*bit(word_c, 2)} 300n {vddd*bit(word_c, 2)}
-+                301n {vddd*bit(word_c, 1)} 350n {vddd*bit(word_c, 1)} 351n {vddd*bit(word_c, 0)}
-+                400n {vddd*bit(word_c, 0)} 401n 0) td={fc}
+vsdb   sda   0   pwl(0 0 1n {vddd*bit(word_b, 6)} 50n {vddd*bit(word_b, 6)} 51n {vddd*bit(word_b, 5)}
++                100n {vddd*bit(word_b, 5)} 101n {vddd*bit(word_b, 4)} 150n {vddd*bit(word_b, 4)}
++                151n {vddd*bit(word_b, 3)} 200n {vddd*bit(word_b, 3)} 201n {vddd*bit(word_b, 2)}
++                250n {vddd*bit(word_b, 2)} 251n {vddd*bit(word_b, 1)} 300n {vddd*bit(word_b, 1)}
++                301n {vddd*bit(word_b, 0)} 350n {vddd*bit(word_b, 0)} 351n 0) td={fb}
 rsdi   sds   sdi 1k
 
 * the master's input on sdo, with its wire
@@ -105,44 +92,41 @@ tran 1n $&t_end 0 20n
 let vo = v(out) - v(ref)
 
 * out - ref over the last 100 ns of each phase
-let high_from = t_high - 100n
-let code_from = t_low - 100n
-let zero_from = t_a - 100n
+let zero_from = t_zero - 100n
+let code_from = t_code - 100n
+let low_from = t_a - 100n
 let written_from = t_b - 100n
-let short_from = t_c - 100n
 let end_from = t_end - 100n
-meas tran pin_high_v avg vo from=$&high_from to=$&t_high
-meas tran pin_code_v avg vo from=$&code_from to=$&t_low
-meas tran pin_zero_v avg vo from=$&zero_from to=$&t_a
+meas tran pin_zero_v avg vo from=$&zero_from to=$&t_zero
+meas tran pin_code_v avg vo from=$&code_from to=$&t_code
+meas tran pin_low_v avg vo from=$&low_from to=$&t_a
 meas tran written_v avg vo from=$&written_from to=$&t_b
-meas tran short_v avg vo from=$&short_from to=$&t_c
-meas tran high_v avg vo from=$&end_from to=$&t_end
+meas tran short_v avg vo from=$&end_from to=$&t_end
 
 let errors = 0
 
 * The pins' code moves out by its own number of DAC steps. The step referred to the
-* input is 362 to 532 uV over the corners (range bench), so 325 to 585 uV holds at every
-* corner and still catches a lost sign, bit 4 or bit 3.
-let dac_step = (pin_code_v - pin_zero_v) / pin_code
+* input is 362 to 532 uV over the corners (range bench), and the same in the high range,
+* whose DC noise gain is 1 as well, so 325 to 585 uV holds at every corner and still
+* catches a lost sign, bit 4 or bit 3.
+let dac_step = (pin_code_v - pin_zero_v) / code
 if dac_step < 325u or dac_step > 585u
   let errors = errors + 1
 end
 
-* After each frame out - ref must sit where the pins put it for the same word, within a
-* quarter step: a wrong or swapped bit moves it by a step or more.
+* After frame A out - ref must sit where the pins put it for the same range and code,
+* within a quarter step: a wrong bit moves it by a step or more, a wrong range by some
+* 80 mV. Frame B must leave it there.
 if abs(written_v - pin_code_v) > dac_step / 4
   let errors = errors + 1
 end
 if abs(short_v - written_v) > dac_step / 4
   let errors = errors + 1
 end
-if abs(high_v - pin_high_v) > dac_step / 4
-  let errors = errors + 1
-end
 
-* Word C's range: out - ref less its code's part, over the photocurrent, within the
+* Word A's range: out - ref less its code's part, over the photocurrent, within the
 * high range's transimpedance limits
-let rf_high_kohm = (high_v - high_code * dac_step) / i_pd / 1000
+let rf_high_kohm = (written_v - code * dac_step) / i_pd / 1000
 if rf_high_kohm < 175 or rf_high_kohm > 225
   let errors = errors + 1
 end
@@ -150,13 +134,13 @@ end
 * sdo, read 20 ns after the edge that launches each bit (csb falling for bit 7, then each
 * sclk falling), as a master at the timing limits reads it at the next sclk rising, and
 * 20 ns after csb rising, where it must be low again. Frame A must read 0, the word after
-* reset, frame B the top seven bits of word A, and frame C word A.
-compose frame_start values $&t_a $&t_b $&t_c
-compose frame_bits values 8 7 8
-compose frame_expect values 0 $&word_a $&word_a
-let sdo_read = vector(3)
+* rstb, and frame B the top seven bits of word A.
+compose frame_start values $&t_a $&t_b
+compose frame_bits values 8 7
+compose frame_expect values 0 $&word_a
+let sdo_read = vector(2)
 let frame = 0
-while frame < 3
+while frame < 2
   let start = frame_start[frame]
   let count = frame_bits[frame]
   let word = 0
@@ -184,26 +168,22 @@ while frame < 3
   let frame = frame + 1
 end
 
-let pin_high_mv = 1000 * pin_high_v
-let pin_code_mv = 1000 * pin_code_v
 let pin_zero_mv = 1000 * pin_zero_v
+let pin_code_mv = 1000 * pin_code_v
+let pin_low_mv = 1000 * pin_low_v
 let written_mv = 1000 * written_v
 let short_mv = 1000 * short_v
-let high_mv = 1000 * high_v
 let step_uv = 1e6 * dac_step
 let sdo_a = sdo_read[0]
 let sdo_b = sdo_read[1]
-let sdo_c = sdo_read[2]
-print pin_high_mv pin_code_mv pin_zero_mv step_uv written_mv short_mv high_mv rf_high_kohm
-print sdo_a sdo_b sdo_c
+print pin_zero_mv pin_code_mv pin_low_mv step_uv written_mv short_mv rf_high_kohm
+print sdo_a sdo_b
 print errors
 
-* the pins and out - ref from just before frame A to 1 us into the high range, for a
-* timing diagram
-let from = time lt zero_from
-let upto = time le t_c + 1u
+* the pins and out - ref from 100 ns before frame A to the end, for a timing diagram
+let from = time lt low_from
 let first = mean(from) * length(from)
-let last = mean(upto) * length(upto) - 1
+let last = length(time) - 1
 let window = time[first,last]
 let csb_v = v(csb)[first,last]
 let sclk_v = v(sclk)[first,last]

@@ -427,8 +427,47 @@ def supply_rejection():
          transistors())
 
 
+def run_source(bench):
+    """A full run leaves report.json; a bench run alone names its own command."""
+    if (ROOT / RUN / "report.json").is_file():
+        return full_run(bench)
+    return f"signoff sim {CONFIG} {bench}, {RUN}/spec/{bench}"
+
+
+def serial_frames():
+    path = folder("serial", "tt")
+    found, _ = log_figures(path, ["errors", "sdo_a", "sdo_b"])
+    data_path = path / "serial_frames.dat"
+    if not data_path.is_file():
+        raise PlotError(f"{relative(data_path)} is missing")
+    try:
+        data = np.loadtxt(data_path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{relative(data_path)}: {error}") from None
+    if data.shape[1] != 6 or len(data) < 100 or not np.all(np.isfinite(data)):
+        raise PlotError(f"{relative(data_path)}: {data.shape[0]} rows of {data.shape[1]} columns, expected 6")
+    time_us = 1e6 * (data[:, 0] - data[0, 0])
+    figure, (logic, channel) = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True,
+                                            gridspec_kw={"height_ratios": [2, 1]})
+    for row, (name, column) in enumerate((("csb", 1), ("sclk", 2), ("sdi", 3), ("sdo", 4))):
+        level = 1.5 * (3 - row)
+        logic.plot(time_us, level + data[:, column], color="black", lw=0.7)
+        logic.text(-0.02, level + 0.5, name, transform=logic.get_yaxis_transform(), ha="right", va="center",
+                   fontsize=7)
+    logic.set_yticks([])
+    logic.set_title(f"Frame A (word 245: high range, code -21), then B (seven bits, dropped); sdo read "
+                    f"{found['sdo_a']:.0f}, then {found['sdo_b']:.0f}; errors {found['errors']:.0f}", fontsize=7)
+    channel.plot(time_us, 1e3 * data[:, 5], color="black", lw=1)
+    channel.set(xlabel="time from 100 ns before frame A (us)", ylabel="out - ref (mV)")
+    for axes in (logic, channel):
+        axes.grid(alpha=0.3)
+    save(figure, "serial_frames.png", run_source("serial") + ", tt, 0.5 uA",
+         "transistors: sadmpd_reg from the flow's routed gate netlist on the kit's standard-cell SPICE, "
+         f"{netlists(CONFIG)}")
+
+
 PLOTS = (transfer_inl, closed_loop, loop_gain, offset_histogram, trim_residual, dac_transfer_dnl, drift,
-         noise_density, supply_rejection)
+         noise_density, supply_rejection, serial_frames)
 
 
 def main():
