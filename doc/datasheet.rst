@@ -13,7 +13,8 @@ The amplifier is a symmetric cascode OTA with a PMOS input pair followed by a cl
 output stage with Miller compensation. Its input offset, about 1.1 mV sigma, is cancelled
 by a 6-bit sign-magnitude current DAC in the OTA's mirrors, set once by a production trim
 to 250 uV or less. The channel runs from a 3.0 to 3.6 V supply over -40 to 105 C, and its
-enable, gain and trim pins are 1.2 V logic. The OTA and the output stage are drawn; the bias,
+enable, gain and trim pins are 1.2 V logic, and a trim register written through a
+three-wire serial port can hold the range and the code in their place. The OTA and the output stage are drawn; the bias,
 feedback network, DAC and level shifters are placed as schematics until the top level is
 drawn.
 
@@ -68,6 +69,27 @@ Pins
      - in
      - dvdd logic
      - magnitude of the trim code, about 436 uV a step at the input
+   * - rstb
+     - in
+     - dvdd logic
+     - trim register reset, asynchronous, active low; low while dvdd rises
+   * - csb
+     - in
+     - dvdd logic
+     - frame select, active low; the register takes the word at its rising edge
+   * - sclk
+     - in
+     - dvdd logic
+     - serial clock up to 20 MHz, only inside frames; sdi sampled at its rising edge
+   * - sdi
+     - in
+     - dvdd logic
+     - serial data, MSB first
+   * - sdo
+     - out
+     - dvdd logic
+     - the word from before the frame, MSB first, a bit each sclk falling edge; low
+       while csb is high
 
 Operating conditions
 --------------------
@@ -443,14 +465,17 @@ or dvdd is absent. This holds in either supply order, because a dvdd-valid detec
 the avdd domain keeps the internal enable low until every level shifter has resolved.
 Power-up is therefore:
 
-1. Bring up avdd and dvdd in either order, with ibias and ref present.
-2. Drive trim[5:0] with the part's stored code.
+1. Bring up avdd and dvdd in either order, with ibias and ref present, and rstb low
+   while dvdd rises.
+2. Drive trim[5:0] with the part's stored code, or release rstb and write the code's
+   frame to the trim register.
 3. Raise en. out reaches ref + 20 kOhm x Iph within 2.5 us at every corner (startup
    bench, 5 uA).
 
 With en low the macro draws under 0.06 uA from avdd even with 50 uA of light, and the
-same holds with avdd up and dvdd lost. The trim code is read continuously from the pins,
-so it must stay static while en is high: a change moves out at once.
+same holds with avdd up and dvdd lost. With sel = 0 the trim code is read continuously
+from the pins, so it must stay static while en is high: a change moves out at once. With
+sel = 1 the code changes only at the end of a frame, in one step.
 
 Production trim
 ---------------
@@ -512,9 +537,91 @@ every power-up.
    else:
        tester.reject(result.reason)
 
+Through the trim register the tester sends each code as a frame. ``trim.word(code,
+gain)`` gives the word (sel set), ``trim.frame`` its eight sdi bits and ``trim.decode``
+reads eight sdo bits back as sel, gain and code. ``trim.through_register(write,
+measure)`` makes the read function: it writes the code's frame and then reads out - ref.
+In the example above code -3 is word 163 (1010 0011), frame bits 1, 0, 1, 0, 0, 0, 1, 1.
+
+.. code-block:: python
+
+   from trim import through_register, trim
+
+   read = through_register(tester.send_frame, tester.read_out_minus_ref)
+   result = trim(read)
+
 The 500-seed record (``make yield``) trims the model with this procedure at 27 C on tt,
 ss and ff, with offsets drawn from the CI run's untrimmed sigma and DAC bit weights
 drawn from the step record's spread. All 500 copies passed on each corner, with a residual sigma of 121 to 128 uV and a worst residual of 221.4, 228.0 and 229.5 uV on tt, ss and ff (``make yield`` on 912991a, doc/records/yield_summary.csv). The effective second pole and zero sit close together at tt; this is the fit's way of matching the phase at crossover, and the pair moves from corner to corner.
+
+Trim register
+-------------
+
+The macro holds a trim register on the kit's 1.2 V standard cells in the dvdd domain,
+written through a three-wire serial port. It can hold the range and the trim code in place
+of the gain and trim pins; en stays a pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 26 26
+
+   * - Bit
+     - 7
+     - 6
+     - 5
+     - 4 to 0
+   * - Field
+     - sel
+     - gain
+     - sign, 1 lowers out
+     - magnitude
+   * - After rstb
+     - 0
+     - 0
+     - 0
+     - 00000
+
+With sel = 0 the pins drive the channel, with sel = 1 the register's gain and code do. A
+frame is csb low, eight bits on sdi, MSB first, sampled at sclk rising, then csb high. At
+csb rising the register takes the word only if exactly eight sclk rising edges came in the
+frame; any other frame, including one of no edges or of 24 or 40 bits, is dropped and the
+register keeps its word. The code at the level shifters changes only at csb rising, in one
+step. While a frame shifts, sdo sends the word from before it, MSB first: bit 7 from csb
+falling and each next bit from an sclk falling edge. sdo is low while csb is high. rstb
+is asynchronous and active low; it clears the register without a clock and must be low
+while dvdd rises.
+
+.. image:: img/serial_frames.png
+
+Frames on the transistors at tt (serial bench, ``signoff sim signoff/sadmpd.toml serial --corner tt`` on 0d9b882): with the pins at the low
+range and code 0, word 245 (the high range at code -21) with sdo reading 0, then seven
+bits, dropped, with sdo reading word 245's top seven bits. out - ref follows the word to
+the pins' reading for the same range and code, and stays there after the short frame.
+
+.. list-table:: Serial timing (routed register, slow 1.08 V 125 C and fast 1.32 V -40 C, 5% derate)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Path
+     - Slow
+     - Fast
+   * - sdi setup needed before sclk rising
+     - 0.08 ns
+     - -0.01 ns
+   * - sdi hold needed after sclk rising
+     - 0.18 ns
+     - 0.13 ns
+   * - sclk falling to sdo
+     - 1.24 to 2.10 ns
+     - 0.52 to 0.87 ns
+   * - csb falling to sdo (bit 7)
+     - 0.90 to 1.09 ns
+     - 0.38 to 0.51 ns
+
+The figures come from the flow's timing report of the routed register (``make reg`` on 21fde91). The
+timing constraints give the master 10 ns of setup and hold on sdi at 20 MHz, read sdo
+20 ns after sclk falling, keep csb falling 25 ns before the first sclk rising edge and
+rising 25 ns after the last falling edge, and hold csb high 50 ns between frames.
 
 Behavioural model
 -----------------

@@ -429,3 +429,83 @@ circuit. The shunt stays, since it is what lets the rppd operating points conver
 above, operating points that end in NaN), and the high range's figures carry this shift
 of about 11 uV. The junction leakage of the idle switches, which the shift would hide at
 105 C, is given in the note on the idle range's switches.
+
+An empty frame that joined the frames beside it
+-----------------------------------------------
+
+The trim register marks a new frame without a counter reset on csb: each sclk edge keeps a
+copy of a frame flag that csb rising changes, and a copy that differs marks the first edge
+of a frame. In the first RTL csb rising toggled the flag. A frame with no sclk edge then
+toggled it back to the copy that the edges held, so the frames on either side of it
+counted as one: an eight-bit frame after an empty one was dropped, and two four-bit frames
+around an empty one were taken as a word. The reg bench, whose frames of 0 to 16 bits
+include empty ones, printed failures = 461. csb rising now sets the flag to the inverse of
+the rising edges' copy, which an empty frame leaves where it was, and the bench prints
+failures = 0 over 38756 checks.
+
+The register's cost in every deck
+---------------------------------
+
+The register's netlist from the flow has 1740 sg13_lv transistors (164 cells), against the
+channel's 414 devices, and the kit's PSP model dominates the matrix load. The dc bench's
+run at tt (gain 0, one ngspice thread) took 5.5 s on sadmpd_core and 28.8 s with the macro
+in its place, rstb held low and the serial pins idle; the same ratio holds for every time
+point of a transient. One trim seed (tt, sample 1 of the trim bench, the same tester) took
+36.4 s on sadmpd_core; on the macro it had not finished after 3157 s, when it was stopped;
+why it runs so much longer than the dc run's ratio was not looked into, since no bench
+runs the tester on the macro. The dc run's out agreed within 0.001 uV at every point of
+its sweep, so the decks whose logic does not act keep sadmpd_core, driven from the pins as
+the register passes them after rstb. The deck copies for the macro's timing were made in a
+scratch folder from the run folders of ``signoff sim`` and are not kept.
+
+The serial bench's time
+-----------------------
+
+The first serial bench sent three frames: word 181 (the low range at code -21), a
+seven-bit frame and word 202 (the high range at code +10). It ran 705 s at tt with the
+configuration's truncation tolerance (trtol=1), and ``signoff sim`` took 853 s over the
+same deck on f2f4202 while other runs shared the machine. In a copy of the deck cut after
+the first frame and its settling (5.3 us), the time points were 5 per 100 ns while the
+channel settles and about 4700 on the 430 ns of the frame, where every sclk edge switches
+the register's clock tree and flip-flops. With trtol=7, ngspice's own default, the cut
+copy took 183 s against 277 s and its figures moved by 0.3 uV or less, but the whole deck
+at tt then stopped in the seven-bit frame with "timestep too small, trouble with node
+rstb" at 5.575 us: rstb is held high through its 1 kOhm pin resistor there, and the clock
+tree's edges couple into the reset inputs on it. A reltol of 1e-3 took 159 s on the cut
+copy but loosens every node's Newton tolerance. Neither was kept; the deck runs on the
+configuration's options.
+
+Five runs of 705 to 853 s would have added about an hour of CPU to CI, so the bench now
+sends two frames. Word 245 sets sel, the high range and code -21 at once, and the
+seven-bit frame follows it. The third frame's word was the complement of the first in bits
+6 to 0, which puts every register output at both levels, but it adds no pair of swapped
+wires that the first word misses (a pair differs in a word exactly when it differs in its
+complement), and the pins' phases already put every output of the select at both levels.
+The two-frame deck took 570 s at tt (``signoff sim`` on 0d9b882, with one other run on the
+machine) against 853 s for three frames under a similar load, with errors 0, the step at
+434.9 uV against 435.05 uV, and the high range's transimpedance at 200.05 kOhm against
+200.03 kOhm.
+
+The start-up bench on the macro
+-------------------------------
+
+The start-up bench ran 510 s at tt on the macro, against 105 s at most a corner on the
+channel alone in the CI run on 1567c6b. Its 5 ns step ceiling, there for the latches that
+snap on the supply ramps (note above, power-ups that stopped at the bias pin), held over
+all 77 us of its two runs. The ceiling is now 20 ns, and three pulse sources that drive
+nothing set a breakpoint every 5 ns from the start of each supply ramp to 0.2 us after its
+end, which keeps every step on a ramp at 5 ns or less. A scratch copy of the tt run folder
+took 253 s with 7544 time points against the 15,400 or more of the ceiling, and printed
+the same final values (100.0077 mV and 0.03262 uA) and a settling time of 2.348 us against
+2.355 us: the settling time is read at a time point, now 20 ns or less apart after the
+ramps, against a limit of 20 us.
+
+The clock tree on the register's data nets
+------------------------------------------
+
+csb clocks the register's update and is also data to the frame logic and sdo. Left to find
+the clock roots itself, the flow's tree builder followed csb into the logic and buffered
+data nets as clock trees. flow/config.mk now names the two clock nets, sclk and csb, to
+the tree builder (CTS_ARGS with -clk_nets), and the repair after the tree runs against the
+constraints read again with the clocks propagated (flow/post_cts.tcl), as ``signoff help
+closing`` lists for the stock flow.

@@ -357,7 +357,7 @@ The plan for the second gain range, noise and supply rejection, the trim registe
 rest of the drawing was reviewed against the landed netlists. The reviewer confirmed the
 high range's loop (crossing near 1.16 MHz, about 66 degrees), the force switch's pole
 near 100 MHz, the PMOS-only switch at the top of the swing, the idle switches' leakage and
-the range steps at 4 uA. P2 and P4 concern the trim register and are entered with it.
+the range steps at 4 uA. P2 and P4 concern the trim register and were entered with it.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +399,28 @@ the range steps at 4 uA. P2 and P4 concern the trim register and are entered wit
        uV rms in the high range. With every Rf unit replaced by a noiseless resistor in
        a scratch copy, rf_ratio fell to 0.72 to 0.91 and the row failed at every corner
        (``make noise-plots`` on 375bd20)
+   * - P2
+     - The pins reach the level shifters only through the register's select, so every
+       deck would carry the register's netlist on transistors, more devices than the
+       channel's 414, and every run would take several times as long.
+     - CI time
+     - cells/sadmpd_core.spice holds the analog channel with the level shifters' inputs
+       as ports, and cells/sadmpd.spice is the macro, sadmpd_core and sadmpd_reg. Decks
+       whose logic does not act drive sadmpd_core from the pins, the register's state
+       after rstb; the startup and serial benches run the whole macro with rstb low in
+       the operating point. One dc run and one trim seed were timed with and without the
+       register.
+     - startup and serial at five corners on the macro; every other bench on sadmpd_core
+     - Fixed. The register's netlist has 1740 sg13_lv transistors. A dc run at tt took
+       5.5 s on sadmpd_core and 28.8 s on the macro with rstb low, and one trim seed
+       36.4 s on sadmpd_core and had not finished after 3157 s on the macro (design notes, the register's cost in every deck)
+   * - P4
+     - A four-bit frame counter that wraps reads eight again after 24, 40 or 56 bits,
+       and a bench of frames of 0 to 16 bits would pass a register that takes a 24-bit
+       frame.
+     - Register takes a wrong frame
+     - The bit count saturates at nine, and the reg bench adds frames of 24, 40 and 100
+       bits.
+     - reg (register_bench, register_checks); the planted fault register_seven_bit
+     - Fixed. The reg bench makes 38756 checks with no failure (``signoff sim signoff/sadmpd.toml reg``), and
+       on a copy with the seven-bit fault's patch it printed failures = 13226

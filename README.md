@@ -9,14 +9,16 @@ same swing reads 0.05 to 5 uA. A 6-bit sign-magnitude current DAC cancels the am
 offset after a production trim, to 250 uV or less, and the trim procedure that the
 production tester runs is part of the deliverable (trim/). Every device is sg13_hv
 MOS or a kit passive on a 3.0 to 3.6 V supply. The trim, gain and enable pins are 1.2 V
-logic.
+logic. An on-chip trim register on the kit's 1.2 V standard cells, written through a
+three-wire serial port (csb, sclk and sdi, with sdo reading back), can hold the range and
+the trim code in place of the pins (section Trim register).
 
 ```
  ibias ─►[bias]──vbp,vbpc,vbnc,vbn─────────────┬──────────────┬───────────┐
              ▲ en_h                            ▼              ▼           ▼
  en,gain,  ──►[lvl]──en_h, sgn_h, mag_h[4:0]─►[trim]──iup,idn─►[ota]──o1──►[out]──oa───┐
  trim[5:0]     │     (dvdd-valid gates en_h)                 inn ▲   ▲ inp              │ force
- (dvdd logic)  └──gain_h─────────────────────────────────────────┼───┼──────────►[fb]◄─┘
+ (via [reg])   └──gain_h─────────────────────────────────────────┼───┼──────────►[fb]◄─┘
  ref ─(source impedance)─────────────────────────────────────────┘   │            │ │ sense
  pd ─(photodiode: current source, 10 pF, cathode on pd)──────────────┴────────────┘ └──► out ─► ADC 2 pF
 ```
@@ -108,7 +110,15 @@ range's trimmed reading carries about 11 uV from the simulator's 1 TOhm node shu
 draw 60 pA from pd through the two networks (design notes, an offset shift of the high
 range). The trim step referred to the input is 436 uV at tt (range bench, the mean of the
 62 steps). Rows and parts that are not done yet are listed with their reasons in
-signoff/pending, which CI prints, so the run ends SIGNOFF OPEN.
+signoff/pending, which CI prints; with the register built the list is empty.
+
+The start-up figures above come from the run on 7aff3a5, when the startup bench ran the
+channel alone. It now runs the whole macro with the register on transistors (rstb low
+while dvdd rises) and breakpoints every 5 ns on the supply ramps in place of a 5 ns
+ceiling over the whole run: at tt it gave 2.348 us, 100.0077 mV and 0.0326 uA (``signoff
+sim signoff/sadmpd.toml startup --corner tt`` on f2f4202) against 2.355 us, 100.0077 mV and
+0.0326 uA with the old ceiling on the macro (design notes, the start-up bench on the
+macro). The other corners run in CI.
 
 ## Drawn blocks
 
@@ -182,16 +192,25 @@ notes, trim seeds of over a minute). These records are run again once every bloc
 | en | in | dvdd logic | high runs the channel, low powers it down with out at avss |
 | gain | in | dvdd logic | range: low 20 kOhm (0.5 to 50 uA), high 200 kOhm (0.05 to 5 uA) |
 | trim[5:0] | in | dvdd logic | trim5 is the sign (0 raises out), trim[4:0] the magnitude |
+| rstb | in | dvdd logic | the register's asynchronous reset, active low, from the chip's power-on reset; low while dvdd rises |
+| csb | in | dvdd logic | frame select, active low; the register takes the word at its rising edge |
+| sclk | in | dvdd logic | serial clock, up to 20 MHz, only inside frames; sdi is sampled at its rising edge |
+| sdi | in | dvdd logic | serial data, MSB first |
+| sdo | out | dvdd logic | the register's word from before the frame, MSB first, one bit each sclk falling edge; low while csb is high |
 
 The benches feed ibias as the chip's bias block would, from a PMOS mirror on avdd
 (benches/biasfix.inc), so that the pin current runs out of headroom while avdd ramps.
 
 The subcircuit is `sadmpd avdd avss dvdd ibias ref pd out en gain trim5 trim4 trim3
-trim2 trim1 trim0` in cells/sadmpd.spice. It holds sadmpd_core, the analog channel,
-whose two extra ports (oa, the output stage's output, and force, the feedback block's
-input) sadmpd joins; the benches instantiate sadmpd_core so that the stability bench can
-open the loop there. The channel is off, drawing leakage only, whenever en is low or dvdd
-is absent, in either supply order and in both ranges.
+trim2 trim1 trim0 rstb csb sclk sdi sdo` in cells/sadmpd.spice. It holds sadmpd_reg, the
+trim register on dvdd and avss, and sadmpd_core (cells/sadmpd_core.spice), the analog
+channel, whose gain and trim inputs come from the register's select and whose two extra
+ports (oa, the output stage's output, and force, the feedback block's input) sadmpd joins.
+The benches whose logic does not act instantiate sadmpd_core and drive it from the pins, as
+the register passes them after rstb, so that they run without the register's 1740
+standard-cell transistors and the stability bench can open the loop at oa; the startup and
+serial benches run the whole macro. The channel is off, drawing leakage only, whenever en
+is low or dvdd is absent, in either supply order and in both ranges.
 
 ## Blocks
 
@@ -203,6 +222,7 @@ is absent, in either supply order and in both ranges.
 | sadmpd_fb | cells/sadmpd_fb.spice | both feedback networks, 20.0 kOhm with 4.9 pF and 200 kOhm with 1.5 pF, from one 10 kOhm rppd unit, with force switches from oa and sense switches to out |
 | sadmpd_trim | cells/sadmpd_trim.spice | 6-bit sign-magnitude current DAC, about 0.44 mV a step at the input; the netlist is written by cells/make_trim.py |
 | sadmpd_lvl | cells/sadmpd_lvl.spice | eight 1.2 V to avdd level shifters (en, gain, trim) and the dvdd-valid detector, which releases the channel only after a replica level-shifter bit has resolved |
+| sadmpd_reg | rtl/sadmpd_reg.sv; build/reg/sadmpd_reg.spice from `make reg` | the trim register and its serial port on the kit's 1.2 V standard cells (164 cells, 27 flip-flops), with the select between the pins and its word |
 
 The OTA is sized by the gm/ID method of "Design Method for an Ultra Low Power, Low
 Offset, Symmetric OTA" (Pérez-Nicoli, Veirano, Rossi-Aicardi and Aguirre, section
@@ -236,6 +256,99 @@ if result.passed:
 The trim and drift benches run this procedure against the transistors: one power-up
 a seed, with the code pins stepped inside the run (benches/tester.py).
 
+The same procedure trims through the on-chip register: `trim.through_register(write,
+measure, gain=0)` returns a read function that sends each code as one frame (sel = 1, the
+range, the sign and the magnitude) and then reads out - ref. The tester then stores the
+code as before, or writes its frame at every power-up after rstb.
+
+```python
+from trim import frame, through_register, trim
+
+read = through_register(tester.send_frame, tester.read_out_minus_ref)
+result = trim(read)
+if result.passed:
+    tester.store_code(result.code)
+    tester.send_frame(frame(result.code))    # the part runs on the trimmed code from now on
+```
+
+## Trim register
+
+sadmpd_reg (rtl/sadmpd_reg.sv, synthesisable SystemVerilog) sits in the dvdd domain
+between the gain and trim pins and the level shifters; en goes straight to the channel.
+
+| Bit | 7 | 6 | 5 | 4 to 0 |
+|---|---|---|---|---|
+| Field | sel | gain | sign (1 lowers out, as trim5) | magnitude (as trim[4:0]) |
+| After rstb | 0 | 0 | 0 | 00000 |
+
+With sel = 0 the gain and trim pins drive the channel; with sel = 1 the register's gain,
+sign and magnitude do. A frame is csb low, eight bits on sdi MSB first, sampled at sclk
+rising, and csb high. At csb rising the register takes the shifted word only if exactly
+eight sclk rising edges came in the frame; a shorter or longer frame, or one with no edge,
+is dropped and the word stays. The bit count saturates at nine, so frames of 24 or 40 bits
+are dropped too. The code at the level shifters changes only at csb rising, in one step.
+While a frame shifts, sdo sends the word from before the frame, MSB first: bit 7 from csb
+falling and each next bit from an sclk falling edge, so every write reads back the previous
+word. sdo is low while csb is high. rstb is asynchronous and active low: it clears the word
+(sel = 0, so the pins drive the channel) and the frame logic without a clock, and must be
+low while dvdd rises. After its release a frame counts its bits from zero.
+
+![serial frames](doc/img/serial_frames.png)
+
+The serial bench on transistors at tt (above): after rstb, with the pins at the low range
+and code 0, frame A writes word 245 (sel, gain, sign, magnitude 21: the high range at code
+-21) and sdo reads 0, the word after rstb; out - ref moves to the pins' own reading at the
+high range and code -21. Frame B of seven bits is dropped, out - ref stays, and sdo reads
+the top seven bits of word A. The change of range through the register moves out as the
+gain pin does (datasheet, section Range selection): out - ref dips to -41 mV, overshoots to
+94.8 mV and is within 0.1% of its final 90.89 mV 2.36 us after csb rises (`signoff sim signoff/sadmpd.toml serial --corner tt` on 0d9b882, register and channel on transistors, sadmpd_ota and sadmpd_out extracted).
+
+Serial timing, from the routed register's timing report at the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) corners with the 5% derate (flow/report_timing.tcl, build/reg
+reports; `make reg` on 21fde91). The port's budget in the SDC is 10 ns of setup and hold for sdi,
+sdo valid 20 ns after sclk falling, csb falling 25 ns before the first sclk rising edge and
+rising 25 ns after the last falling edge, and 50 ns of csb high between frames.
+
+| Path | Slow | Fast |
+|---|---|---|
+| sdi setup needed before sclk rising | 0.08 ns | -0.01 ns |
+| sdi hold needed after sclk rising | 0.18 ns | 0.13 ns |
+| sclk falling to sdo, least to most | 1.24 to 2.10 ns | 0.52 to 0.87 ns |
+| csb falling to sdo (bit 7), least to most | 0.90 to 1.09 ns | 0.38 to 0.51 ns |
+
+The register goes through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform
+ihp-sg13g2) with flow/config.mk and flow/sadmpd_reg.sdc: sclk at 20 MHz, csb as the update's
+clock with a 100 ns period, CORNERS = slow fast, set_timing_derate -early 0.95 -late 1.05.
+`make reg` runs it into build/reg and writes the routed gate netlist on the kit's
+standard-cell SPICE (flow/write_spice.py, build/reg/sadmpd_reg.spice: 164 cells, 1740
+sg13_lv transistors), which the macro's decks include through the configuration's cell
+entry. The routed block is 112.7 um by 112.7 um (core 77.3 um by 75.6 um), 164 cells and
+820 fill cells. `make reg-png` draws the picture below from the routed GDS.
+
+![sadmpd_reg](doc/img/layout_sadmpd_reg.png)
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Mismatches of the self-checking bench against its reference model | 0 | 0 | reg |
+| Comparisons made by the bench | 256 or more | 38756 | reg |
+| Outputs X, Z or not at their reset value after rstb | 0 | 0 | reg_reset |
+| Worst setup slack, slow and fast, 5% derate | 0 ns or more | 8.80 ns (slow) | reg_flow |
+| Worst hold slack, slow and fast, 5% derate | 0 ns or more | 0.196 ns (fast) | reg_flow |
+| Violations left after detailed routing | 0 | 0 | reg_flow |
+| Errors of the serial bench on transistors, every corner | 0 | 0 at tt; the five corners in CI | serial |
+
+Figures from `signoff sim signoff/sadmpd.toml reg reg_reset reg_flow` and `signoff sim
+signoff/sadmpd.toml serial --corner tt`, both on 0d9b882; CI runs them all, the serial
+bench at the five corners.
+
+The reg bench (benches/reg_tb.sv in Icarus, run by benches/reg_sim.sh) checks the register
+against a reference model in the bench: every 8-bit word written and read back, frames of 0
+to 16, 24, 40 and 100 bits, rstb asserted inside and between frames, csb edges at the
+timing limits, and sel switching between the pins and the register while the pins move. The
+reg_reset bench starts Icarus at time 0 with rstb low and counts every output that is X, Z
+or not at its reset value. The reg_flow bench (benches/reg_flow.py) runs the flow in its
+own run folder and reads the worst slack and the route's violations from its reports.
+
 ## Running it
 
 The project needs these tools, which it does not install:
@@ -247,6 +360,9 @@ The project needs these tools, which it does not install:
   `$PDK_ROOT/ihp-sg13g2`.
 - KLayout (the `klayout` command), which draws the two blocks with the kit's PCells.
 - OpenVAF (the `openvaf` command), which compiles the Verilog-A model for ngspice.
+- Icarus Verilog (`iverilog` and `vvp`), which runs the register's benches.
+- Yosys with its slang front end and OpenROAD, under OpenROAD-flow-scripts at
+  `$FLOW_HOME`, whose stock flow builds the register on the kit's standard cells.
 - Python 3.11 and make. The Python packages (numpy, scipy, pytest and the klayout
   module, and matplotlib for `make plots`) are installed by the make targets.
 
@@ -258,10 +374,18 @@ make test       # set-up, the layouts, then the tests
 ```
 
 `bash .ci/run` is the CI job: it installs what it needs, runs the tests, builds the
-sizing and both layouts, runs `make rules`, runs `signoff run` on every configuration in
+sizing, both layouts, the model and the register (`make reg`), runs `make rules`, runs `signoff run` on every configuration in
 signoff/, prints signoff/pending and records the time of every check, bench and fault
 (`make ci-time`, into build/signoff/ci-time.txt). While designing, one bench at one
 corner runs with `signoff sim signoff/sadmpd.toml BENCH --corner tt`.
+
+CI aims at 30 minutes on 8 cores with one ngspice thread a run. Before the register it took
+1000 s (CI on 1567c6b: 436 bench runs, 6724 s of bench CPU). The register adds its flow
+(about 80 s, built beside the sizing and the layouts, and again in the reg_flow bench) and
+the two benches that run the whole macro, whose every time point costs about five times
+the channel's: startup at five corners (325 s at tt on f2f4202, against 105 s at most on the
+channel alone) and serial at five corners (570 s at tt on 0d9b882). Every other bench runs
+sadmpd_core without the register (design notes, the register's cost in every deck).
 
 | Target | Does |
 |---|---|
@@ -270,6 +394,8 @@ corner runs with `signoff sim signoff/sadmpd.toml BENCH --corner tt`.
 | `make rules` | LU.b and wide-metal spacing on both GDS |
 | `make margins` | each device's smallest VDS - VDSAT over the corners on the schematic, series stacks judged as one device |
 | `make model` | compiles model/sadmpd_amp.va into build/model/sadmpd_amp.osdi |
+| `make reg` | the register through the stock flow into build/reg (about 90 s on two cores), and its netlist on the kit's standard-cell SPICE, build/reg/sadmpd_reg.spice |
+| `make reg-png` | the same, and the picture of the routed register in doc/img |
 | `make plots` | the datasheet's plots in doc/img, from the last `make signoff` run and the records |
 | `make noise-plots` | the noise and psrr benches alone at every corner in both ranges, and their two plots in doc/img |
 | `make netlists` | writes cells/sadmpd_trim.spice from cells/make_trim.py |
@@ -298,6 +424,7 @@ whose first lines say that it is a deliberate test bug.
 | Miller capacitor a third of its size | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | model_ugf | caught (unity-gain frequency 16.7 to 31.7 MHz, four of five corners over 18 MHz) |
 | the same | the same | phase_margin | caught (54.0 deg at ff_hot, 0.5 uA), since the stb probe opens the loop at oa (design notes) |
 | Nulling resistor of the Miller network left out | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | phase_margin | caught (46.4 deg at ff_hot, nine of ten points under 55 deg) |
+| The register's frame-length check takes seven bits | rtl/sadmpd_reg.sv | register_bench | caught by hand on a patched copy (failures = 13226 of 38669 checks, benches/reg_sim.sh); signoff's faults check runs it in CI |
 
 ## Documents
 
