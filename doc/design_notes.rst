@@ -509,3 +509,14 @@ data nets as clock trees. flow/config.mk now names the two clock nets, sclk and 
 the tree builder (CTS_ARGS with -clk_nets), and the repair after the tree runs against the
 constraints read again with the clocks propagated (flow/post_cts.tcl), as ``signoff help
 closing`` lists for the stock flow.
+
+The flow under a parallel build
+-------------------------------
+
+CI builds the sizing, the layouts, the model and the register side by side (make -j 4
+build). Its first run on a clean clone stopped in the flow at once: "No rule to make target
+2_1_floorplan.sdc". The stock flow's Makefile took the caller's job server from MAKEFLAGS
+and started a stage before the one that writes its input. flow/run.sh now runs the flow's
+make without the caller's make flags, and ``make -j 4 reg`` then wrote the same netlist,
+byte for byte, as a plain ``make reg``.
+
