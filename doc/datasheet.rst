@@ -469,8 +469,8 @@ Power-up is therefore:
    while dvdd rises.
 2. Drive trim[5:0] with the part's stored code, or release rstb and write the code's
    frame to the trim register.
-3. Raise en. out reaches ref + 20 kOhm x Iph within 2.5 us at every corner (startup
-   bench, 5 uA).
+3. Raise en. out reaches ref + 20 kOhm x Iph within 2.51 us at every corner (startup
+   bench, 5 uA, on the macro with the register: CI on beda1d5).
 
 With en low the macro draws under 0.06 uA from avdd even with 50 uA of light, and the
 same holds with avdd up and dvdd lost. With sel = 0 the trim code is read continuously
@@ -597,6 +597,8 @@ Frames on the transistors at tt (serial bench, ``signoff sim signoff/sadmpd.toml
 range and code 0, word 245 (the high range at code -21) with sdo reading 0, then seven
 bits, dropped, with sdo reading word 245's top seven bits. out - ref follows the word to
 the pins' reading for the same range and code, and stays there after the short frame.
+At the five corners (CI on beda1d5) the written word put out - ref within 27 uV of the
+pins' reading, and sdo read 0 and then word 245's top seven bits at every corner.
 
 .. list-table:: Serial timing (routed register, slow 1.08 V 125 C and fast 1.32 V -40 C, 5% derate)
    :header-rows: 1

@@ -413,7 +413,9 @@ the range steps at 4 uA. P2 and P4 concern the trim register and were entered wi
      - startup and serial at five corners on the macro; every other bench on sadmpd_core
      - Fixed. The register's netlist has 1740 sg13_lv transistors. A dc run at tt took
        5.5 s on sadmpd_core and 28.8 s on the macro with rstb low, and one trim seed
-       36.4 s on sadmpd_core and had not finished after 3157 s on the macro (design notes, the register's cost in every deck)
+       36.4 s on sadmpd_core and had not finished after 3157 s on the macro (design notes,
+       the register's cost in every deck). CI on beda1d5 took 1309 s with serial and
+       startup on the macro at five corners (2349 s and 1391 s of CPU)
    * - P4
      - A four-bit frame counter that wraps reads eight again after 24, 40 or 56 bits,
        and a bench of frames of 0 to 16 bits would pass a register that takes a 24-bit
@@ -422,5 +424,6 @@ the range steps at 4 uA. P2 and P4 concern the trim register and were entered wi
      - The bit count saturates at nine, and the reg bench adds frames of 24, 40 and 100
        bits.
      - reg (register_bench, register_checks); the planted fault register_seven_bit
-     - Fixed. The reg bench makes 38756 checks with no failure (``signoff sim signoff/sadmpd.toml reg``), and
-       on a copy with the seven-bit fault's patch it printed failures = 13226
+     - Fixed. The reg bench makes 38756 checks with no failure (``signoff sim
+       signoff/sadmpd.toml reg``), and on a copy with the seven-bit fault's patch it
+       printed failures = 13226; signoff's faults check caught the fault in CI on beda1d5

@@ -118,7 +118,9 @@ while dvdd rises) and breakpoints every 5 ns on the supply ramps in place of a 5
 ceiling over the whole run: at tt it gave 2.348 us, 100.0077 mV and 0.0326 uA (``signoff
 sim signoff/sadmpd.toml startup --corner tt`` on f2f4202) against 2.355 us, 100.0077 mV and
 0.0326 uA with the old ceiling on the macro (design notes, the start-up bench on the
-macro). The other corners run in CI.
+macro). At the five corners on the macro (CI on beda1d5) the start-up took 2.27 to 2.50 us
+(ff_hot), out - ref ended at 89.27 to 111.60 mV, and avdd drew 0.061 uA at most with dvdd
+absent or lost.
 
 ## Drawn blocks
 
@@ -335,11 +337,14 @@ entry. The routed block is 112.7 um by 112.7 um (core 77.3 um by 75.6 um), 164 c
 | Worst setup slack, slow and fast, 5% derate | 0 ns or more | 8.80 ns (slow) | reg_flow |
 | Worst hold slack, slow and fast, 5% derate | 0 ns or more | 0.196 ns (fast) | reg_flow |
 | Violations left after detailed routing | 0 | 0 | reg_flow |
-| Errors of the serial bench on transistors, every corner | 0 | 0 at tt; the five corners in CI | serial |
+| Errors of the serial bench on transistors, every corner | 0 | 0 at each of the five corners | serial |
 
-Figures from `signoff sim signoff/sadmpd.toml reg reg_reset reg_flow` and `signoff sim
-signoff/sadmpd.toml serial --corner tt`, both on 0d9b882; CI runs them all, the serial
-bench at the five corners.
+Figures from `signoff run signoff/sadmpd.toml` in CI on a clean clone of beda1d5 (SIGNOFF
+PASS), the same as `signoff sim signoff/sadmpd.toml reg reg_reset reg_flow` printed on
+0d9b882. In the serial bench at the five corners, out - ref after the frame lay within 27 uV
+of the pins' reading at the same range and code (ss_hot; the check allows a quarter step,
+90 to 133 uV), the step was 360.9 to 532.6 uV, the high range's transimpedance 178.6 to
+223.3 kOhm, and sdo read 0 and then 122 at every corner.
 
 The reg bench (benches/reg_tb.sv in Icarus, run by benches/reg_sim.sh) checks the register
 against a reference model in the bench: every 8-bit word written and read back, frames of 0
@@ -383,9 +388,11 @@ CI aims at 30 minutes on 8 cores with one ngspice thread a run. Before the regis
 1000 s (CI on 1567c6b: 436 bench runs, 6724 s of bench CPU). The register adds its flow
 (about 80 s, built beside the sizing and the layouts, and again in the reg_flow bench) and
 the two benches that run the whole macro, whose every time point costs about five times
-the channel's: startup at five corners (325 s at tt on f2f4202, against 105 s at most on the
-channel alone) and serial at five corners (570 s at tt on 0d9b882). Every other bench runs
-sadmpd_core without the register (design notes, the register's cost in every deck).
+the channel's. CI on a clean clone of beda1d5 took 1309 s: 444 bench runs and 8912 s of
+bench CPU, of which serial took 2349 s (490 s its longest run), trim 1934 s, startup 1391 s
+(298 s its longest, against 105 s on the channel alone), offset 833 s, drift 791 s and
+reg_flow 69 s. Every other bench runs sadmpd_core without the register (design notes, the
+register's cost in every deck).
 
 | Target | Does |
 |---|---|
@@ -417,14 +424,14 @@ datasheet gives its equations and fitted parameters.
 Each fault is a patch under tests/faults/, applied by signoff to a copy of the project,
 whose first lines say that it is a deliberate test bug.
 
-| Fault | Patch | Must fail | Result (`signoff run signoff/sadmpd.toml` on 7aff3a5; AABB from `signoff/sadmpd_ota.toml` on b589d73) |
+| Fault | Patch | Must fail | Result (`signoff run signoff/sadmpd.toml` on 7aff3a5, the register's fault in CI on beda1d5; AABB from `signoff/sadmpd_ota.toml` on b589d73) |
 |---|---|---|---|
 | Input pair placed AABB | layout/core.py, rebuilt by make layout | tests/test_centroid.py | caught |
 | DAC MSB segments at half width | cells/make_trim.py and cells/sadmpd_trim.spice | trim_range_pos, trim_range_neg | caught (8.58 mV at ss_cold, two corners under 10 mV) |
 | Miller capacitor a third of its size | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | model_ugf | caught (unity-gain frequency 16.7 to 31.7 MHz, four of five corners over 18 MHz) |
 | the same | the same | phase_margin | caught (54.0 deg at ff_hot, 0.5 uA), since the stb probe opens the loop at oa (design notes) |
 | Nulling resistor of the Miller network left out | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | phase_margin | caught (46.4 deg at ff_hot, nine of ten points under 55 deg) |
-| The register's frame-length check takes seven bits | rtl/sadmpd_reg.sv | register_bench | caught by hand on a patched copy (failures = 13226 of 38669 checks, benches/reg_sim.sh); signoff's faults check runs it in CI |
+| The register's frame-length check takes seven bits | rtl/sadmpd_reg.sv | register_bench | caught (CI on beda1d5; on a copy patched by hand the bench printed failures = 13226 of 38669 checks) |
 
 ## Documents
 
