@@ -448,15 +448,17 @@ The register's cost in every deck
 
 The register's netlist from the flow has 1740 sg13_lv transistors (164 cells), against the
 channel's 414 devices, and the kit's PSP model dominates the matrix load. The dc bench's
-run at tt (gain 0, one ngspice thread) took 5.5 s on sadmpd_core and 28.8 s with the macro
-in its place, rstb held low and the serial pins idle; the same ratio holds for every time
-point of a transient. One trim seed (tt, sample 1 of the trim bench, the same tester) took
-36.4 s on sadmpd_core; on the macro it had not finished after 3157 s, when it was stopped;
-why it runs so much longer than the dc run's ratio was not looked into, since no bench
-runs the tester on the macro. The dc run's out agreed within 0.001 uV at every point of
-its sweep, so the decks whose logic does not act keep sadmpd_core, driven from the pins as
-the register passes them after rstb. The deck copies for the macro's timing were made in a
-scratch folder from the run folders of ``signoff sim`` and are not kept.
+run at tt (copies of the run folder of ``signoff sim signoff/sadmpd.toml dc --corner tt``
+on the tree committed as f2f4202, sadmpd_ota and sadmpd_out extracted, gain 0, one ngspice
+thread) took 5.5 s on sadmpd_core and 28.8 s with the macro in its place, rstb held low
+and the serial pins idle; the same ratio holds for every time point of a transient. One
+trim seed (tt, sample 1 of the trim bench, the same tester) took 36.4 s on sadmpd_core; on
+the macro it had not finished after 3157 s, when it was stopped; why it runs so much
+longer than the dc run's ratio was not looked into, since no bench runs the tester on the
+macro. The dc run's out agreed within 0.001 uV at every point of its sweep, so the decks
+whose logic does not act keep sadmpd_core, driven from the pins as the register passes
+them after rstb. The deck copies for the macro's timing were made in a scratch folder from
+the run folders of ``signoff sim`` and are not kept.
 
 The serial bench's time
 -----------------------
@@ -519,4 +521,14 @@ build). Its first run on a clean clone stopped in the flow at once: "No rule to 
 and started a stage before the one that writes its input. flow/run.sh now runs the flow's
 make without the caller's make flags, and ``make -j 4 reg`` then wrote the same netlist,
 byte for byte, as a plain ``make reg``.
+
+A register that the sign-off run could not place
+------------------------------------------------
+
+The configuration first listed sadmpd_reg with an empty schematic and the flow's netlist
+under its netlist key. ``signoff sim`` took that and ran the serial and startup benches, but
+the CI run on a clean clone of a4612cd stopped every row of those two benches with
+"sadmpd_reg has no schematic". The cell now names build/reg/sadmpd_reg.spice, written by
+``make reg``, as its schematic, and the next CI run (beda1d5) ran both benches at the five
+corners and passed.
 

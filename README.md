@@ -325,7 +325,8 @@ clock with a 100 ns period, CORNERS = slow fast, set_timing_derate -early 0.95 -
 standard-cell SPICE (flow/write_spice.py, build/reg/sadmpd_reg.spice: 164 cells, 1740
 sg13_lv transistors), which the macro's decks include through the configuration's cell
 entry. The routed block is 112.7 um by 112.7 um (core 77.3 um by 75.6 um), 164 cells and
-820 fill cells. `make reg-png` draws the picture below from the routed GDS.
+820 fill cells (6_final.def of `make reg` on 21fde91). `make reg-png` draws the picture
+below from the routed GDS.
 
 ![sadmpd_reg](doc/img/layout_sadmpd_reg.png)
 
@@ -401,7 +402,7 @@ register's cost in every deck).
 | `make rules` | LU.b and wide-metal spacing on both GDS |
 | `make margins` | each device's smallest VDS - VDSAT over the corners on the schematic, series stacks judged as one device |
 | `make model` | compiles model/sadmpd_amp.va into build/model/sadmpd_amp.osdi |
-| `make reg` | the register through the stock flow into build/reg (about 90 s on two cores), and its netlist on the kit's standard-cell SPICE, build/reg/sadmpd_reg.spice |
+| `make reg` | the register through the stock flow into build/reg (82 s on three cores, on 21fde91), and its netlist on the kit's standard-cell SPICE, build/reg/sadmpd_reg.spice |
 | `make reg-png` | the same, and the picture of the routed register in doc/img |
 | `make plots` | the datasheet's plots in doc/img, from the last `make signoff` run and the records |
 | `make noise-plots` | the noise and psrr benches alone at every corner in both ranges, and their two plots in doc/img |
