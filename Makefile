@@ -23,15 +23,18 @@ build/sizing/gmid_pmos_ff_105.csv: sizing/tables.py
 size: tables
 	$(PYTHON) sizing/size.py
 
-# The kit's PCell library writes its preprocessed modules under fixed names in the temp
-# folder, so two layouts built at once (the planted faults' copies) raced on them. Each
-# build gets a temp folder of its own.
+# One script a drawn block (layout/sheet.py holds what they share). The kit's PCell library
+# writes its preprocessed modules under fixed names in the temp folder, so two layouts built
+# at once (the planted faults' copies) raced on them. Each build gets a temp folder of its own.
+LAYOUT_SCRIPTS := core
+DRAWN := sadmpd_ota sadmpd_out
+
 layout:
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
+	tmp=$$(mktemp -d) && for script in $(LAYOUT_SCRIPTS); do TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/$$script.py || { rm -rf $$tmp; exit 1; }; done; rm -rf $$tmp
 
 # doc/img pictures, written only here so that a build leaves the tree clean
 layout-png:
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -rd png=1 -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
+	tmp=$$(mktemp -d) && for script in $(LAYOUT_SCRIPTS); do TMPDIR=$$tmp $(KLAYOUT) -zz -rd png=1 -r layout/$$script.py || { rm -rf $$tmp; exit 1; }; done; rm -rf $$tmp
 
 # the Verilog-A model of the amplifier and DAC
 model: build/model/sadmpd_amp.osdi
@@ -66,7 +69,7 @@ margins: setup
 	$(PYTHON) sizing/margins.py
 
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/sadmpd_ota.gds build/gds/sadmpd_out.gds
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
 ci-time:
 	$(PYTHON) benches/ci_time.py build/signoff/sadmpd/report.json build/signoff/sadmpd_ota/report.json build/signoff/sadmpd_out/report.json
