@@ -26,11 +26,13 @@ size: tables
 # One script a drawn block (layout/sheet.py holds what they share). The kit's PCell library
 # writes its preprocessed modules under fixed names in the temp folder, so two layouts built
 # at once (the planted faults' copies) raced on them. Each build gets a temp folder of its own.
-LAYOUT_SCRIPTS := core
-DRAWN := sadmpd_ota sadmpd_out
+LAYOUT_SCRIPTS := core fb bias lvl trim
+DRAWN := sadmpd_ota sadmpd_out sadmpd_fb sadmpd_bias sadmpd_lvl sadmpd_trim
 
 layout:
 	tmp=$$(mktemp -d) && for script in $(LAYOUT_SCRIPTS); do TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/$$script.py || { rm -rf $$tmp; exit 1; }; done; rm -rf $$tmp
+	signoff extract signoff/sadmpd_trim.toml sadmpd_trim
+	$(PYTHON) layout/without_dummies.py build/extracted/sadmpd_trim.spice build/extracted/sadmpd_trim_active.spice
 
 # doc/img pictures, written only here so that a build leaves the tree clean
 layout-png:

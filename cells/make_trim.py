@@ -19,8 +19,11 @@ HEAD = """\
 * The LSB source is a column of eight 1.5u x 1u segments (12 um2 of gate, about 130 nA),
 * not one long device. With the tail's own 1 um length its short-channel terms track the
 * tail over process and cancel most of the drift of gm1, so the step stays near 0.44 mV
-* at tt, ss and ff. Bit b repeats the column 2^b times, and the columns of a bit share
-* their inner nodes, which keeps the sparse solver fast and changes no nominal current.
+* at tt, ss and ff. Bit b repeats the column 2^b times.
+*
+* Every column has inner nodes of its own (n{bit}_{column}_{segment}), because the layout
+* draws each column as one series stack spread over the common-centroid array, and LVS
+* can only match a stack whose inner diffusions join nothing else.
 """
 
 STEERING = """\
@@ -48,9 +51,9 @@ def column(bit, index):
     size = f"w={SEGMENT_WIDTH} l={SEGMENT_LENGTH}"
     lines = []
     for segment in range(SEGMENTS):
-        source = "avdd" if segment == 0 else f"n{bit}_{segment}"
-        drain = f"a{bit}" if segment == SEGMENTS - 1 else f"n{bit}_{segment + 1}"
-        lines.append(f"xu{bit}_{index}_{segment} {drain:<5} vbp {source:<5} avdd sg13_hv_pmos {size}")
+        source = "avdd" if segment == 0 else f"n{bit}_{index}_{segment}"
+        drain = f"a{bit}" if segment == SEGMENTS - 1 else f"n{bit}_{index}_{segment + 1}"
+        lines.append(f"xu{bit}_{index}_{segment} {drain:<8} vbp {source:<8} avdd sg13_hv_pmos {size}")
     return lines
 
 

@@ -23,9 +23,7 @@ xg6   y    g    avss avss sg13_hv_nmos w=1u l=0.45u
 xg7   yb   y    avdd avdd sg13_hv_pmos w=2u l=0.45u
 xg8   yb   y    avss avss sg13_hv_nmos w=1u l=0.45u
 
-* latch wire loads, estimated
-cw_x  x    avss 2f
-cw_xb xb   avss 2f
+* No estimated wire load on the latch nodes, since extraction of the drawn block supplies it.
 .ends sadmpd_lvlbit
 
 * The dvdd-valid detector holds ok low while dvdd is absent, whichever supply comes first.
@@ -68,20 +66,16 @@ xo2   ok   rxb  on1  avdd sg13_hv_pmos w=2u l=0.45u
 xo3   ok   okb  avss avss sg13_hv_nmos w=1u l=0.45u
 xo4   ok   rxb  avss avss sg13_hv_nmos w=1u l=0.45u
 
-* latch wire loads, estimated
-cw_okl okl avss 2f
-cw_okb okb avss 2f
-cw_rx  rx  avss 2f
-cw_rxb rxb avss 2f
+* No estimated wire load on the latch nodes, since extraction of the drawn block supplies it.
 .ends sadmpd_lvldet
 
 .subckt sadmpd_lvl avdd avss dvdd en gain trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb gain_h gain_hb
 + sgn_h sgn_hb mag4_h mag3_h mag2_h mag1_h mag0_h mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb
 
-* Wire loads on ok and on the latch nodes, estimated until the block is drawn. They were
-* first added against power-ups that stopped while a latch snapped; the cause of those was
-* the detector releasing before the latches had resolved (design notes).
-cw_ok ok avss 20f
+* ok and the latch nodes carried estimated wire loads until the block was drawn, and
+* extraction now supplies their wiring. The loads were first added against power-ups that
+* stopped while a latch snapped, whose cause was the detector releasing before the latches
+* had resolved (design notes).
 xdet  avdd avss dvdd ok sadmpd_lvldet
 xen   avdd avss dvdd en    ok en_h   en_hb   sadmpd_lvlbit
 xgain avdd avss dvdd gain  ok gain_h gain_hb sadmpd_lvlbit

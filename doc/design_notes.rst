@@ -532,3 +532,74 @@ the CI run on a clean clone of a4612cd stopped every row of those two benches wi
 ``make reg``, as its schematic, and the next CI run (beda1d5) ran both benches at the five
 corners and passed.
 
+
+The four remaining blocks drawn
+-------------------------------
+
+From here on the channel's runs simulate all six analog blocks from their extracted
+layouts. layout/sheet.py now holds the drawing helpers that layout/core.py had, and each
+block has its own script (fb.py, bias.py, trim.py, lvl.py). The failures met while drawing
+them follow, each with its cause and fix. The DRC and LVS verdicts are those of ``signoff
+run signoff/CELL.toml --only drc,lvs`` on the block's configuration.
+
+*Feedback block.* Two V2.b errors. The f0 track from the NMOS switches reached the f0
+trunk 0.25 um from the resistor's track via, and a two-column via on the trunk overlapped
+the trunk's own via, which left 0.06 um and 0.015 um between vias. The NMOS row's tracks
+were reordered so that f0 lands 0.85 um away, and the trunk got one extra via to the side
+of the arriving track on a 1.1 um Metal3 trunk. Signoff extracts capacitance only, so the
+block's DC rows cannot see wiring resistance. A side configuration outside the project with
+parasitics "rc" showed that the first draft sensed out on the shared f0 trunk: Rf0 came out
+70 Ohm high (20.07 kOhm at tt), the range ratio 0.26 to 0.33% off 10, and the force switch
+path at 143 to 194 Ohm. Force and sense now leave each network's end head on separate
+tracks, so the sense wire carries no current, and the pd port sits at Rf0's head. With that
+layout the same side run gave 20.018 kOhm at tt, a ratio 0.047 to 0.058% off and a force
+path of 90 to 199 Ohm (ss_hot). The ratio bench itself first read Ron 0.2 Ohm apart between
+runs, because the configuration's reltol of 1e-4 is loose against a switch drop of a few
+millivolts on 1.7 V nodes; the deck sets reltol=1e-7 inside its own control block.
+
+*Bias generator.* A trunk with pieces at one height only was a single 0.3 um Metal3 pad
+(M3.d, minimum area); trunks shorter than 1 um are now drawn 1 um long. To interdigitate the
+reference diode xmr with its copies, each is drawn in 2 um fingers. The sink of the output
+stage (xms, 10 um fingers) copies vbn from that diode, so the narrow-width threshold shift of
+the 2 um fingers, which xms does not share, moved the sink by up to 2.7% from the schematic
+(98.3 uA against 101.1 uA at ss_cold, bias_block bench). A scratch schematic with xmr split
+the same way gave 98.337 uA, the extracted figure, so the shift is the device geometry and
+not the wiring. It stays, inside the block's 90 to 110 uA row.
+
+*Level shifters.* The level-shifter netlist had carried estimated loads on its latch nodes
+and on ok; they are gone now that extraction supplies the wiring. Without them the detector's
+margin on the schematic rose from 140.0 to 147.9 mV at ff_cold, and the extracted block
+gives 166.8 mV there (lvl_order bench on signoff/sadmpd_lvl.toml). Four drawing faults: a
+reused variable name overwrote the yb port's label (LVS found the _hb ports unlabelled); the
+0.3 um PMOS loads left strip and via pad under the Metal1 minimum area (M1.d), so their stubs
+now run 0.15 um past the track; a 0.45 um gate reached by a trunk straight above it left
+a Metal2 piece under the minimum area (M2.d), so each short gate's via gets a 0.6 um pad;
+and the ntap1 PCell spaced its contacts 0.15 um apart in 5.4 um side bars (Cnt.b), which a
+ring 0.1 um taller cleared.
+
+*Trim DAC.* pmosHV's w is the width over all fingers, so w=1.5u with ng=8 first gave 0.19 um
+fingers; a unit is now w=12u ng=8 with its inner strips left open, which Magic extracts as
+eight series segments. The array is about 50 um tall, so with only a ring its middle rows lay
+more than 20 um from an ntap (LU.a); every row now has an ntap bar under it, which also takes
+the unit sources on Metal1. The cascodes' ntap ring first stood with its own bottom bar on
+the array ring's top bar, which stacked two PCells' contacts out of step (CntB.a1, CntB.b,
+CntB.b2); it is now drawn open at the bottom. The steering's ptap ring sat 0.09 um from the
+array's well against the 0.62 um of NW.f1 and was moved up by 2.2 um. A single via on iup and
+idn each left Metal2 pads under the minimum area, so both tracks run out over the ptap ring
+to where the level above will join them.
+
+The DAC's columns used to share their inner nodes within a bit. A drawn column is one series
+stack whose inner diffusions are its own, and the columns of a bit are spread over the array,
+so cells/make_trim.py now gives every column its own inner nodes, as the layout has them.
+The sizes and the 248 segments are unchanged. A transient of the DAC, the bias generator and
+the OTA over 40 us took 60.7 s with the columns' own nodes against 59.3 s with shared ones.
+
+Magic keeps the DAC's 256 dummy segments (the ring of dummy units and the four spare places
+in the array), with every terminal on avdd, in the extracted netlist. That doubles the
+devices that every channel run evaluates for the DAC: a trim seed at tt took 47 to 54 s with
+them against 30 to 31 s without them and 32 to 33 s on the DAC's schematic (two seeds each,
+``signoff sim ... trim --corner tt --samples 2``). A shorted dummy carries no current and its
+wiring capacitance is kept, so ``make layout`` writes Magic's netlist without them
+(layout/without_dummies.py), and the channel's configuration names that file as the DAC's
+extracted netlist; signoff's pex check matches it against the schematic. The block's own
+configuration still simulates Magic's netlist as it is.

@@ -39,7 +39,8 @@ def netlists(config):
     drawn = drawn_cells(config)
     if not drawn:
         return "schematic"
-    return f"{' and '.join(drawn)} extracted from their layout, the other blocks schematic"
+    names = drawn[0] if len(drawn) == 1 else f"{', '.join(drawn[:-1])} and {drawn[-1]}"
+    return f"{names} extracted from their layouts, the other blocks from their schematics"
 
 
 def title(generator, command, corners, config, schematic=False):
