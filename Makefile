@@ -28,6 +28,8 @@ size: tables
 # at once (the planted faults' copies) raced on them. Each build gets a temp folder of its own.
 LAYOUT_SCRIPTS := core fb bias lvl trim
 DRAWN := sadmpd_ota sadmpd_out sadmpd_fb sadmpd_bias sadmpd_lvl sadmpd_trim
+# every sign-off configuration, the channel's first
+CONFIGS := sadmpd $(DRAWN)
 
 layout:
 	tmp=$$(mktemp -d) && for script in $(LAYOUT_SCRIPTS); do TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/$$script.py || { rm -rf $$tmp; exit 1; }; done; rm -rf $$tmp
@@ -48,14 +50,15 @@ build/model/sadmpd_amp.osdi: model/sadmpd_amp.va
 build: size layout model reg
 
 # the trim register through the stock OpenROAD flow into build/reg, then its netlist on the
-# kit's standard-cell transistors. A run starts from nothing, so no stage is reused.
+# kit's standard-cell transistors with each routed net's wiring capacitance. A run starts from nothing, so no stage is reused.
 REG := build/reg
 REG_CORES ?= 2
 
 reg:
 	rm -rf $(REG)/logs $(REG)/objects $(REG)/reports $(REG)/results $(REG)/flow.log
 	bash flow/run.sh $(REG) $(REG_CORES)
-	$(PYTHON) flow/write_spice.py $(REG)/results/ihp-sg13g2/sadmpd_reg/base/6_final.v $(REG)/sadmpd_reg.spice
+	$(PYTHON) flow/write_spice.py $(REG)/results/ihp-sg13g2/sadmpd_reg/base/6_final.v $(REG)/sadmpd_reg.spice \
+		--spef $(REG)/results/ihp-sg13g2/sadmpd_reg/base/6_final.spef
 
 # doc/img picture of the routed register
 reg-png: reg
@@ -74,7 +77,7 @@ rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
 ci-time:
-	$(PYTHON) benches/ci_time.py build/signoff/sadmpd/report.json build/signoff/sadmpd_ota/report.json build/signoff/sadmpd_out/report.json
+	$(PYTHON) benches/ci_time.py $(CONFIGS:%=build/signoff/%/report.json)
 
 netlists:
 	$(PYTHON) cells/make_trim.py

@@ -603,3 +603,19 @@ wiring capacitance is kept, so ``make layout`` writes Magic's netlist without th
 (layout/without_dummies.py), and the channel's configuration names that file as the DAC's
 extracted netlist; signoff's pex check matches it against the schematic. The block's own
 configuration still simulates Magic's netlist as it is.
+
+The serial bench stopped on the register once the level shifters were drawn
+---------------------------------------------------------------------------
+
+The first full run with the six blocks extracted (``signoff run signoff/sadmpd.toml`` on
+the tree committed as fc018d7) stopped the serial bench at tt with "timestep too small" at
+the register's node _058_, 6.125 us into the run, on the seventh sclk rising edge of the
+first frame. The other four corners passed, as all five had with the level shifters'
+schematic. Three runs at tt, side by side, each changed one thing: the default sparse solver
+in place of KLU passed (703 s), the level shifters' schematic in place of their layout passed
+(528 s), and the register's netlist with the routed wiring of each net passed (562 s). The
+stop was therefore numerical and not the circuit, but the register's netlist had carried no
+wiring at all, so its gate nodes held only device capacitance, down to a fraction of a
+femtofarad. flow/write_spice.py now reads the flow's SPEF (6_final.spef) and gives each of
+the 168 routed nets its total wiring capacitance to VSS, 0.09 to 14.5 fF, and the serial and
+startup benches run on that netlist.

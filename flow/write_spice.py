@@ -168,6 +168,31 @@ def read_directions(text):
     return directions
 
 
+# routed wiring
+
+def read_wire_caps(text):
+    """{net: total capacitance in farads} from the flow's SPEF, one lumped value a net."""
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.M)
+    scales = {"PF": 1e-12, "FF": 1e-15}
+    if not unit or unit.group(2).upper() not in scales:
+        raise NetlistError("SPEF has no capacitance unit in pF or fF")
+    scale = float(unit.group(1)) * scales[unit.group(2).upper()]
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.M))
+    caps = {}
+    for reference, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        name = names.get(reference, reference).replace("\\", "")
+        try:
+            farads = float(value) * scale
+        except ValueError:
+            raise NetlistError(f"SPEF net {name} has capacitance {value!r}") from None
+        if farads < 0:
+            raise NetlistError(f"SPEF net {name} has negative capacitance")
+        caps[name] = farads
+    if not caps:
+        raise NetlistError("SPEF holds no net")
+    return caps
+
+
 # SPICE
 
 def spice_name(name, taken):
@@ -181,7 +206,7 @@ def spice_name(name, taken):
     return candidate
 
 
-def write_spice(ports, instances, subcircuits, directions, source):
+def write_spice(ports, instances, subcircuits, directions, source, caps=None):
     if set(ports) != set(PORTS):
         raise NetlistError(f"gate netlist ports differ: {sorted(set(ports) ^ set(PORTS))}")
 
@@ -191,6 +216,7 @@ def write_spice(ports, instances, subcircuits, directions, source):
     used = []
     body = []
     devices = 0
+    connected = set()
 
     for cell, name, pins in instances:
         if cell not in subcircuits:
@@ -216,6 +242,7 @@ def write_spice(ports, instances, subcircuits, directions, source):
                 continue
             if net not in nodes:
                 nodes[net] = spice_name(net, taken)
+            connected.add(net)
             connections.append(nodes[net])
 
         body.append(f"x{spice_name(name, names)} {' '.join(connections)} {cell}")
@@ -223,8 +250,22 @@ def write_spice(ports, instances, subcircuits, directions, source):
             used.append(cell)
         devices += sum(1 for line in lines if line[:1].upper() in "XMRC" and not line.startswith("*"))
 
+    # each routed net's wiring, lumped to VSS
+    wires = []
+    for net, farads in (caps or {}).items():
+        if net in SUPPLIES:
+            continue
+        if net not in nodes:
+            raise NetlistError(f"SPEF net {net} is not in the gate netlist")
+        wires.append(f"cw_{nodes[net]} {nodes[net]} VSS {farads * 1e15:.4g}f")
+    unwired = sorted(connected - set(caps)) if caps is not None else []
+    if unwired:
+        raise NetlistError(f"SPEF lacks nets of the gate netlist: {unwired[:5]}")
+    body += wires
+
     header = [
-        f"* {TOP} on the kit's standard cells, written from {source}",
+        f"* {TOP} on the kit's standard cells, written from {source}"
+        + (", with the routed wiring of each net from the flow's SPEF" if caps is not None else ""),
         f".subckt {TOP} {' '.join(PORTS + SUPPLIES)}",
     ]
     # The cells' subcircuits travel with the netlist, which sign-off includes as it is after
@@ -240,6 +281,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gates")
     parser.add_argument("out")
+    parser.add_argument("--spef", help="the routed netlist's SPEF; each net gets its wiring capacitance")
     parser.add_argument("--spice", default=str(KIT_SPICE))
     parser.add_argument("--liberty", default=str(KIT_LIBERTY))
     args = parser.parse_args(argv)
@@ -248,8 +290,9 @@ def main(argv=None):
         ports, instances = read_gate_netlist(Path(args.gates).read_text())
         subcircuits = read_subcircuits(Path(args.spice).read_text())
         directions = read_directions(Path(args.liberty).read_text())
+        caps = read_wire_caps(Path(args.spef).read_text()) if args.spef else None
         text, cells, devices = write_spice(ports, instances, subcircuits, directions,
-                                           Path(args.gates).name)
+                                           Path(args.gates).name, caps)
     except (OSError, NetlistError) as error:
         print(f"write_spice: {error}", file=sys.stderr)
         return 1

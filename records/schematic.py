@@ -1,6 +1,6 @@
 """Every row of the channel on the schematic, for the README's schematic column, into doc/records/.
 
-The CI run simulates sadmpd_ota and sadmpd_out from their extracted layouts. This run takes
+The CI run simulates the six analog blocks from their extracted layouts. This run takes
 the same configuration with --schematic, so that the two columns differ only in the netlists.
 """
 
@@ -36,7 +36,7 @@ def main():
     unmeasured = [line for line in says if "not measured" in line]
     # signoff labels channel figures "schematic" either way, so the run folders' cells decide
     extracted = sorted(str(path.relative_to(ROOT)) for path in (ROOT / OUT / "spec").glob("*/*/cells.spice")
-                       if re.search(r"^\*\s*sadmpd_o(ta|ut), extracted\b", path.read_text(errors="replace"), re.M))
+                       if re.search(r"^\*\s*sadmpd_\w+, extracted\b", path.read_text(errors="replace"), re.M))
     if not rows or unmeasured or extracted:
         print(f"rows {len(rows)}, not measured {len(unmeasured)}, not on the schematic {len(extracted)} "
               f"(signoff exit {code})")

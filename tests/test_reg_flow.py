@@ -151,3 +151,54 @@ def test_unusable_gate_netlist_fails(tmp_path, old, new):
     status, spice = spice_of(text.replace(old, new, 1), tmp_path)
     assert status == 1
     assert spice == ""
+
+
+# routed wiring from the flow's SPEF
+
+def wired_spice_of(spef, tmp_path):
+    gates = tmp_path / "gates.v"
+    gates.write_text(case("reg_flow_gates.v"))
+    wires = tmp_path / "wires.spef"
+    wires.write_text(spef)
+    out = tmp_path / "reg.spice"
+    status = write_spice.main([str(gates), str(out), "--spef", str(wires)])
+    return status, out.read_text() if out.exists() else ""
+
+
+def test_each_net_gets_its_wiring(tmp_path):
+    status, text = wired_spice_of(case("reg_flow_wires.spef"), tmp_path)
+    assert status == 0
+    lines = text.splitlines()
+    assert "cw_word_0_ word_0_ VSS 1.25f" in lines
+    assert "cw_sclk sclk VSS 14.4f" in lines
+    assert sum(1 for line in lines if line.startswith("cw_")) == 9
+    assert lines.index("cw_sdo sdo VSS 0.2f") < lines.index(".ends sadmpd_reg")
+
+
+def test_wiring_in_femtofarads_reads_the_same(tmp_path):
+    spef = case("reg_flow_wires.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    spef = spef.replace("*D_NET *6 0.0144", "*D_NET *6 14.4")
+    status, text = wired_spice_of(spef, tmp_path)
+    assert status == 0
+    assert "cw_sclk sclk VSS 14.4f" in text.splitlines()
+
+
+@pytest.mark.parametrize("old, new", [
+    ("*C_UNIT 1 PF", "*C_UNIT 1 HENRY"),
+    ("*D_NET *6 0.0144", "*D_NET *6 lots"),
+    ("*D_NET *6 0.0144", "*D_NET *6 -0.0144"),
+    ("*D_NET *6 0.0144\n*END\n", ""),
+    ("*9 sdo", "*9 sdo_far"),
+])
+def test_unusable_spef_fails(tmp_path, old, new):
+    spef = case("reg_flow_wires.spef")
+    assert old in spef
+    status, spice = wired_spice_of(spef.replace(old, new, 1), tmp_path)
+    assert status == 1
+    assert spice == ""
+
+
+def test_spef_with_no_net_fails(tmp_path):
+    spef = "\n".join(line for line in case("reg_flow_wires.spef").splitlines() if not line.startswith("*D_NET"))
+    status, spice = wired_spice_of(spef, tmp_path)
+    assert status == 1
