@@ -58,9 +58,20 @@ vcsb   css   0 pwl(0 {vddd} {fa} {vddd} {fa+1n} 0 {fa+426n} 0 {fa+427n} {vddd}
 +                {fb} {vddd} {fb+1n} 0 {fb+376n} 0 {fb+377n} {vddd})
 rcsb   css   csb 1k
 
-* one source a frame in series, each idle outside its own frame
-vska   sks   ska pulse(0 {vddd} {fa+25n} 1n 1n 24n 50n 8)
-vskb   ska   0   pulse(0 {vddd} {fb+25n} 1n 1n 24n 50n 7)
+* One source a frame in series, each idle outside its own frame. The edges are written out,
+* because with pulse sources the run stopped on an sclk edge at one corner in three runs
+* (design notes, the serial bench stopped on the register once the level shifters were drawn).
+vska   sks   ska pwl(0 0 25n 0 26n {vddd} 50n {vddd} 51n 0 75n 0
++                76n {vddd} 100n {vddd} 101n 0 125n 0 126n {vddd} 150n {vddd}
++                151n 0 175n 0 176n {vddd} 200n {vddd} 201n 0 225n 0
++                226n {vddd} 250n {vddd} 251n 0 275n 0 276n {vddd} 300n {vddd}
++                301n 0 325n 0 326n {vddd} 350n {vddd} 351n 0 375n 0
++                376n {vddd} 400n {vddd} 401n 0) td={fa}
+vskb   ska   0   pwl(0 0 25n 0 26n {vddd} 50n {vddd} 51n 0 75n 0
++                76n {vddd} 100n {vddd} 101n 0 125n 0 126n {vddd} 150n {vddd}
++                151n 0 175n 0 176n {vddd} 200n {vddd} 201n 0 225n 0
++                226n {vddd} 250n {vddd} 251n 0 275n 0 276n {vddd} 300n {vddd}
++                301n 0 325n 0 326n {vddd} 350n {vddd} 351n 0) td={fb}
 rsclk  sks   sclk 1k
 
 vsda   sds   sda pwl(0 0 1n {vddd*bit(word_a, 7)} 50n {vddd*bit(word_a, 7)} 51n {vddd*bit(word_a, 6)}

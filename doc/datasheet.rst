@@ -14,9 +14,9 @@ output stage with Miller compensation. Its input offset, about 1.1 mV sigma, is 
 by a 6-bit sign-magnitude current DAC in the OTA's mirrors, set once by a production trim
 to 250 uV or less. The channel runs from a 3.0 to 3.6 V supply over -40 to 105 C, and its
 enable, gain and trim pins are 1.2 V logic, and a trim register written through a
-three-wire serial port can hold the range and the code in their place. The OTA and the output stage are drawn; the bias,
-feedback network, DAC and level shifters are placed as schematics until the top level is
-drawn.
+three-wire serial port can hold the range and the code in their place. Every analog block
+is drawn, and the figures below come from their extracted layouts; the wiring between the
+blocks is still an estimate until the channel is drawn as one cell.
 
 Pins
 ----
@@ -437,13 +437,80 @@ Offset drift over temperature after a 27 C trim, 20 seeds at tt (drift and trim 
 extracted). The drift bench reports the ends of its sweep, so each seed is drawn through
 -40, 27 and 105 C only.
 
+Drawn blocks
+------------
+
+Each analog block is drawn by a script of its own (layout/) and signed off by its own
+configuration: zero DRC errors, an LVS match, extraction, and a row on the block alone with
+its neighbours' netlists as loads. Wiring is the capacitance that extraction adds inside the
+block. The OTA and output stage figures come from ``signoff run`` of their configurations on
+b589d73, the others from the same command on fc018d7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 9 37 12 18
+
+   * - Block
+     - Area
+     - Wiring
+     - Own row
+     - Limit
+     - Worst corner
+   * - sadmpd_ota
+     - 6069 um2
+     - 257 fF
+     - gain-bandwidth from inp to o1 into the output stage
+     - 4.2 MHz min
+     - 6.05 MHz (ss_hot)
+   * - sadmpd_out
+     - 7868 um2
+     - 101 fF
+     - unity gain from o1 to oa into the feedback block and the ADC
+     - 9.3 MHz min
+     - 12.25 MHz (ss_hot)
+   * - sadmpd_fb
+     - 11174 um2
+     - 330 fF
+     - Rf1 / Rf0 off 10; force switch at 50 uA
+     - 1% max; 300 Ohm max
+     - 0.0017% (ss_cold); 160.3 Ohm (ss_hot)
+   * - sadmpd_bias
+     - 1442 um2
+     - 135 fF
+     - a copy of the OTA's tail; the output stage's sink
+     - 28.5 to 31.5 uA; 90 to 110 uA
+     - 30.23 to 30.53 uA; 98.34 to 104.42 uA
+   * - sadmpd_trim
+     - 6750 um2
+     - 494 fF
+     - full scale at code +31 and -31 over the tail copy
+     - 12.0% min
+     - 12.81% (ss_hot)
+   * - sadmpd_lvl
+     - 7546 um2
+     - 385 fF
+     - dvdd-valid detector after the last bit, both supply orders
+     - 50 mV min
+     - 166.8 mV (ff_cold)
+
 .. image:: img/layout_sadmpd_ota.png
 
 .. image:: img/layout_sadmpd_out.png
 
-The drawn OTA (left: common-centroid input pair in its own well, interdigitated
-mirrors) and output stage (right: 60 um by 60 um Miller capacitor with its nulling
-resistor), from ``make layout-png``.
+.. image:: img/layout_sadmpd_fb.png
+
+.. image:: img/layout_sadmpd_bias.png
+
+.. image:: img/layout_sadmpd_trim.png
+
+.. image:: img/layout_sadmpd_lvl.png
+
+From the top, from ``make layout-png``: the OTA (common-centroid input pair in its own
+well, interdigitated mirrors), the output stage (60 um by 60 um Miller capacitor with its
+nulling resistor), the feedback block (Cf0 and Cf1, the interleaved rppd row and the
+switches), the bias generator, the DAC (the 7 by 5 unit array in its ring of dummies, the
+cascodes above it and the steering beside them) and the level shifters (eight bits in a row
+with the detector's replica among them).
 
 Range selection
 ---------------

@@ -619,3 +619,16 @@ wiring at all, so its gate nodes held only device capacitance, down to a fractio
 femtofarad. flow/write_spice.py now reads the flow's SPEF (6_final.spef) and gives each of
 the 168 routed nets its total wiring capacitance to VSS, 0.09 to 14.5 fF, and the serial and
 startup benches run on that netlist.
+
+With the wiring the serial bench then stopped at ss_cold instead, on an sclk rising edge of
+the second frame (9.875 us, node sdo), and with the default solver at ss_cold on the seventh
+edge of the first frame (node falls_0_), while the startup bench passed at all five corners.
+Every stop came on the first step after an sclk rising edge, with the step cut to 2.5e-20 s,
+an eighth of the minimum step, and the last time point written lay one rounding error below
+the edge's nominal time (6.1249999999999998e-06 s for 6.125 us). The pulse sources work out
+each edge from their delay and period, so an edge can be placed twice a rounding error apart,
+and the step between the two is below the minimum. sclk is now written out edge by edge as a
+piecewise-linear source in each frame, as sdi already was, with the same times, and the bench
+passed at all five corners (errors 0, 494 to 558 s a run, ``signoff sim signoff/sadmpd.toml
+serial``). The crossings record runs the serial bench as well. The cause is inferred from the
+stops and the time points; ngspice's source was not read.

@@ -124,39 +124,79 @@ absent or lost.
 
 ## Drawn blocks
 
-layout/core.py, one KLayout script, draws sadmpd_ota and sadmpd_out from the kit's PCells
-into build/gds/ (`make layout`; the GDS is built, never committed). In the OTA, the input
-pair is a common-centroid array of four-finger units, ABBA over BAAB, with a dummy at each
-end of both rows, in its own n-well on the tail node with an ntap1 ring. The NMOS mirrors
-are interdigitated in one row with dummies at its ends and their cascodes in a row of their
-own, inside a ptap1 ring. The PMOS cascodes (ABBA), the PMOS mirror (ABBA with dummies) and
-the tail share the avdd well and its ntap1 ring. Each matched pair is routed on mirrored
-tracks, and every port is labelled on metal. The output stage has no matched pair: its sink
-and power-down NMOS sit in a ptap1 ring, the output PMOS and the o1 pull-up in an ntap1 ring,
-and above them the 60 um by 60 um Miller cap_cmim with o1 on its top plate and the 2 um by
-30 um rppd nulling resistor beside it. `make layout-png` writes the pictures below.
+Every analog block is drawn by a short KLayout script of its own from the kit's PCells into
+build/gds/ (`make layout`; the GDS is built, never committed). layout/core.py draws
+sadmpd_ota and sadmpd_out, and fb.py, bias.py, trim.py and lvl.py draw the other four; the
+helpers they share (rows of PCell units on Metal2 tracks, tap rings, trunks and straps) are
+in layout/sheet.py. Every port is labelled on metal in the top cell, and every N+ area lies
+within 20 um of a substrate tie.
+
+- sadmpd_ota: the input pair is a common-centroid array of four-finger units, ABBA over BAAB,
+  with a dummy at each end of both rows, in its own n-well on the tail node. The NMOS
+  mirrors are interdigitated in one row with dummies at its ends and their cascodes in a
+  row of their own. The PMOS cascodes (ABBA), the PMOS mirror (ABBA with dummies) and the
+  tail share the avdd well. Each matched pair is routed on mirrored tracks.
+- sadmpd_out: the sink and power-down NMOS, the output PMOS and the o1 pull-up, and above
+  them the 60 um by 60 um Miller cap_cmim with o1 on its top plate and the 2 um by 30 um
+  rppd nulling resistor beside it.
+- sadmpd_fb: one row of 24 rppd segments of the 10 kOhm unit at a 2 um pitch, Rf1's twenty
+  with Rf0's two placed symmetrically among them (places 4 and 17) and a dummy at each end.
+  Cf0 and Cf1 sit beside the row, and the force and sense switches at its east end, where
+  oa and out leave the block, each PMOS pair in a well on its own net. Force and sense leave
+  each network's end on separate tracks, so the sense wire carries no current.
+- sadmpd_bias: the NMOS reference diode and its two copies interdigitated in 2 um fingers
+  with dummies, their cascodes in a row of their own, and the PMOS diode interdigitated with
+  its copy between dummies in the avdd well.
+- sadmpd_trim: the 31 unit columns in one 7 by 5 array, bit 0 in the centre and every bit's
+  columns point-symmetric about it, with a full ring of dummy units. Each unit is one series
+  stack of eight 1.5 um by 1 um segments. The cascodes sit in a row of their own above the
+  array, and the steering and sign switches beside it in a ptap1 ring.
+- sadmpd_lvl: the eight level-shifter bits as equal columns in one row, with the detector's
+  replica bit in the middle of them. The dvdd-side input stages share a dvdd well along the
+  south edge and return on a ground strap of their own, which joins avss at one end.
+
+`make layout-png` writes the pictures below.
 
 ![sadmpd_ota](doc/img/layout_sadmpd_ota.png) ![sadmpd_out](doc/img/layout_sadmpd_out.png)
+![sadmpd_fb](doc/img/layout_sadmpd_fb.png) ![sadmpd_bias](doc/img/layout_sadmpd_bias.png)
+![sadmpd_trim](doc/img/layout_sadmpd_trim.png) ![sadmpd_lvl](doc/img/layout_sadmpd_lvl.png)
 
-Each block is signed off on its own by signoff/sadmpd_ota.toml and signoff/sadmpd_out.toml:
-zero DRC errors in the kit's deck, an LVS match, extraction, and one row of the block alone
-with its real neighbours as loads (the neighbouring cells' own netlists). These rows are the
-project's: 70% of the schematic's worst corner, to catch a drawn block that loses that much
-to its wiring.
+Each block is signed off on its own by signoff/CELL.toml: zero DRC errors in the kit's
+deck, an LVS match, extraction, and one row (two for the feedback block and the bias
+generator) of the block alone with its real neighbours as loads, the neighbouring cells'
+own netlists. Wiring is the capacitance that extraction adds to the block.
 
 | Block | Area | Wiring | Row | Limit | Extracted, worst corner |
 |---|---|---|---|---|---|
 | sadmpd_ota | 6069 um2 | 257 fF | gain-bandwidth into its real loads | 4.2 MHz | 6.05 MHz (ss_hot) |
 | sadmpd_out | 7868 um2 | 101 fF | unity gain of the stage from o1 to oa into its real loads | 9.3 MHz | 12.25 MHz (ss_hot) |
+| sadmpd_fb | 11174 um2 | 330 fF | Rf1 / Rf0 off 10 | 1% | 0.0017% (ss_cold) |
+| | | | force switch at 50 uA | 300 Ohm | 160.3 Ohm (ss_hot) |
+| sadmpd_bias | 1442 um2 | 135 fF | a copy of the OTA's tail on vbp and vbpc | 28.5 to 31.5 uA | 30.23 (ss_cold) to 30.53 uA (ff_hot) |
+| | | | the output stage's sink on vbn | 90 to 110 uA | 98.34 (ss_cold) to 104.42 uA (ff_hot) |
+| sadmpd_trim | 6750 um2 | 494 fF | full scale at code +31 and -31 over the tail copy | 12.0% or more | 12.81% (ss_hot) |
+| sadmpd_lvl | 7546 um2 | 385 fF | dvdd-valid detector after the last bit, both supply orders | 50 mV | 166.8 mV (ff_cold) |
 
-Figures from `signoff run signoff/sadmpd_ota.toml` and `signoff run
-signoff/sadmpd_out.toml` on commit b589d73. The output stage's row moved from 13.25 MHz
-(e1b26a6) when its output became oa, loaded by the feedback block with the ADC behind the
-sense switch. tests/test_centroid.py checks from the GDS that
-the two halves of the input pair share their centroid; a planted fault (the pair placed AABB)
-makes it fail. `make rules` measures, on both GDS, two rules that the kit's deck as run here
-leaves out (LU.b, the distance from any point of an active area to its nearest substrate or
-well tie, and the spacing beside wide metal), and CI runs it.
+The OTA and output stage figures come from `signoff run signoff/sadmpd_ota.toml` and
+`signoff/sadmpd_out.toml` on b589d73, the other four from `signoff run` of their
+configurations on fc018d7. The OTA and output stage rows are 70% of the schematic's worst
+corner, to catch a drawn block that loses that much to its wiring. The DAC's limit is where
+the channel's narrowest trim range (11.21 mV at ff_cold, where the ratio is 13.48%) would
+fall to the 10 mV that the trim range rows need. The feedback block's DC rows see no wiring
+resistance, since extraction is capacitance only; a side run with resistance extracted gave
+Rf0 20.018 kOhm at tt and the force path 199 Ohm at ss_hot (design notes, the four remaining
+blocks drawn).
+
+tests/test_centroid.py checks from the GDS that the two halves of the input pair share
+their centroid, and a planted fault (the pair placed AABB) makes it fail.
+tests/test_dac_centroid.py requires each DAC bit's gate centroid to lie on the array's
+centre within 10 nm, and fails on a case with bit 1 placed off centre. The DAC's ring of
+dummies is 256 transistors with every terminal on avdd, as many as the DAC itself, and made a
+trim seed about 1.6 times as slow, so the channel simulates Magic's netlist of the DAC with
+the shorted dummies left out (layout/without_dummies.py, written by `make layout`), which
+signoff matches against the schematic. `make rules` measures, on every GDS, two rules that
+the kit's deck as run here leaves out (LU.b, the distance from any point of an active area
+to its nearest substrate or well tie, and the spacing beside wide metal), and CI runs it.
 
 ## Records
 
@@ -397,9 +437,9 @@ register's cost in every deck).
 
 | Target | Does |
 |---|---|
-| `make layout` | draws build/gds/sadmpd_ota.gds and sadmpd_out.gds |
+| `make layout` | draws the six analog blocks into build/gds/, and writes the DAC's extracted netlist without its shorted dummies |
 | `make layout-png` | the same, and writes the pictures in doc/img |
-| `make rules` | LU.b and wide-metal spacing on both GDS |
+| `make rules` | LU.b and wide-metal spacing on every drawn block's GDS |
 | `make margins` | each device's smallest VDS - VDSAT over the corners on the schematic, series stacks judged as one device |
 | `make model` | compiles model/sadmpd_amp.va into build/model/sadmpd_amp.osdi |
 | `make reg` | the register through the stock flow into build/reg (82 s on three cores, on 21fde91), and its netlist on the kit's standard-cell SPICE, build/reg/sadmpd_reg.spice |
