@@ -133,9 +133,11 @@ over both photocurrents. Three views are given:
 - Schematic: every block from its SPICE netlist, ``make schematic-rows``
   (doc/records/schematic_rows.csv, commit a04e6f93b8f4). This record predates the second
   range, the stb probe at oa and the faster trim tester, so it has no high-range rows.
-- Extracted: sadmpd_ota and sadmpd_out from the netlists that signoff extracts from
-  their layout, the other blocks from their schematics. ``signoff run
-  signoff/sadmpd.toml`` on commit 7aff3a5, the command that CI runs.
+- Extracted: all six analog blocks from the netlists that signoff extracts from their
+  layouts, with the wiring between blocks still estimated. ``signoff run
+  signoff/sadmpd.toml`` on the tree of fc018d7, the command that CI runs; the start-up row
+  runs the macro with the register and comes from ``signoff sim`` on 1e83d25 (README,
+  section Results).
 - Model: the Verilog-A model fitted to the extracted blocks at each corner in the same
   run (model and model_loop benches), and the 500-seed trim record of ``make yield``
   (doc/records/yield_summary.csv, on 912991a, before the second range).
@@ -165,42 +167,42 @@ for the trim. A dash means that the view does not give the figure.
    * - Closed-loop -3 dB bandwidth
      - 1 MHz min
      - 1.49 / 1.89 / 2.45 MHz
-     - 1.50 / 1.87 / 2.45 MHz
+     - 1.49 / 1.87 / 2.44 MHz
      - 1.46 / 1.82 / 2.36 MHz
    * - Loop phase margin
      - 55 deg min
      - 63.7 / 75.1 / 86.9 deg
-     - 63.4 / 73.2 / 86.4 deg
-     - 63.6 / 74.1 / 84.1 deg (0.5 uA)
+     - 63.4 / 73.1 / 86.2 deg
+     - 63.6 / 73.9 / 83.8 deg (0.5 uA)
    * - Model bandwidth against transistors
      - 15% max
      - \-
      - \-
-     - 1.62 / 2.49 / 3.27%
+     - 1.61 / 2.45 / 3.21%
    * - Untrimmed offset sigma
      - 2.5 mV max
      - 1.65 / 1.80 / 1.95 mV
-     - 1.43 / 1.55 / 1.66 mV
+     - 1.29 / 1.41 / 1.50 mV
      - drawn from the extracted 27 C readings
    * - Trim range each way
      - 10 mV min
      - 11.21 / 13.52 / 16.50 mV
-     - 11.21 / 13.51 / 16.50 mV
-     - 13.45 / 13.49 / 13.53 mV (27 C, tt, ss, ff)
+     - 11.22 / 13.51 / 16.50 mV
+     - 13.48 / 13.52 / 13.55 mV (27 C, tt, ss, ff)
    * - Offset after trim at 27 C
      - 250 uV max
      - 11.2 / 94.5 (mean, tt) / 213.9 uV
-     - 0.05 / 109.6 (mean, tt) / 209.4 uV
+     - 1.7 / 110.8 (mean, tt) / 218.0 uV
      - 500 of 500 copies a corner, worst 229.5 uV (ff)
    * - Supply current at zero photocurrent, tt
      - 250 uA max
      - 187.8 uA
-     - 187.8 uA
+     - 186.8 uA
      - \-
    * - Start-up to 2 mV of final
      - 20 us max
      - 2.28 / 2.35 / 2.49 us
-     - 2.28 / 2.35 / 2.49 us
+     - 2.28 / 2.35 / 2.50 us (macro)
      - \-
    * - Power-down current (en low, 50 uA light)
      - 1 uA max
@@ -210,7 +212,7 @@ for the trim. A dash means that the view does not give the figure.
    * - Offset drift after a 27 C trim, tt, 20 seeds (stretch)
      - 1 mV max
      - 0.12 / 0.28 (mean) / 0.83 mV
-     - 0.02 / 0.22 (mean) / 0.51 mV
+     - 0.02 / 0.19 (mean) / 0.48 mV
      - \-
    * - Settling of a 5 to 50 uA step to 0.1% (stretch)
      - 2 us max
@@ -235,22 +237,22 @@ for the trim. A dash means that the view does not give the figure.
    * - High range: closed-loop -3 dB bandwidth
      - 0.3 MHz min
      - \-
-     - 0.56 / 0.69 / 0.87 MHz
-     - 0.56 / 0.69 / 0.86 MHz
+     - 0.55 / 0.68 / 0.86 MHz
+     - 0.55 / 0.67 / 0.85 MHz
    * - High range: loop phase margin
      - 55 deg min
      - \-
-     - 62.4 / 70.7 / 78.5 deg
+     - 62.9 / 71.1 / 78.7 deg
      - \-
    * - High range: model bandwidth against transistors
      - 15% max
      - \-
      - \-
-     - 0.49 / 0.88 / 1.14%
+     - 0.44 / 0.83 / 1.05%
    * - High range: offset with the low range's trimmed code, 27 C
      - 250 uV max
      - \-
-     - 3.3 / 111.1 (mean, tt) / 199.6 uV
+     - 8.3 / 108.5 (mean, tt) / 208.1 uV
      - \-
    * - High range: power-down current (en low, 50 uA light)
      - 1 uA max
@@ -260,27 +262,27 @@ for the trim. A dash means that the view does not give the figure.
    * - Range change at 4 uA, low to high, to 0.1%
      - 10 us max
      - \-
-     - 1.39 / 1.74 / 2.19 us
+     - 1.40 / 1.76 / 2.19 us
      - \-
    * - Range change at 4 uA, high to low, to 0.1%
      - 10 us max
      - \-
-     - 1.07 / 1.31 / 1.56 us
+     - 1.12 / 1.43 / 1.68 us
      - \-
    * - Return from the clipped high range at 50 uA to the low range
      - 10 us max
      - \-
-     - 1.62 / 1.64 / 1.86 us
+     - 1.62 / 1.64 / 1.88 us
      - \-
    * - Output noise, 1 kHz to 10 MHz, low range
      - 200 uV rms max
      - \-
-     - 94.7 / 116.6 / 141.4 uV rms
+     - 94.9 / 116.7 / 141.5 uV rms
      - \-
    * - Output noise, 1 kHz to 10 MHz, high range
      - 350 uV rms max
      - \-
-     - 165.1 / 199.6 / 241.9 uV rms
+     - 164.5 / 198.8 / 240.7 uV rms
      - \-
    * - Output noise density at 10 kHz, low range
      - \-
@@ -300,12 +302,12 @@ for the trim. A dash means that the view does not give the figure.
    * - PSRR at 10 kHz, low range
      - 40 dB min
      - \-
-     - 55.8 / 58.6 / 61.5 dB
+     - 55.8 / 58.6 / 61.4 dB
      - \-
    * - PSRR at 10 kHz, high range
      - 40 dB min
      - \-
-     - 56.6 / 59.7 / 62.8 dB
+     - 56.1 / 59.0 / 62.0 dB
      - \-
    * - PSRR at 1 MHz, low range
      - \-
@@ -315,16 +317,15 @@ for the trim. A dash means that the view does not give the figure.
    * - PSRR at 1 MHz, high range
      - \-
      - \-
-     - 0.5 / 1.9 / 3.2 dB
+     - 0.6 / 1.9 / 3.2 dB
      - \-
 
 The schematic and extracted columns draw their mismatch in a different order from the
 same seeds, so their offset figures differ by more than the netlists do (design notes,
 untrimmed sigma below its prediction once the OTA was extracted).
 
-The noise and PSRR rows come from ``make noise-plots`` (``signoff sim signoff/sadmpd.toml
-noise psrr``) on commit 375bd20, and the run on 7aff3a5 printed the same figures, with the OTA and the
-output stage extracted and the other blocks on their schematics, at zero and full-scale
+The noise and PSRR rows come from the same run on the tree of fc018d7, with the six blocks
+extracted, at zero and full-scale
 photocurrent (0 and 50 uA in the low range, 0 and 5 uA in the high range). Their typical
 figure is tt at zero photocurrent. The schematic view was not run for them.
 

@@ -76,6 +76,33 @@ def dummy(kind, l, finger, net):
     return Unit(kind, l, finger, 1, [net, net], net, 1, dummy=True)
 
 
+def gate_height(y, finger, side):
+    return (y + finger + GATE_Y) if side > 0 else (y - GATE_Y)
+
+
+def gate_bar(sheet, x, y, l, finger, ng, side, dummy):
+    """The gate bar of a PCell transistor at (x, y), above (side 1) or below (-1) its active
+    area, with a Metal1 bar and a Metal2 via in its middle, or for a dummy Metal1 that ties
+    the gates to every strip. Returns the x span of the fingers."""
+    pitch = l + 0.38
+    strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
+    fingers = (x + 0.34, x + 0.34 + (ng - 1) * pitch + l)
+    sign = 1 if side > 0 else -1
+    base = y + finger if side > 0 else y
+    # the gate bar keeps 0.1 um off the Activ edge and its contacts more than 0.14 um
+    sheet.box("GatPoly", fingers[0], base + sign * 0.1, fingers[1], base + sign * 0.6)
+    for index in range(ng):
+        sheet.via("GatPoly", "Metal1", x + 0.34 + index * pitch + l / 2, base + sign * GATE_Y)
+    if dummy:
+        sheet.box("Metal1", strips[0] - 0.08, base + sign * 0.25, strips[-1] + 0.08, base + sign * 0.53)
+        for strip in strips:
+            sheet.box("Metal1", strip - 0.08, base - sign * 0.2, strip + 0.08, base + sign * 0.3)
+    else:
+        sheet.box("Metal1", fingers[0], base + sign * 0.25, fingers[1], base + sign * 0.53)
+        sheet.via("Metal1", "Metal2", (fingers[0] + fingers[1]) / 2, base + sign * GATE_Y)
+    return fingers
+
+
 def row(sheet, y, units, tracks, gap=1.0, x=None):
     """Places units side by side, centred on x = 0 unless x is given, and joins each strip to its
     net's Metal2 track (tracks: net -> height above the row's base)."""
@@ -90,23 +117,9 @@ def row(sheet, y, units, tracks, gap=1.0, x=None):
         for strip, net in zip(strips, unit.nets):
             if net in tracks:
                 sheet.via("Metal1", "Metal2", strip, y + tracks[net])
-        fingers = (left + 0.34, left + 0.34 + (unit.ng - 1) * unit.pitch + unit.l)
-        top = unit.side > 0
-        base = y + unit.finger if top else y
-        sign = 1 if top else -1
-        # the gate bar keeps 0.1 um off the Activ edge and its contacts more than 0.14 um
-        sheet.box("GatPoly", fingers[0], base + sign * 0.1, fingers[1], base + sign * 0.6)
-        for finger in range(unit.ng):
-            sheet.via("GatPoly", "Metal1", left + 0.34 + finger * unit.pitch + unit.l / 2, base + sign * GATE_Y)
-        if unit.dummy:
-            sheet.box("Metal1", strips[0] - 0.08, base + sign * 0.25, strips[-1] + 0.08, base + sign * 0.53)
-            for strip in strips:
-                sheet.box("Metal1", strip - 0.08, base - sign * 0.2, strip + 0.08, base + sign * 0.3)
-        else:
-            sheet.box("Metal1", fingers[0], base + sign * 0.25, fingers[1], base + sign * 0.53)
-            middle = (fingers[0] + fingers[1]) / 2
-            sheet.via("Metal1", "Metal2", middle, base + sign * GATE_Y)
-            gates.setdefault((unit.gate, base + sign * GATE_Y), []).extend(fingers)
+        fingers = gate_bar(sheet, left, y, unit.l, unit.finger, unit.ng, unit.side, unit.dummy)
+        if not unit.dummy:
+            gates.setdefault((unit.gate, gate_height(y, unit.finger, unit.side)), []).extend(fingers)
         left += unit.width + gap
     for net, height in tracks.items():
         sheet.segment(net, y + height, -width / 2 if x is None else x, left - gap)

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import GATE_Y, LAYERS, Sheet, cover, finish, microns, ring, strap, tie, trunk  # noqa: E402
+from sheet import GATE_Y, LAYERS, Sheet, cover, finish, gate_bar, gate_height, microns, ring, strap, tie, trunk  # noqa: E402
 
 # Unit array, top row first: bit number, or D for a dummy. Every bit is point-symmetric
 # about the centre, so its gate centroid sits there, and the ring of dummies goes round it.
@@ -40,23 +40,11 @@ def device(sheet, points, kind, l, finger, ng, x, y, nets, gate, side=1, tracks=
     sheet.place(name, {"w": microns(finger * ng), "l": microns(l), "ng": str(ng)}, x, y)
     pitch = l + 0.38
     strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
-    fingers = (x + 0.34, x + 0.34 + (ng - 1) * pitch + l)
-    base = y + finger if side > 0 else y
     far = y if side > 0 else y + finger
 
-    # gate bar
-    sheet.box("GatPoly", fingers[0], base + side * 0.1, fingers[1], base + side * 0.6)
-    for index in range(ng):
-        sheet.via("GatPoly", "Metal1", x + 0.34 + index * pitch + l / 2, base + side * GATE_Y)
-    if dummy:
-        sheet.box("Metal1", strips[0] - 0.08, base + side * 0.25, strips[-1] + 0.08, base + side * 0.53)
-        for strip in strips:
-            sheet.box("Metal1", strip - 0.08, base - side * 0.2, strip + 0.08, base + side * 0.3)
-    else:
-        sheet.box("Metal1", fingers[0], base + side * 0.25, fingers[1], base + side * 0.53)
-        middle = (fingers[0] + fingers[1]) / 2
-        sheet.via("Metal1", "Metal2", middle, base + side * GATE_Y)
-        points.setdefault((gate, base + side * GATE_Y), []).append(middle)
+    fingers = gate_bar(sheet, x, y, l, finger, ng, side, dummy)
+    if not dummy:
+        points.setdefault((gate, gate_height(y, finger, side)), []).append((fingers[0] + fingers[1]) / 2)
 
     # strips to their tracks
     for strip, net in zip(strips, nets):

@@ -18,9 +18,9 @@ LABEL = 25
 TOLERANCE_UM = 0.01
 
 
-def pair_gates(path, ports=("inp", "inn")):
-    """{port: (gate area um2, centroid x um, centroid y um)} for the gates whose poly reaches the
-    label of each port through contacts, vias and metal."""
+def connectivity(path):
+    """The flattened layout with the stack from gate poly up, connected and labelled, ready for
+    more layers before its netlist is extracted."""
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
@@ -35,6 +35,13 @@ def pair_gates(path, ports=("inp", "inn")):
         if number in (8, 10, 30, 50, 67, 126):
             texts = l2n.make_text_layer(layout.layer(number, LABEL), f"label{number}")
             l2n.connect(layers[index], texts)
+    return layout, top, l2n, layers
+
+
+def pair_gates(path, ports=("inp", "inn")):
+    """{port: (gate area um2, centroid x um, centroid y um)} for the gates whose poly reaches the
+    label of each port through contacts, vias and metal."""
+    layout, top, l2n, layers = connectivity(path)
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(top.name)
     activ = db.Region(top.begin_shapes_rec(layout.layer(*ACTIV)))

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from tests.cases.make_dac_cases import write_array
-from tests.test_centroid import ACTIV, LABEL, STACK, centroid
+from tests.test_centroid import ACTIV, STACK, centroid, connectivity
 
 ROOT = Path(__file__).resolve().parent.parent
 DAC = ROOT / "build" / "gds" / "sadmpd_trim.gds"
@@ -22,20 +22,7 @@ TOLERANCE_UM = 2 * GRID_UM
 def bit_gates(path, bits=range(BITS)):
     """{bit: (gate area um2, centroid x um, centroid y um)} of the gates on vbp whose active area
     drains into a{bit}, and under "array" the same for every unit and dummy (gates on vbp or avdd)."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = [l2n.make_layer(layout.layer(*pair), f"layer{pair[0]}") for pair in STACK]
-    for lower, upper in zip(layers, layers[1:]):
-        l2n.connect(lower)
-        l2n.connect(lower, upper)
-    l2n.connect(layers[-1])
-    for index, (number, _) in enumerate(STACK):
-        if number in (8, 10, 30, 50, 67, 126):
-            texts = l2n.make_text_layer(layout.layer(number, LABEL), f"label{number}")
-            l2n.connect(layers[index], texts)
+    layout, top, l2n, layers = connectivity(path)
 
     # source and drain diffusion, joined to the stack's first metal through its contacts
     activ = l2n.make_layer(layout.layer(*ACTIV), "activ")

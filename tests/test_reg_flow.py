@@ -110,11 +110,16 @@ def test_failed_flow_raises(tmp_path, monkeypatch):
 
 # transistor netlist from the gate netlist
 
-def spice_of(text, tmp_path):
+def spice_of(text, tmp_path, spef=None):
     gates = tmp_path / "gates.v"
     gates.write_text(text)
     out = tmp_path / "reg.spice"
-    status = write_spice.main([str(gates), str(out)])
+    extra = []
+    if spef is not None:
+        wires = tmp_path / "wires.spef"
+        wires.write_text(spef)
+        extra = ["--spef", str(wires)]
+    status = write_spice.main([str(gates), str(out), *extra])
     return status, out.read_text() if out.exists() else ""
 
 
@@ -156,13 +161,7 @@ def test_unusable_gate_netlist_fails(tmp_path, old, new):
 # routed wiring from the flow's SPEF
 
 def wired_spice_of(spef, tmp_path):
-    gates = tmp_path / "gates.v"
-    gates.write_text(case("reg_flow_gates.v"))
-    wires = tmp_path / "wires.spef"
-    wires.write_text(spef)
-    out = tmp_path / "reg.spice"
-    status = write_spice.main([str(gates), str(out), "--spef", str(wires)])
-    return status, out.read_text() if out.exists() else ""
+    return spice_of(case("reg_flow_gates.v"), tmp_path, spef)
 
 
 def test_each_net_gets_its_wiring(tmp_path):

@@ -26,101 +26,99 @@ the trim code in place of the pins (section Trim register).
 ## Results
 
 Each row is given in three views. The extracted column comes from `signoff run
-signoff/sadmpd.toml` on commit 7aff3a5, the command that CI runs (its report is
-build/signoff/sadmpd/report.json, and each run's log lies beside it). There sadmpd_ota and
-sadmpd_out are simulated from the netlists that signoff extracts from their drawn layouts,
-with wiring capacitance and no wiring resistance (the configuration keeps signoff's default,
-parasitics "c"), while sadmpd_bias, sadmpd_fb, sadmpd_trim and sadmpd_lvl are not drawn and
-are simulated from their schematics. signoff's own table and values file label these
-figures "schematic"; the cells.spice of each run folder holds the two extracted
-subcircuits. The model column comes from the Verilog-A model fitted to the extracted blocks
-at each corner in the same run (model and model_loop benches), and for the trim from the
-500-seed record of `make yield` (doc/records/yield_summary.csv, on 912991a, before the
-second range). The schematic column comes from `make schematic-rows`
-(doc/records/schematic_rows.csv) on commit a04e6f93b8f4, before the second range, the probe
-at oa and the faster tester: it has no high-range rows and is not rerun until every block
-is drawn. Worst means worst over the five corners and, where a row has them, both
-photocurrents (0.5 and 50 uA, or 0.05 and 5 uA in the high range). Mismatch rows use fixed
-seeds.
+signoff/sadmpd.toml`, the command that CI runs, on the tree of fc018d7 (its report is
+build/signoff/sadmpd/report.json, and each run's log lies beside it). There all six analog
+blocks are simulated from the netlists that signoff extracts from their drawn layouts, with
+wiring capacitance and no wiring resistance (the configuration keeps signoff's default,
+parasitics "c"); the DAC's netlist leaves out its shorted dummies (section Drawn blocks). The
+wiring between the blocks is still the estimate in cells/sadmpd_core.spice, until the
+channel is drawn as one cell. signoff's own table and values file label these figures
+"configured"; the cells.spice of each run folder holds the extracted subcircuits. The serial
+and start-up rows, whose benches run the register, come from the runs named under the tables.
+The model column comes from the Verilog-A model fitted to the extracted blocks at each corner
+in the same run (model and model_loop benches), and for the trim from the 500-seed record of
+`make yield` (doc/records/yield_summary.csv). The schematic column comes from `make
+schematic-rows` (doc/records/schematic_rows.csv) on commit a04e6f93b8f4, before the second
+range, the probe at oa and the faster tester, and has no high-range rows. Worst means worst
+over the five corners and, where a row has them, both photocurrents (0.5 and 50 uA, or 0.05
+and 5 uA in the high range). Mismatch rows use fixed seeds.
 
 | Row | Limit | Schematic | Extracted | Model | Bench |
 |---|---|---|---|---|---|
 | Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | 20.000 kOhm | - | dc |
 | Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.32 kOhm (ss_hot) | - | dc |
 | Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% (ff_hot) | 0.00009% (ff_hot) | - | dc |
-| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.50 MHz (ss_hot) | 1.46 MHz (ss_hot) | ac; model |
+| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.49 MHz (ss_hot) | 1.46 MHz (ss_hot) | ac; model |
 | Phase margin | 55 deg, extracted | 63.7 deg (ff_hot) | 63.4 deg (ff_hot) | 63.6 deg (ff_hot) at 0.5 uA | stb; model_loop |
-| Model against transistors, closed-loop bandwidth | 15% | - | - | 3.27% (ff_cold) | model |
-| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.43 mV (ss_cold) to 1.66 mV (ff_hot) | - | offset |
-| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 1.147 (tt) | - | offset |
-| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.21 mV (ff_cold), 13.51 mV at tt | 13.45 mV (ff) at 27 C | range; model |
-| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 209.4 uV (ff at 27 C) | 229.5 uV (ff), 500 of 500 copies a corner | trim; make yield |
-| Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 187.8 uA | - | idle |
-| Start-up to 2 mV of final | 20 us | 2.49 us (ff_hot) | 2.49 us (ff_hot) | - | startup |
-| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.83 mV (tt) | 0.51 mV (tt) | - | drift |
+| Model against transistors, closed-loop bandwidth | 15% | - | - | 3.21% (ff_cold) | model |
+| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.29 mV (ss_cold) to 1.50 mV (ff_hot) | - | offset |
+| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 1.039 (tt) | - | offset |
+| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.22 mV (ff_cold), 13.51 mV at tt | 13.48 mV (ff) at 27 C | range; model |
+| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 218.0 uV (ff at 27 C) | 229.5 uV (ff), 500 of 500 copies a corner | trim; make yield |
+| Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 186.8 uA | - | idle |
+| Start-up to 2 mV of final | 20 us | 2.49 us (ff_hot) | 2.50 us (ff_hot), on the macro | - | startup |
+| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.83 mV (tt) | 0.48 mV (tt) | - | drift |
 | Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us (ss_hot) | 0.99 us (ss_hot) | - | settle |
 | High range: transimpedance at tt | 198 to 202 kOhm | - | 200.00 kOhm | - | dc |
 | High range: transimpedance, every corner | 175 to 225 kOhm | - | 178.5 kOhm (ff_cold) to 223.2 kOhm (ss_hot) | - | dc |
-| High range: phase margin | 55 deg, extracted | - | 62.4 deg (ff_hot) | - | stb |
-| High range: model against transistors, bandwidth | 15% (project) | - | - | 1.14% (ff_cold) | model |
+| High range: phase margin | 55 deg, extracted | - | 62.9 deg (ff_hot) | - | stb |
+| High range: model against transistors, bandwidth | 15% (project) | - | - | 1.05% (ff_cold) | model |
 
-The untrimmed sigma's extracted figures are a new draw from the same seeds: the feedback
-block's switches and the eighth level-shifter bit changed the order in which the netlist's
-instances draw their mismatch, so the offsets of every seed moved (the figures on 912991a
-were 1.03 to 1.16 mV, measured over predicted 0.81). 200 seeds of another draw gave 1.49 mV
-on a04e6f93b8f4 (design notes, untrimmed sigma below its prediction once the OTA was
-extracted).
+The untrimmed sigma's extracted figures are a new draw from the same seeds: the drawn DAC,
+bias generator, level shifters and feedback block changed the order in which the netlist's
+instances draw their mismatch, so the offsets of every seed moved (the figures on 7aff3a5,
+with the OTA and output stage drawn, were 1.43 to 1.66 mV, measured over predicted 1.147).
+200 seeds of another draw gave 1.49 mV on a04e6f93b8f4 (design notes, untrimmed sigma below
+its prediction once the OTA was extracted).
 
 Measured over predicted sigma divides by the prediction for the netlist that ran: the
 schematic's in the schematic column, the drawn OTA's (one instance a finger, as extracted) in
 the extracted column.
 
-The project holds rows of its own, all met in the same run with the OTA and the output
-stage extracted:
+The project holds rows of its own, all met in the same run with the six blocks extracted:
 
 | Row | Limit | Extracted, worst | Bench |
 |---|---|---|---|
 | Start-up ends at the transfer's own value (out - ref at 5 uA) | 87.5 to 112.5 mV | 89.3 mV (ff_cold) to 111.6 mV (ss_hot) | startup |
-| Power-down current, en low with 50 uA of light, low range | 1 uA | 0.059 uA (ff_hot) | idle |
-| the same, high range | 1 uA | 0.059 uA (ff_hot) | idle |
-| avdd current with dvdd absent or lost | 1 uA | 0.059 uA (ff_hot) | startup |
-| dvdd-valid detector after the last level-shifter latch | 50 mV | 140 mV (ff_cold) | lvl_order |
-| dvdd at which the detector releases | 1.0 V | 0.935 V (ss_cold) | lvl_order |
-| High range: closed-loop bandwidth at 0.05 and 5 uA | 0.3 MHz | 0.56 MHz (ss_hot) | ac |
+| Power-down current, en low with 50 uA of light, low range | 1 uA | 0.059 uA (ff_cold) | idle |
+| the same, high range | 1 uA | 0.059 uA (ff_cold) | idle |
+| avdd current with dvdd absent or lost | 1 uA | 0.060 uA (ff_cold) | startup |
+| dvdd-valid detector after the last level-shifter latch | 50 mV | 167 mV (ff_cold) | lvl_order |
+| dvdd at which the detector releases | 1.0 V | 0.938 V (ss_cold) | lvl_order |
+| High range: closed-loop bandwidth at 0.05 and 5 uA | 0.3 MHz | 0.55 MHz (ss_cold) | ac |
 | High range: transfer INL, 0.05 to 5 uA | 0.05% | 0.0001% (ss_hot) | dc |
 | Force switch resistance at 50 uA | 300 Ohm | 160 Ohm (ss_hot) | dc |
-| High range: out - ref with the low range's trimmed code, 27 C, 20 seeds on tt, ss, ff | 250 uV | 199.6 uV (ff at 27 C) | trim |
-| Range change at 4 uA, low to high, to 0.1% | 10 us | 2.19 us (ff_hot) | rangestep |
-| Range change at 4 uA, high to low, to 0.1% | 10 us | 1.56 us (ss_hot) | rangestep |
-| Return from the clipped high range at 50 uA to the low range, to 0.1% | 10 us | 1.86 us (ss_hot) | rangestep |
-| Output noise, 1 kHz to 10 MHz, low range, 0 and 50 uA | 200 uV rms | 141.4 uV rms (ff_hot) | noise |
-| Output noise, 1 kHz to 10 MHz, high range, 0 and 5 uA | 350 uV rms | 241.9 uV rms (ff_hot) | noise |
+| High range: out - ref with the low range's trimmed code, 27 C, 20 seeds on tt, ss, ff | 250 uV | 208.1 uV (ff at 27 C) | trim |
+| Range change at 4 uA, low to high, to 0.1% | 10 us | 2.19 us (ss_hot) | rangestep |
+| Range change at 4 uA, high to low, to 0.1% | 10 us | 1.68 us (ss_hot) | rangestep |
+| Return from the clipped high range at 50 uA to the low range, to 0.1% | 10 us | 1.88 us (ss_hot) | rangestep |
+| Output noise, 1 kHz to 10 MHz, low range, 0 and 50 uA | 200 uV rms | 141.5 uV rms (ff_hot) | noise |
+| Output noise, 1 kHz to 10 MHz, high range, 0 and 5 uA | 350 uV rms | 240.7 uV rms (ff_hot) | noise |
 | High range: density at 10 kHz over sqrt(4kT Rf1) | 1 or more | 1.24 (ss_cold) | noise |
 | PSRR from avdd at 10 kHz, low range | 40 dB | 55.8 dB (ss_hot) | psrr |
-| PSRR from avdd at 10 kHz, high range | 40 dB | 56.6 dB (ss_hot) | psrr |
+| PSRR from avdd at 10 kHz, high range | 40 dB | 56.1 dB (ss_hot) | psrr |
 | Model's phase margin at 0.5 uA | 55 deg | 63.6 deg (ff_hot) | model_loop |
-| Model's unity-gain frequency in its loads | 4 to 18 MHz | 6.51 (ss_hot) to 12.53 MHz (ff_cold) | model_loop |
-| Model against transistors, bandwidth, fitted at 27 C | 15% | 2.85% (ff_hot) | model |
+| Model's unity-gain frequency in its loads | 4 to 18 MHz | 6.50 (ss_hot) to 12.43 MHz (ff_cold) | model_loop |
+| Model against transistors, bandwidth, fitted at 27 C | 15% | 2.83% (ff_hot) | model |
 | Channel's code table against the model's bit weights | 0.25 LSB | 0.060 LSB (ff_hot) | model |
 
 The start-up row keeps a channel that never starts from passing the start-up time. The
 detector rows hold the dvdd-valid detector's release after every code latch has resolved,
-in both supply orders (sadmpd_lvl is not drawn, so these run on its schematic). The high
+in both supply orders, on the drawn level shifters. The high
 range's trimmed reading carries about 11 uV from the simulator's 1 TOhm node shunts, which
 draw 60 pA from pd through the two networks (design notes, an offset shift of the high
 range). The trim step referred to the input is 436 uV at tt (range bench, the mean of the
 62 steps). Rows and parts that are not done yet are listed with their reasons in
 signoff/pending, which CI prints; with the register built the list is empty.
 
-The start-up figures above come from the run on 7aff3a5, when the startup bench ran the
-channel alone. It now runs the whole macro with the register on transistors (rstb low
-while dvdd rises) and breakpoints every 5 ns on the supply ramps in place of a 5 ns
-ceiling over the whole run: at tt it gave 2.348 us, 100.0077 mV and 0.0326 uA (``signoff
-sim signoff/sadmpd.toml startup --corner tt`` on f2f4202) against 2.355 us, 100.0077 mV and
-0.0326 uA with the old ceiling on the macro (design notes, the start-up bench on the
-macro). At the five corners on the macro (CI on beda1d5) the start-up took 2.27 to 2.50 us
-(ff_hot), out - ref ended at 89.27 to 111.60 mV, and avdd drew 0.061 uA at most with dvdd
-absent or lost.
+The startup and serial benches run the whole macro with the register on transistors, whose
+netlist now carries each routed net's wiring from the flow (design notes, the serial bench
+stopped on the register once the level shifters were drawn). Their figures come from
+`signoff sim signoff/sadmpd.toml serial startup` on 1e83d25 (startup) and `signoff sim
+signoff/sadmpd.toml serial` on 837c111 (serial, with sclk written out edge by edge): the
+start-up took 2.28 to 2.50 us (ff_hot), out - ref ended at 89.27 to 111.60 mV, avdd drew
+0.060 uA at most with dvdd absent or lost, and the serial bench counted no errors at the
+five corners.
 
 ## Drawn blocks
 
