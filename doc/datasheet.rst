@@ -140,7 +140,7 @@ over both photocurrents. Three views are given:
   section Results).
 - Model: the Verilog-A model fitted to the extracted blocks at each corner in the same
   run (model and model_loop benches), and the 500-seed trim record of ``make yield``
-  (doc/records/yield_summary.csv, on 912991a, before the second range).
+  (doc/records/yield_summary.csv, on dbe9e1c).
 
 Mismatch rows use fixed seeds: 40 a corner for the offset, 20 at 27 C on tt, ss and ff
 for the trim. A dash means that the view does not give the figure.
@@ -193,7 +193,7 @@ for the trim. A dash means that the view does not give the figure.
      - 250 uV max
      - 11.2 / 94.5 (mean, tt) / 213.9 uV
      - 1.7 / 110.8 (mean, tt) / 218.0 uV
-     - 500 of 500 copies a corner, worst 229.5 uV (ff)
+     - 500 of 500 copies a corner, worst 248.9 uV (tt)
    * - Supply current at zero photocurrent, tt
      - 250 uA max
      - 187.8 uA
@@ -379,12 +379,12 @@ such check, because there the other sources are larger than Rf0's 18 nV/rtHz.
 .. image:: img/noise_density.png
 
 Output noise density at the five corners in both ranges, tt thick at zero photocurrent
-and dashed at full scale, the other corners thin (``make plots`` from ``signoff run signoff/sadmpd.toml`` on commit
-7aff3a5; OTA and output stage extracted, the other blocks schematic).
+and dashed at full scale, the other corners thin (``make plots`` from ``signoff run signoff/sadmpd.toml`` on the tree
+of fc018d7, the six blocks extracted).
 
 The psrr bench puts an ac source on avdd (3.0 to 3.6 V dc) and reads out. The rejection
 is 56 dB or more at 10 kHz in both ranges and falls with the loop gain at higher
-frequencies. At 1 MHz it is 9 to 16 dB in the low range and only 0.5 to 3.2 dB in the
+frequencies. At 1 MHz it is 9 to 16 dB in the low range and only 0.6 to 3.2 dB in the
 high range, whose loop crosses lower. Ripple on avdd near 1 MHz therefore reaches out
 almost unattenuated in the high range, and avdd needs its own filtering there.
 
@@ -392,15 +392,14 @@ almost unattenuated in the high range, and avdd needs its own filtering there.
 
 Rejection of avdd at out at the five corners in both ranges, tt thick at zero
 photocurrent and dashed at full scale, the dotted line at the 40 dB limit (the same run on
-7aff3a5; OTA and output stage extracted, the other blocks schematic).
+the tree of fc018d7, the six blocks extracted).
 
 Typical curves
 --------------
 
 Every plot is drawn by ``make plots`` (doc/plots.py) from the folders of ``signoff run
-signoff/sadmpd.toml`` on 7aff3a5 and the records named under it, and its footer names its
-source. The DAC steps and the 500-seed yield come from records made before the second
-range (README, section Records).
+signoff/sadmpd.toml`` on the tree of fc018d7, with the six blocks extracted, and the records
+named under it, and its footer names its source.
 
 .. image:: img/transfer_inl.png
 
@@ -518,7 +517,7 @@ Range selection
 
 gain selects the range at any time while the channel runs. Both networks switch at once,
 and out settles to 0.1% of its new value within 2.2 us at every corner at 4 uA, in either
-direction (rangestep bench, run on 7aff3a5). The change up overshoots by about 2.5% and
+direction (rangestep bench, ``signoff run`` on the tree of fc018d7). The change up overshoots by about 2.5% and
 the change down dips about 55 mV below ref on the way. A photocurrent above 5 uA in the
 high range drives out to the rail and pulls pd down, in the bench to -0.8 to -1.2 V, where
 the idle network's switch junctions conduct to the substrate. A real photodiode's own
@@ -561,7 +560,7 @@ the other side of zero and keeps the nearer. A part passes when the kept residua
 The trim is made in the low range, and the same code serves the high range: the offset
 is referred to the amplifier's input and the DC noise gain is 1 in both ranges. On the 60
 seeds of the trim bench, out - ref in the high range with the low range's code stayed
-within 199.6 uV (trim bench, ``signoff run signoff/sadmpd.toml`` on 7aff3a5). About 11 uV
+within 208.1 uV (trim bench, ``signoff run signoff/sadmpd.toml`` on the tree of fc018d7). About 11 uV
 of that reading comes from the simulator's 1 TOhm node shunts, not from the circuit.
 
 For example, a part that reads +1.520 mV at code 0 (436 uV a step) takes six readings:
@@ -620,7 +619,7 @@ In the example above code -3 is word 163 (1010 0011), frame bits 1, 0, 1, 0, 0, 
 
 The 500-seed record (``make yield``) trims the model with this procedure at 27 C on tt,
 ss and ff, with offsets drawn from the CI run's untrimmed sigma and DAC bit weights
-drawn from the step record's spread. All 500 copies passed on each corner, with a residual sigma of 121 to 128 uV and a worst residual of 221.4, 228.0 and 229.5 uV on tt, ss and ff (``make yield`` on 912991a, doc/records/yield_summary.csv). The effective second pole and zero sit close together at tt; this is the fit's way of matching the phase at crossover, and the pair moves from corner to corner.
+drawn from the step record's spread. All 500 copies passed on each corner, with a residual sigma of 124 to 126 uV and a worst residual of 248.9, 230.9 and 237.0 uV on tt, ss and ff (``make yield`` on dbe9e1c with the model fitted to the six extracted blocks, doc/records/yield_summary.csv). The worst copy at tt lands 1.1 uV inside the limit, 31 uV beyond half a step. The effective second pole and zero sit close together at tt; this is the fit's way of matching the phase at crossover, and the pair moves from corner to corner.
 
 Trim register
 -------------
@@ -661,7 +660,7 @@ while dvdd rises.
 
 .. image:: img/serial_frames.png
 
-Frames on the transistors at tt (serial bench, ``signoff sim signoff/sadmpd.toml serial --corner tt`` on 0d9b882): with the pins at the low
+Frames on the transistors at tt (serial bench, ``signoff sim signoff/sadmpd.toml serial`` on 837c111, drawn by ``doc/plots.py --run``): with the pins at the low
 range and code 0, word 245 (the high range at code -21) with sdo reading 0, then seven
 bits, dropped, with sdo reading word 245's top seven bits. out - ref follows the word to
 the pins' reading for the same range and code, and stays there after the short frame.
@@ -719,23 +718,23 @@ crossover, in the channel with all its loads, at each photocurrent; they are eff
 values that reproduce the phase at crossover, not the physical poles. The DAC weights and
 the output limits come from the channel's own code table at 27 C.
 
-.. list-table:: Model parameters fitted at tt, 27 C, 0.5 uA (``signoff run signoff/sadmpd.toml`` on commit 7aff3a5)
+.. list-table:: Model parameters fitted at tt, 27 C, 0.5 uA (``signoff run signoff/sadmpd.toml`` on the tree of fc018d7)
    :header-rows: 1
 
    * - Parameter
      - Value
      - Meaning
    * - a0
-     - 106.5 dB (2.12e5)
+     - 106.4 dB (2.10e5)
      - DC gain
    * - fp1
-     - 39.33 Hz (gain-bandwidth 8.35 MHz)
+     - 39.84 Hz (gain-bandwidth 8.37 MHz)
      - dominant pole
    * - fp2
-     - 4.220 MHz
+     - 4.100 MHz
      - effective second pole
    * - tz
-     - 41.80 ns (left-half-plane zero at 3.81 MHz)
+     - 42.70 ns (left-half-plane zero at 3.73 MHz)
      - effective zero as 1 / (2 pi fz), negative in the right half-plane
    * - cin
      - 0.260 pF
@@ -744,16 +743,16 @@ the output limits come from the channel's own code table at 27 C.
      - 1.2 V
      - out at zero input
    * - voh, vol
-     - 25.5 mV, 94.3 mV
+     - 25.4 mV, 95.2 mV
      - output limits below avdd and above avss
    * - vos
-     - 9.33 uV
+     - 9.45 uV
      - offset at code 0, out - ref
    * - up0 to up4
-     - 431.97, 867.84, 1739.9, 3483.9, 6968.9 uV
+     - 432.02, 867.90, 1740.0, 3484.0, 6969.1 uV
      - bit weights, positive codes
    * - dn0 to dn4
-     - 431.76, 867.62, 1739.4, 3481.9, 6965.4 uV
+     - 431.81, 867.68, 1739.4, 3482.0, 6965.6 uV
      - bit weights, negative codes
 
 Started from zero, a deck of the model can meet a flat region of its output clamp on

@@ -184,10 +184,9 @@ test that covers each, and its state. Figures name their run.
      - ``make dac-steps`` steps through all 63 codes on 20 seeds at 27 C on tt, ss and
        ff and records the largest step error and the DNL.
      - doc/records/dac_steps.csv and dac_steps_summary.csv, from ``make dac-steps``
-     - Measured. Largest step error 0.184, 0.182 and 0.188 LSB on tt, ss and ff (all
-       on one seed, the step from +23 to +24), DNL -0.160 to +0.188 LSB, mean LSB 435.8
-       to 437.9 uV (``make dac-steps``, 60 of 60 runs; its record marks the tree as
-       changed because the pending list was being edited, which no bench reads)
+     - Measured. With the DAC drawn, largest step error 0.114, 0.112 and 0.117 LSB on
+       tt, ss and ff (all on one seed, the step from +15 to +16), DNL -0.114 to +0.117
+       LSB, mean LSB 433.5 to 435.7 uV (``make dac-steps`` on 1e83d25, 60 of 60 runs)
    * - L4
      - ``make margins`` judged each series segment of a DAC column alone and flagged
        segments that sit in the linear region by design.
@@ -244,9 +243,9 @@ test that covers each, and its state. Figures name their run.
      - Rows model_bandwidth_27c and model_dac_fit in CI; ``make yield``
        (doc/records/yield_summary.csv)
      - Fixed. The 27 C fits give an LSB of 435.0 to 437.1 uV (ff to ss) and meet
-       model_bandwidth_27c within 2.82% (CI run on 912991a). ``make yield`` on 912991a:
-       500 of 500 copies pass on each corner, worst residual 229.5 uV (ff), with bit
-       weights drawn from a spread of 1.45 to 1.50% (largest bit)
+       model_bandwidth_27c within 2.82% (CI run on 912991a). ``make yield`` on dbe9e1c,
+       with the six blocks drawn: 500 of 500 copies pass on each corner, worst residual
+       248.9 uV (tt), with bit weights drawn from a spread of 1.71 to 1.77% (largest bit)
    * - M4
      - A model with its second pole and zero at their physical places lands 12 to 15%
        low on closed-loop bandwidth, because the bandwidth is the Rf Cf pole lifted by

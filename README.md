@@ -54,7 +54,7 @@ and 5 uA in the high range). Mismatch rows use fixed seeds.
 | Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.29 mV (ss_cold) to 1.50 mV (ff_hot) | - | offset |
 | Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 1.039 (tt) | - | offset |
 | Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.22 mV (ff_cold), 13.51 mV at tt | 13.48 mV (ff) at 27 C | range; model |
-| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 218.0 uV (ff at 27 C) | 229.5 uV (ff), 500 of 500 copies a corner | trim; make yield |
+| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 218.0 uV (ff at 27 C) | 248.9 uV (tt), 500 of 500 copies a corner | trim; make yield |
 | Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 186.8 uA | - | idle |
 | Start-up to 2 mV of final | 20 us | 2.49 us (ff_hot) | 2.50 us (ff_hot), on the macro | - | startup |
 | Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.83 mV (tt) | 0.48 mV (tt) | - | drift |
@@ -200,24 +200,17 @@ to its nearest substrate or well tie, and the spacing beside wide metal), and CI
 
 Runs that CI does not make, each by one make target, recorded with the command, date,
 netlists and commit in the first line of each file under doc/records/. All but the
-schematic rows simulate sadmpd_ota and sadmpd_out from their extracted layouts, and the
-yield record runs the model fitted to them. Only the crossings were run again with the
-second range, on b589d73. The others ran before it: the schematic rows on a04e6f93b8f4, the
-DAC steps on 8c26a40 (while the pending list had uncommitted edits, which no bench reads),
-the second power-up draw on 5c3cdab and the yield on 912991a. Since then the feedback block
-gained the high range's network and its switches, the output stage drives oa, the level
-shifters have an eighth bit, and the trim tester caps its steps through a callback, waits
-less and solves with KLU. The second power-up draw was run once more on the faster tester
-before the second range, with the same code and offsets on every seed within 0.001 uV (design
-notes, trim seeds of over a minute). These records are run again once every block is drawn.
+schematic rows simulate the six analog blocks from their extracted layouts, and the yield
+record runs the model fitted to them in the sign-off run on the tree of fc018d7. Each was
+run again once every block was drawn, on the commits named below.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C | 72 of 72 seeds powered up and trimmed, no stops; worst residual 216.2 uV (tt), 217.8 uV (ss), 215.4 uV (ff) |
-| `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff | 60 of 60 runs; largest step error 0.184, 0.182 and 0.188 LSB on tt, ss and ff, DNL -0.160 to +0.188 LSB, LSB 435.8 to 437.9 uV |
-| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb, settle and rangestep at the seven crossings, both ranges where a row has them (on b589d73) | no stops, 959 figures; bandwidth 1.53 MHz and phase margin 62.0 deg at worst in the low range, 0.56 MHz and 61.4 deg in the high range, transimpedance 17.85 to 21.79 kOhm and 178.5 to 217.9 kOhm, trim range 11.20 mV, trimmed residual 175.5 uV and 164.6 uV in the high range with the same code, start-up 2.48 us, range changes 2.23 us at worst; untrimmed sigma 1.43 to 1.66 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
+| `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C (on dbe9e1c) | 72 of 72 seeds powered up and trimmed, no stops; worst residual 226.3 uV (tt), 226.3 uV (ss), 231.5 uV (ff) |
+| `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff (on 1e83d25) | 60 of 60 runs; largest step error 0.114, 0.112 and 0.117 LSB on tt, ss and ff (all on one seed, the step from +15 to +16), DNL -0.114 to +0.117 LSB, LSB 433.5 to 435.7 uV |
+| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb, settle, rangestep and serial at the seven crossings, both ranges where a row has them (on 837c111) | no stops, 1029 figures; bandwidth 1.53 MHz and phase margin 62.0 deg at worst in the low range, 0.55 MHz and 62.0 deg in the high range, transimpedance 17.85 to 21.79 kOhm and 178.5 to 217.9 kOhm (the tt-only window of the typical rows is missed there, as it must be), trim range 11.20 mV, trimmed residual 200.0 uV and 209.9 uV in the high range with the same code, start-up 2.48 us, range changes 2.24 us at worst, force switch 171 Ohm, serial errors 0 at every crossing; untrimmed sigma 1.29 to 1.51 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
 | `make schematic-rows` | every row of the channel with --schematic | the schematic column above |
-| `make yield` | 500 model copies a corner at 27 C on tt, ss and ff, offsets drawn from the CI run's untrimmed sigma and DAC bit weights from the step record's spread, each trimmed with trim/ | 500 of 500 copies trimmed within 250 uV on each corner; residual sigma 120.6, 125.5 and 128.2 uV, worst 221.4, 228.0 and 229.5 uV on tt, ss and ff (doc/records/yield_summary.csv, histogram and failures beside it) |
+| `make yield` | 500 model copies a corner at 27 C on tt, ss and ff, offsets drawn from the untrimmed sigma of the sign-off run's trim seeds and DAC bit weights from the step record's spread, each trimmed with trim/ (model from the run on the tree of fc018d7, on dbe9e1c) | 500 of 500 copies trimmed within 250 uV on each corner; residual sigma 125.6, 124.8 and 124.3 uV, worst 248.9, 230.9 and 237.0 uV on tt, ss and ff (doc/records/yield_summary.csv, histogram and failures beside it) |
 
 ## Pins
 
@@ -418,9 +411,10 @@ make test       # set-up, the layouts, then the tests
 ```
 
 `bash .ci/run` is the CI job: it installs what it needs, runs the tests, builds the
-sizing, both layouts, the model and the register (`make reg`), runs `make rules`, runs `signoff run` on every configuration in
-signoff/, prints signoff/pending and records the time of every check, bench and fault
-(`make ci-time`, into build/signoff/ci-time.txt). While designing, one bench at one
+sizing, the six layouts, the model and the register (`make reg`), runs `make rules`, runs
+`signoff run` on every configuration in signoff/ (the six drawn blocks' own configurations
+on one core each beside the channel's), prints signoff/pending and records the time of every
+check, bench and fault (`make ci-time`, into build/signoff/ci-time.txt). While designing, one bench at one
 corner runs with `signoff sim signoff/sadmpd.toml BENCH --corner tt`.
 
 CI aims at 30 minutes on 8 cores with one ngspice thread a run. Before the register it took
@@ -463,14 +457,14 @@ datasheet gives its equations and fitted parameters.
 Each fault is a patch under tests/faults/, applied by signoff to a copy of the project,
 whose first lines say that it is a deliberate test bug.
 
-| Fault | Patch | Must fail | Result (`signoff run signoff/sadmpd.toml` on 7aff3a5, the register's fault in CI on beda1d5; AABB from `signoff/sadmpd_ota.toml` on b589d73) |
+| Fault | Patch | Must fail | Result (`signoff run signoff/sadmpd.toml` on the tree of fc018d7 with the six blocks drawn; AABB from `signoff/sadmpd_ota.toml` on b589d73; the DAC's own row from `signoff/sadmpd_trim.toml` on the tree of 1e83d25) |
 |---|---|---|---|
 | Input pair placed AABB | layout/core.py, rebuilt by make layout | tests/test_centroid.py | caught |
-| DAC MSB segments at half width | cells/make_trim.py and cells/sadmpd_trim.spice | trim_range_pos, trim_range_neg | caught (8.58 mV at ss_cold, two corners under 10 mV) |
+| DAC MSB segments at half width | cells/make_trim.py, cells/sadmpd_trim.spice and layout/trim.py, rebuilt by make layout | trim_range_pos, trim_range_neg; the DAC's own trim_full_scale | caught (8.58 mV at ss_cold, two corners under 10 mV; full scale 9.64 to 10.42% of the tail, every corner under 12%) |
 | Miller capacitor a third of its size | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | model_ugf | caught (unity-gain frequency 16.7 to 31.7 MHz, four of five corners over 18 MHz) |
 | the same | the same | phase_margin | caught (54.0 deg at ff_hot, 0.5 uA), since the stb probe opens the loop at oa (design notes) |
 | Nulling resistor of the Miller network left out | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | phase_margin | caught (46.4 deg at ff_hot, nine of ten points under 55 deg) |
-| The register's frame-length check takes seven bits | rtl/sadmpd_reg.sv | register_bench | caught (CI on beda1d5; on a copy patched by hand the bench printed failures = 13226 of 38669 checks) |
+| The register's frame-length check takes seven bits | rtl/sadmpd_reg.sv | register_bench | caught (failures = 13226; on a copy patched by hand the bench printed 13226 failures of 38669 checks) |
 
 ## Documents
 
