@@ -131,8 +131,7 @@ Each figure is the least, typical (tt) and largest value over the five corners (
 over both photocurrents. Three views are given:
 
 - Schematic: every block from its SPICE netlist, ``make schematic-rows``
-  (doc/records/schematic_rows.csv, commit a04e6f93b8f4). This record predates the second
-  range, the stb probe at oa and the faster trim tester, so it has no high-range rows.
+  (doc/records/schematic_rows.csv, commit dbe9e1c).
 - Extracted: all six analog blocks from the netlists that signoff extracts from their
   layouts, with the wiring between blocks still estimated. ``signoff run
   signoff/sadmpd.toml`` on the tree of fc018d7, the command that CI runs; the start-up row
@@ -156,22 +155,22 @@ for the trim. A dash means that the view does not give the figure.
      - Model min / typ / max
    * - Transimpedance
      - 17.5 to 22.5 kOhm (19.8 to 20.2 at tt)
-     - 17.85 / 20.007 / 22.34 kOhm
+     - 17.85 / 20.000 / 22.32 kOhm
      - 17.85 / 20.000 / 22.32 kOhm
      - same feedback network
    * - Transfer INL, 0.5 to 50 uA
      - 0.05% max
-     - 0.000059 / 0.000060 / 0.000089%
+     - 0.000059 / 0.000060 / 0.000094%
      - 0.000059 / 0.000060 / 0.000094%
      - \-
    * - Closed-loop -3 dB bandwidth
      - 1 MHz min
-     - 1.49 / 1.89 / 2.45 MHz
+     - 1.50 / 1.88 / 2.47 MHz
      - 1.49 / 1.87 / 2.44 MHz
      - 1.46 / 1.82 / 2.36 MHz
    * - Loop phase margin
      - 55 deg min
-     - 63.7 / 75.1 / 86.9 deg
+     - 62.7 / 72.4 / 85.4 deg
      - 63.4 / 73.1 / 86.2 deg
      - 63.6 / 73.9 / 83.8 deg (0.5 uA)
    * - Model bandwidth against transistors
@@ -181,17 +180,17 @@ for the trim. A dash means that the view does not give the figure.
      - 1.61 / 2.45 / 3.21%
    * - Untrimmed offset sigma
      - 2.5 mV max
-     - 1.65 / 1.80 / 1.95 mV
+     - 1.27 / 1.38 / 1.48 mV
      - 1.29 / 1.41 / 1.50 mV
      - drawn from the extracted 27 C readings
    * - Trim range each way
      - 10 mV min
-     - 11.21 / 13.52 / 16.50 mV
+     - 11.21 / 13.51 / 16.50 mV
      - 11.22 / 13.51 / 16.50 mV
      - 13.48 / 13.52 / 13.55 mV (27 C, tt, ss, ff)
    * - Offset after trim at 27 C
      - 250 uV max
-     - 11.2 / 94.5 (mean, tt) / 213.9 uV
+     - 2.9 / 102.6 (mean, tt) / 211.8 uV
      - 1.7 / 110.8 (mean, tt) / 218.0 uV
      - 500 of 500 copies a corner, worst 248.9 uV (tt)
    * - Supply current at zero photocurrent, tt
@@ -201,47 +200,47 @@ for the trim. A dash means that the view does not give the figure.
      - \-
    * - Start-up to 2 mV of final
      - 20 us max
-     - 2.28 / 2.35 / 2.49 us
+     - 2.27 / 2.34 / 2.50 us (macro)
      - 2.28 / 2.35 / 2.50 us (macro)
      - \-
    * - Power-down current (en low, 50 uA light)
      - 1 uA max
-     - 0.016 / 0.032 / 0.059 uA
+     - 0.016 / 0.032 / 0.060 uA
      - 0.016 / 0.032 / 0.059 uA
      - \-
    * - Offset drift after a 27 C trim, tt, 20 seeds (stretch)
      - 1 mV max
-     - 0.12 / 0.28 (mean) / 0.83 mV
+     - 0.01 / 0.22 (mean) / 0.48 mV
      - 0.02 / 0.19 (mean) / 0.48 mV
      - \-
    * - Settling of a 5 to 50 uA step to 0.1% (stretch)
      - 2 us max
-     - 0.61 / 0.64 / 0.81 us
+     - 0.63 / 0.78 / 1.00 us
      - 0.62 / 0.77 / 0.99 us
      - \-
    * - Force switch resistance at 50 uA
      - 300 Ohm max
-     - \-
+     - 62 / 113 / 160 Ohm
      - 62 / 113 / 160 Ohm
      - \-
    * - High range: transimpedance
      - 175 to 225 kOhm (198 to 202 at tt)
-     - \-
+     - 178.5 / 200.0 / 223.2 kOhm
      - 178.5 / 200.0 / 223.2 kOhm
      - same feedback network
    * - High range: transfer INL, 0.05 to 5 uA
      - 0.05% max
-     - \-
+     - 0.000036 / 0.000039 / 0.00011%
      - 0.000036 / 0.000039 / 0.00011%
      - \-
    * - High range: closed-loop -3 dB bandwidth
      - 0.3 MHz min
-     - \-
+     - 0.56 / 0.70 / 0.88 MHz
      - 0.55 / 0.68 / 0.86 MHz
      - 0.55 / 0.67 / 0.85 MHz
    * - High range: loop phase margin
      - 55 deg min
-     - \-
+     - 62.0 / 70.3 / 78.0 deg
      - 62.9 / 71.1 / 78.7 deg
      - \-
    * - High range: model bandwidth against transistors
@@ -251,37 +250,37 @@ for the trim. A dash means that the view does not give the figure.
      - 0.44 / 0.83 / 1.05%
    * - High range: offset with the low range's trimmed code, 27 C
      - 250 uV max
-     - \-
+     - 0.2 / 101.6 (mean, tt) / 205.7 uV
      - 8.3 / 108.5 (mean, tt) / 208.1 uV
      - \-
    * - High range: power-down current (en low, 50 uA light)
      - 1 uA max
-     - \-
+     - 0.016 / 0.032 / 0.060 uA
      - 0.016 / 0.032 / 0.059 uA
      - \-
    * - Range change at 4 uA, low to high, to 0.1%
      - 10 us max
-     - \-
+     - 1.37 / 1.75 / 2.18 us
      - 1.40 / 1.76 / 2.19 us
      - \-
    * - Range change at 4 uA, high to low, to 0.1%
      - 10 us max
-     - \-
+     - 1.06 / 1.29 / 1.56 us
      - 1.12 / 1.43 / 1.68 us
      - \-
    * - Return from the clipped high range at 50 uA to the low range
      - 10 us max
-     - \-
+     - 1.62 / 1.64 / 1.87 us
      - 1.62 / 1.64 / 1.88 us
      - \-
    * - Output noise, 1 kHz to 10 MHz, low range
      - 200 uV rms max
-     - \-
+     - 95.5 / 116.2 / 142.6 uV rms
      - 94.9 / 116.7 / 141.5 uV rms
      - \-
    * - Output noise, 1 kHz to 10 MHz, high range
      - 350 uV rms max
-     - \-
+     - 165.9 / 200.6 / 243.2 uV rms
      - 164.5 / 198.8 / 240.7 uV rms
      - \-
    * - Output noise density at 10 kHz, low range
@@ -301,12 +300,12 @@ for the trim. A dash means that the view does not give the figure.
      - \-
    * - PSRR at 10 kHz, low range
      - 40 dB min
-     - \-
+     - 55.8 / 58.6 / 61.5 dB
      - 55.8 / 58.6 / 61.4 dB
      - \-
    * - PSRR at 10 kHz, high range
      - 40 dB min
-     - \-
+     - 56.5 / 59.6 / 62.8 dB
      - 56.1 / 59.0 / 62.0 dB
      - \-
    * - PSRR at 1 MHz, low range
@@ -327,7 +326,8 @@ untrimmed sigma below its prediction once the OTA was extracted).
 The noise and PSRR rows come from the same run on the tree of fc018d7, with the six blocks
 extracted, at zero and full-scale
 photocurrent (0 and 50 uA in the low range, 0 and 5 uA in the high range). Their typical
-figure is tt at zero photocurrent. The schematic view was not run for them.
+figure is tt at zero photocurrent. The schematic view of the noise and PSRR rows comes from
+``make schematic-rows``; the density and 1 MHz rows have no schematic figure.
 
 Noise and supply rejection
 --------------------------

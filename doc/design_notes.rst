@@ -632,3 +632,18 @@ piecewise-linear source in each frame, as sdi already was, with the same times, 
 passed at all five corners (errors 0, 494 to 558 s a run, ``signoff sim signoff/sadmpd.toml
 serial``). The crossings record runs the serial bench as well. The cause is inferred from the
 stops and the time points; ngspice's source was not read.
+
+The model's operating point on the schematic's fit
+--------------------------------------------------
+
+``make schematic-rows`` on dbe9e1c met every row, but the model bench's run at ss_cold,
+27 C and 0.5 uA failed: the model deck (the Verilog-A amplifier fitted at that corner in the
+channel's place, with the feedback block's netlist) found its operating point only through
+ngspice's transient fallback, after gmin and source stepping had failed, and the bench
+counts that as a failed run. The same deck with only the fitted DC gain changed found its
+operating point by gmin stepping at a0 = 2.00e5 and at 2.43e5, the extracted run's fit at
+that corner, and failed at the schematic's 2.46e5, with the nodeset on pd, oa and out in
+place and also with f0 and f1 added to it (scratch runs of the run folder's deck). Even the
+passing decks need gmin stepping, so the model's first stage (a0 times the input into a
+10 V tanh) leaves Newton's plain iteration no foothold in this loop. Not mended yet; the CI
+run, whose fits come from the extracted blocks, met both rows at every point.

@@ -344,10 +344,13 @@ cases, each with its fix, the run or test that covers it and its state.
        and the second power-up draw predate the solver change, the model and the
        second range.
      - Stale figures
-     - Every record is run again once every block is drawn; until then the README and
-       the datasheet name the commit of each record and what has changed since.
-     - README, section Records; datasheet
-     - Open until the remaining blocks are drawn
+     - Every record is run again once every block is drawn, and the README and the
+       datasheet name the commit of each record.
+     - README, section Records; datasheet; doc/records/
+     - Closed. With the six blocks drawn, ``make crossings`` ran on 837c111, ``make
+       dac-steps`` on 1e83d25, ``make powerup-seed2`` on dbe9e1c, ``make yield`` on
+       dbe9e1c (model from the sign-off run on the tree of fc018d7) and ``make
+       schematic-rows`` on dbe9e1c, where one model run failed (README, section Records)
 
 Review of the plan beyond the specification
 -------------------------------------------

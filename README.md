@@ -38,30 +38,33 @@ and start-up rows, whose benches run the register, come from the runs named unde
 The model column comes from the Verilog-A model fitted to the extracted blocks at each corner
 in the same run (model and model_loop benches), and for the trim from the 500-seed record of
 `make yield` (doc/records/yield_summary.csv). The schematic column comes from `make
-schematic-rows` (doc/records/schematic_rows.csv) on commit a04e6f93b8f4, before the second
-range, the probe at oa and the faster tester, and has no high-range rows. Worst means worst
+schematic-rows` (doc/records/schematic_rows.csv) on dbe9e1c, every block from its SPICE
+netlist. There every row was met, and one run failed: the model bench at ss_cold, 27 C and
+0.5 uA, whose model deck needed ngspice's transient fallback for its operating point, so
+model_bandwidth_27c and model_dac_fit have no value at that point (design notes, the
+model's operating point on the schematic's fit). Worst means worst
 over the five corners and, where a row has them, both photocurrents (0.5 and 50 uA, or 0.05
 and 5 uA in the high range). Mismatch rows use fixed seeds.
 
 | Row | Limit | Schematic | Extracted | Model | Bench |
 |---|---|---|---|---|---|
-| Transimpedance at tt | 19.8 to 20.2 kOhm | 20.007 kOhm | 20.000 kOhm | - | dc |
-| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.34 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.32 kOhm (ss_hot) | - | dc |
+| Transimpedance at tt | 19.8 to 20.2 kOhm | 20.000 kOhm | 20.000 kOhm | - | dc |
+| Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.32 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.32 kOhm (ss_hot) | - | dc |
 | Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% (ff_hot) | 0.00009% (ff_hot) | - | dc |
-| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.49 MHz (ss_hot) | 1.46 MHz (ss_hot) | ac; model |
-| Phase margin | 55 deg, extracted | 63.7 deg (ff_hot) | 63.4 deg (ff_hot) | 63.6 deg (ff_hot) at 0.5 uA | stb; model_loop |
+| Closed-loop bandwidth | 1 MHz, extracted | 1.50 MHz (ss_hot) | 1.49 MHz (ss_hot) | 1.46 MHz (ss_hot) | ac; model |
+| Phase margin | 55 deg, extracted | 62.7 deg (ff_hot) | 63.4 deg (ff_hot) | 63.6 deg (ff_hot) at 0.5 uA | stb; model_loop |
 | Model against transistors, closed-loop bandwidth | 15% | - | - | 3.21% (ff_cold) | model |
-| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.65 mV (ss_cold) to 1.95 mV (ff_hot) | 1.29 mV (ss_cold) to 1.50 mV (ff_hot) | - | offset |
-| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.255 (tt) | 1.039 (tt) | - | offset |
-| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.52 mV at tt | 11.22 mV (ff_cold), 13.51 mV at tt | 13.48 mV (ff) at 27 C | range; model |
-| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 213.9 uV (ff at 27 C) | 218.0 uV (ff at 27 C) | 248.9 uV (tt), 500 of 500 copies a corner | trim; make yield |
+| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.27 mV (ss_cold) to 1.48 mV (ff_hot) | 1.29 mV (ss_cold) to 1.50 mV (ff_hot) | - | offset |
+| Measured over predicted sigma, tt | 0.769 to 1.429 | 0.960 (tt) | 1.039 (tt) | - | offset |
+| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.51 mV at tt | 11.22 mV (ff_cold), 13.51 mV at tt | 13.48 mV (ff) at 27 C | range; model |
+| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 211.8 uV (ff at 27 C) | 218.0 uV (ff at 27 C) | 248.9 uV (tt), 500 of 500 copies a corner | trim; make yield |
 | Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 186.8 uA | - | idle |
-| Start-up to 2 mV of final | 20 us | 2.49 us (ff_hot) | 2.50 us (ff_hot), on the macro | - | startup |
-| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.83 mV (tt) | 0.48 mV (tt) | - | drift |
-| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us (ss_hot) | 0.99 us (ss_hot) | - | settle |
-| High range: transimpedance at tt | 198 to 202 kOhm | - | 200.00 kOhm | - | dc |
-| High range: transimpedance, every corner | 175 to 225 kOhm | - | 178.5 kOhm (ff_cold) to 223.2 kOhm (ss_hot) | - | dc |
-| High range: phase margin | 55 deg, extracted | - | 62.9 deg (ff_hot) | - | stb |
+| Start-up to 2 mV of final | 20 us | 2.50 us (ff_hot) | 2.50 us (ff_hot), on the macro | - | startup |
+| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.48 mV (tt) | 0.48 mV (tt) | - | drift |
+| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 1.00 us (ss_hot) | 0.99 us (ss_hot) | - | settle |
+| High range: transimpedance at tt | 198 to 202 kOhm | 200.00 kOhm | 200.00 kOhm | - | dc |
+| High range: transimpedance, every corner | 175 to 225 kOhm | 178.5 kOhm (ff_cold) to 223.2 kOhm (ss_hot) | 178.5 kOhm (ff_cold) to 223.2 kOhm (ss_hot) | - | dc |
+| High range: phase margin | 55 deg, extracted | 62.0 deg (ff_hot) | 62.9 deg (ff_hot) | - | stb |
 | High range: model against transistors, bandwidth | 15% (project) | - | - | 1.05% (ff_cold) | model |
 
 The untrimmed sigma's extracted figures are a new draw from the same seeds: the drawn DAC,
@@ -209,7 +212,7 @@ run again once every block was drawn, on the commits named below.
 | `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C (on dbe9e1c) | 72 of 72 seeds powered up and trimmed, no stops; worst residual 226.3 uV (tt), 226.3 uV (ss), 231.5 uV (ff) |
 | `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff (on 1e83d25) | 60 of 60 runs; largest step error 0.114, 0.112 and 0.117 LSB on tt, ss and ff (all on one seed, the step from +15 to +16), DNL -0.114 to +0.117 LSB, LSB 433.5 to 435.7 uV |
 | `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb, settle, rangestep and serial at the seven crossings, both ranges where a row has them (on 837c111) | no stops, 1029 figures; bandwidth 1.53 MHz and phase margin 62.0 deg at worst in the low range, 0.55 MHz and 62.0 deg in the high range, transimpedance 17.85 to 21.79 kOhm and 178.5 to 217.9 kOhm (the tt-only window of the typical rows is missed there, as it must be), trim range 11.20 mV, trimmed residual 200.0 uV and 209.9 uV in the high range with the same code, start-up 2.48 us, range changes 2.24 us at worst, force switch 171 Ohm, serial errors 0 at every crossing; untrimmed sigma 1.29 to 1.51 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
-| `make schematic-rows` | every row of the channel with --schematic | the schematic column above |
+| `make schematic-rows` | every bench of the channel with --schematic (on dbe9e1c) | the schematic column above; 415 rows measured, every one met; the model bench's run at ss_cold, 27 C, 0.5 uA failed (transient fallback in its model deck), so model_bandwidth_27c and model_dac_fit have no value there |
 | `make yield` | 500 model copies a corner at 27 C on tt, ss and ff, offsets drawn from the untrimmed sigma of the sign-off run's trim seeds and DAC bit weights from the step record's spread, each trimmed with trim/ (model from the run on the tree of fc018d7, on dbe9e1c) | 500 of 500 copies trimmed within 250 uV on each corner; residual sigma 125.6, 124.8 and 124.3 uV, worst 248.9, 230.9 and 237.0 uV on tt, ss and ff (doc/records/yield_summary.csv, histogram and failures beside it) |
 
 ## Pins
