@@ -116,8 +116,11 @@ CODE_BIT = ("bm{bit}  mag{bit}_h  avss v=v(avdd, avss) * {level}\n"
 
 # the channel's fixture around the model, and the top level's wire loads
 # Started from zero, the model's output can land in a flat region of its clamp (design
-# notes, the model's cold operating point), so the loop starts at the reference.
-MODEL_FIXTURE = """.nodeset v(pd)=1.2 v(oa)=1.2 v(out)=1.2
+# notes, the model's cold operating point), so the loop starts at the reference. pd starts
+# where the fitted offset puts the amplifier's input at zero: a0 times an input of vos alone
+# already drove the first stage into the clamp on one fit (design notes, the model's
+# operating point on the schematic's fit).
+MODEL_FIXTURE = """.nodeset v(pd)={pd_start:.9g} v(oa)=1.2 v(out)=1.2
 vavdd  avdd  0 {{vdd}}
 vref   refs  0 1.2
 rref   refs  ref 10k
@@ -300,14 +303,14 @@ def wire_loads():
     return loads
 
 
-def model_fixture(env):
+def model_fixture(env, vos):
     wires = "".join(f"cw_{net} {net} 0 {farads:.6g}\n" for net, farads in wire_loads().items())
-    return MODEL_FIXTURE.format(iph=env["iph"], wires=wires)
+    return MODEL_FIXTURE.format(iph=env["iph"], wires=wires, pd_start=1.2 + vos)
 
 
 def model_bandwidth(env, parameters):
     text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    run_deck(env["folder"], "model_ac", MODEL_AC.format(parameters=text, fixture=model_fixture(env),
+    run_deck(env["folder"], "model_ac", MODEL_AC.format(parameters=text, fixture=model_fixture(env, parameters.get("vos", 0.0)),
                                                         range=range_levels(env["gain"]), **env))
     freq, (out,) = read_columns(Path(env["folder"]) / "model_ac.dat", 1)
     return bandwidth(freq, out)

@@ -58,7 +58,7 @@ def main():
         fit = transistor_fit(env)
         parameters = model_parameters(fit)
         text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-        run_deck(env["folder"], "model_loop", MODEL_LOOP.format(parameters=text, fixture=model_fixture(env),
+        run_deck(env["folder"], "model_loop", MODEL_LOOP.format(parameters=text, fixture=model_fixture(env, parameters.get("vos", 0.0)),
                                                             range=range_levels(env["gain"]), **env))
         folder = Path(env["folder"])
         freq, (oa, fbo, ref, pd) = read_columns(folder / "model_loop_v.dat", 4)

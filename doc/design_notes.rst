@@ -644,6 +644,11 @@ counts that as a failed run. The same deck with only the fitted DC gain changed 
 operating point by gmin stepping at a0 = 2.00e5 and at 2.43e5, the extracted run's fit at
 that corner, and failed at the schematic's 2.46e5, with the nodeset on pd, oa and out in
 place and also with f0 and f1 added to it (scratch runs of the run folder's deck). Even the
-passing decks need gmin stepping, so the model's first stage (a0 times the input into a
-10 V tanh) leaves Newton's plain iteration no foothold in this loop. Not mended yet; the CI
-run, whose fits come from the extracted blocks, met both rows at every point.
+passing decks need gmin stepping. The nodeset put pd at the reference, so the model's input
+started at its fitted offset alone (8.1 uV), and a0 times that drove the first stage 2 V up,
+which put out in its upper clamp, where the loop has no gain for Newton to follow. The model
+decks now start pd at 1.2 V plus the fitted offset, which puts the input at zero. The failing
+deck then found its operating point at once, as did every deck of a0 from 1e5 to 5e5 with vos
+of -20, 8 and 30 uV, and ``signoff sim signoff/sadmpd.toml model --schematic --corner
+ss_cold`` met model_bandwidth_27c and model_dac_fit at every point with no gmin stepping in
+any model deck's log. model_loop printed the same figures as before at the five corners.

@@ -41,8 +41,10 @@ in the same run (model and model_loop benches), and for the trim from the 500-se
 schematic-rows` (doc/records/schematic_rows.csv) on dbe9e1c, every block from its SPICE
 netlist. There every row was met, and one run failed: the model bench at ss_cold, 27 C and
 0.5 uA, whose model deck needed ngspice's transient fallback for its operating point, so
-model_bandwidth_27c and model_dac_fit have no value at that point (design notes, the
-model's operating point on the schematic's fit). Worst means worst
+model_bandwidth_27c and model_dac_fit have no value at that point. The model decks now start
+pd where the fitted offset puts the input at zero, and the model bench at ss_cold on the
+schematic then met both rows (design notes, the model's operating point on the schematic's
+fit). Worst means worst
 over the five corners and, where a row has them, both photocurrents (0.5 and 50 uA, or 0.05
 and 5 uA in the high range). Mismatch rows use fixed seeds.
 
@@ -212,7 +214,7 @@ run again once every block was drawn, on the commits named below.
 | `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C (on dbe9e1c) | 72 of 72 seeds powered up and trimmed, no stops; worst residual 226.3 uV (tt), 226.3 uV (ss), 231.5 uV (ff) |
 | `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff (on 1e83d25) | 60 of 60 runs; largest step error 0.114, 0.112 and 0.117 LSB on tt, ss and ff (all on one seed, the step from +15 to +16), DNL -0.114 to +0.117 LSB, LSB 433.5 to 435.7 uV |
 | `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb, settle, rangestep and serial at the seven crossings, both ranges where a row has them (on 837c111) | no stops, 1029 figures; bandwidth 1.53 MHz and phase margin 62.0 deg at worst in the low range, 0.55 MHz and 62.0 deg in the high range, transimpedance 17.85 to 21.79 kOhm and 178.5 to 217.9 kOhm (the tt-only window of the typical rows is missed there, as it must be), trim range 11.20 mV, trimmed residual 200.0 uV and 209.9 uV in the high range with the same code, start-up 2.48 us, range changes 2.24 us at worst, force switch 171 Ohm, serial errors 0 at every crossing; untrimmed sigma 1.29 to 1.51 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
-| `make schematic-rows` | every bench of the channel with --schematic (on dbe9e1c) | the schematic column above; 415 rows measured, every one met; the model bench's run at ss_cold, 27 C, 0.5 uA failed (transient fallback in its model deck), so model_bandwidth_27c and model_dac_fit have no value there |
+| `make schematic-rows` | every bench of the channel with --schematic (on dbe9e1c) | the schematic column above; 415 rows measured, every one met; the model bench's run at ss_cold, 27 C, 0.5 uA failed (transient fallback in its model deck), so model_bandwidth_27c and model_dac_fit have no value there; mended since, and the model bench at ss_cold on the schematic met both rows |
 | `make yield` | 500 model copies a corner at 27 C on tt, ss and ff, offsets drawn from the untrimmed sigma of the sign-off run's trim seeds and DAC bit weights from the step record's spread, each trimmed with trim/ (model from the run on the tree of fc018d7, on dbe9e1c) | 500 of 500 copies trimmed within 250 uV on each corner; residual sigma 125.6, 124.8 and 124.3 uV, worst 248.9, 230.9 and 237.0 uV on tt, ss and ff (doc/records/yield_summary.csv, histogram and failures beside it) |
 
 ## Pins
