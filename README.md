@@ -430,7 +430,12 @@ the channel's. CI on a clean clone of beda1d5 took 1309 s: 444 bench runs and 89
 bench CPU, of which serial took 2349 s (490 s its longest run), trim 1934 s, startup 1391 s
 (298 s its longest, against 105 s on the channel alone), offset 833 s, drift 791 s and
 reg_flow 69 s. Every other bench runs sadmpd_core without the register (design notes, the
-register's cost in every deck).
+register's cost in every deck). With all six blocks drawn, CI on a clean clone of 37d94b4
+took 1557 s, with SIGNOFF PASS on all seven configurations: the channel's configuration ran
+444 bench runs and 10,484 s of bench CPU (trim 2799 s, serial 2423 s with 503 s its longest
+run, startup 1382 s, offset 1226 s, drift 823 s), and the six blocks' own configurations,
+run beside it on one core each, took 54 s (sadmpd_fb) to 283 s (sadmpd_trim, with its fault)
+each.
 
 | Target | Does |
 |---|---|
