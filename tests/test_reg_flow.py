@@ -5,6 +5,7 @@ import pytest
 from benches import reg_flow
 from benches.reg_flow import ReportError, route_violations, worst_slack
 from flow import write_spice
+from tests.cases.make_spef_case import spef_text
 
 CASES = Path(__file__).parent / "cases"
 
@@ -165,7 +166,7 @@ def wired_spice_of(spef, tmp_path):
 
 
 def test_each_net_gets_its_wiring(tmp_path):
-    status, text = wired_spice_of(case("reg_flow_wires.spef"), tmp_path)
+    status, text = wired_spice_of(spef_text(), tmp_path)
     assert status == 0
     lines = text.splitlines()
     assert "cw_word_0_ word_0_ VSS 1.25f" in lines
@@ -175,7 +176,7 @@ def test_each_net_gets_its_wiring(tmp_path):
 
 
 def test_wiring_in_femtofarads_reads_the_same(tmp_path):
-    spef = case("reg_flow_wires.spef").replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    spef = spef_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     spef = spef.replace("*D_NET *6 0.0144", "*D_NET *6 14.4")
     status, text = wired_spice_of(spef, tmp_path)
     assert status == 0
@@ -190,7 +191,7 @@ def test_wiring_in_femtofarads_reads_the_same(tmp_path):
     ("*9 sdo", "*9 sdo_far"),
 ])
 def test_unusable_spef_fails(tmp_path, old, new):
-    spef = case("reg_flow_wires.spef")
+    spef = spef_text()
     assert old in spef
     status, spice = wired_spice_of(spef.replace(old, new, 1), tmp_path)
     assert status == 1
@@ -198,6 +199,6 @@ def test_unusable_spef_fails(tmp_path, old, new):
 
 
 def test_spef_with_no_net_fails(tmp_path):
-    spef = "\n".join(line for line in case("reg_flow_wires.spef").splitlines() if not line.startswith("*D_NET"))
+    spef = "\n".join(line for line in spef_text().splitlines() if not line.startswith("*D_NET"))
     status, spice = wired_spice_of(spef, tmp_path)
     assert status == 1
