@@ -50,7 +50,8 @@ build/model/sadmpd_amp.osdi: model/sadmpd_amp.va
 build: size layout model reg
 
 # the trim register through the stock OpenROAD flow into build/reg, then its netlist on the
-# kit's standard-cell transistors with each routed net's wiring capacitance. A run starts from nothing, so no stage is reused.
+# kit's standard-cell transistors with each routed net's wiring capacitance. A run starts
+# from nothing, so no stage is reused.
 REG := build/reg
 REG_CORES ?= 2
 
