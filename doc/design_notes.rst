@@ -107,7 +107,9 @@ short-channel terms follow the tail. The step came to 438 uV at 27 C on tt, ss
 and ff alike in the same runs, before the bias generator was reworked, and is
 435 uV at tt (final). Writing each bit's 2^b columns with their own inner nodes
 made every factorization about 100 times slower (dc bench at tt, 4 s to 38 s),
-so the columns of a bit share their inner nodes. Folding each bit further into one column of 2^b-finger
+so the columns of a bit share their inner nodes. Since the DAC was drawn, every column has its own
+inner nodes again, as the layout has them (the four remaining blocks drawn); a 40 us
+transient there cost 2% more with them, and the dc comparison above was not repeated. Folding each bit further into one column of 2^b-finger
 segments (40 devices instead of 248) made the operating point need ngspice's
 transient fallback at ss_cold on nearly every seed of a CI run (offset bench, 40
 samples), so the DAC stays at 248 devices. With 248 devices a trim seed takes 30
