@@ -24,7 +24,7 @@ xm8c   avdd  vbpc  avdd avdd sg13_hv_pmos w=40u l=0.5u ng=4
 * output stage with its PMOS held off, so the source on oa takes the sink alone
 vo1    o1    0     {vdd}
 voa    oa    0     1.2
-xout   avdd 0 o1 oa vbn avdd 0 sadmpd_out
+xout   avdd 0 o1 0 oa vbn avdd 0 sadmpd_out
 
 * DAC at code 0, its outputs at the NMOS mirror inputs' level
 vmag   magb  0     {vdd}

@@ -14,7 +14,10 @@ iph    pd    0    25u
 cpd    pd    0    10p
 cadc   out   0    2p
 
-xdut avdd 0 oa out pd gain_h gain_hb sadmpd_fb
+* the input clamp's gated drain held at avdd through an ammeter, en_hb low
+vclamp avdd  clamp 0
+
+xdut avdd 0 oa out pd gain_h gain_hb ref 0 clamp sadmpd_fb
 
 * Start near the working point. From zero the amplifier's first Newton steps throw the
 * network far past the resistor model's vmax, which it reports at the cold corners.
@@ -23,7 +26,7 @@ xdut avdd 0 oa out pd gain_h gain_hb sadmpd_fb
 .csparam supply = {vdd}
 
 .control
-save oa out pd
+save oa out pd i(vclamp)
 
 * The force switch's drop is a few mV on 1.7 V nodes, so each point is solved well past the
 * configuration's reltol.
@@ -47,5 +50,10 @@ let rf1_kohm = (op3.v(out) - op3.v(pd)) / 2.5u / 1000
 let ratio_err_pct = 100 * abs(rf1_kohm / rf0_kohm / 10 - 1)
 let ron_ohm = (op2.v(oa) - op2.v(out)) / 50u
 print rf0_kohm rf1_kohm ratio_err_pct ron_ohm
+
+* Clamp leakage with pd held at ref, from the first point. The reading includes 3.0 to
+* 3.6 pA from the simulator's 1 TOhm shunt on the clamp node itself.
+let clamp_leak_pa = 1e12 * op1.i(vclamp)
+print clamp_leak_pa
 .endc
 .end

@@ -50,7 +50,7 @@ CHANNEL_AC = """* sadmpd channel AC for the model fit
 * impedance from its force input to pd, both held at the reference's 1.2 V
 iac    pd    0  dc 0 ac 1
 {range}
-xfbt   avdd  0  ft fts fpd gain_h gain_hb sadmpd_fb
+xfbt   avdd  0  ft fts fpd gain_h gain_hb ref 0 fclamp sadmpd_fb
 vfpd   fpd   0  1.2
 vft    ft    fpd dc 0 ac 1
 
@@ -138,7 +138,7 @@ iac    pd    0 dc 0 ac 1
 
 namp   avdd 0 ref pd oa 0 0 0 0 0 0 amp
 {range}
-xfb    avdd 0 oa out pd gain_h gain_hb sadmpd_fb
+xfb    avdd 0 oa out pd gain_h gain_hb ref 0 clamp sadmpd_fb
 
 .control
 save out

@@ -30,7 +30,7 @@ namp   avdd 0 ref pd oa 0 0 0 0 0 0 amp
 vprobe oa   fbo dc 0 ac 1
 iprobe 0    fbo dc 0 ac 0
 {range}
-xfb    avdd 0 fbo out pd gain_h gain_hb sadmpd_fb
+xfb    avdd 0 fbo out pd gain_h gain_hb ref 0 clamp sadmpd_fb
 
 .control
 save oa fbo pd ref vprobe#branch

@@ -14,11 +14,13 @@ xbias  avdd 0 ibias avdd 0 vbp vbpc vbnc vbn sadmpd_bias
 vo1    o1s   0    dc 2.5 ac 1
 ro1    o1s   o1   45Meg
 
-xdut avdd 0 o1 oa vbn avdd 0 sadmpd_out
+* The Miller capacitor's return, the OTA's n6, is the cascode's source, held at AC ground here
+xdut avdd 0 o1 0 oa vbn avdd 0 sadmpd_out
 
 * feedback block in the low range, the ADC input on its sense output, and the
 * photodiode's 10 pF on pd
-xfb    avdd  0    oa out pd 0 avdd sadmpd_fb
+vref   ref   0    1.2
+xfb    avdd  0    oa out pd 0 avdd ref 0 clamp sadmpd_fb
 cadc   out   0    2p
 cpd    pd    0    10p
 

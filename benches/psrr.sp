@@ -16,6 +16,7 @@ ac dec 50 10 100meg
 let psrr_db = db(v(avdd) / v(out))
 meas ac psrr_db_10k find psrr_db at = 10k
 meas ac psrr_db_1m find psrr_db at = 1meg
+meas ac psrr_db_2m find psrr_db at = 2meg
 wrdata psrr_response.dat v(out)
 .endc
 .end

@@ -6,7 +6,7 @@
 
 * Edge times. Each change has a 20 us window, twice the 10 us allowed, so that the end of
 * the window shows whether out has settled. The clipped state is held for 10 us, long
-* enough for pd to reach the level where the junctions hold it.
+* enough for pd to reach the level where the input clamp holds it.
 .param window=20u up=2u down={up + window} rise={down + window} clip={rise + 3u}
 .param recover={clip + 10u} t_end={recover + window}
 .csparam t_window={window} t_up={up} t_down={down} t_recover={recover} t_end={t_end}
@@ -95,7 +95,7 @@ while k < 3
   let k = k + 1
 end
 
-* pd at the end of the clipped state, held only by junctions
+* pd at the end of the clipped state, held by the input clamp
 meas tran clip_pd_v find v(pd) at=$&t_recover
 
 let up_us = settle_us[0]

@@ -21,7 +21,7 @@ xdut avdd 0 vbp vbpc sgnh sgnhb magh magh magh magh magh 0 0 0 0 0 iup idn sadmp
 vref   ref   0    1.2
 viup   iup   iupm 0
 vidn   idn   idnm 0
-xota   avdd 0 ref ref o1 iupm idnm vbp vbpc vbnc sadmpd_ota
+xota   avdd 0 ref ref o1 n6 iupm idnm vbp vbpc vbnc sadmpd_ota
 
 * a copy of the OTA's tail, xmt and its cascode xmtc, into a source that is set to
 * the OTA's own tail node below

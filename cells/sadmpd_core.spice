@@ -11,9 +11,9 @@ xlvl  avdd avss dvdd en gain trim5 trim4 trim3 trim2 trim1 trim0 en_h en_hb gain
 xbias avdd avss ibias en_h en_hb vbp vbpc vbnc vbn sadmpd_bias
 xtrim avdd avss vbp vbpc sgn_h sgn_hb mag4_h mag3_h mag2_h mag1_h mag0_h
 +     mag4_hb mag3_hb mag2_hb mag1_hb mag0_hb iup idn sadmpd_trim
-xota  avdd avss pd ref o1 iup idn vbp vbpc vbnc sadmpd_ota
-xout  avdd avss o1 oa vbn en_h en_hb sadmpd_out
-xfb   avdd avss force out pd gain_h gain_hb sadmpd_fb
+xota  avdd avss pd ref o1 n6 iup idn vbp vbpc vbnc sadmpd_ota
+xout  avdd avss o1 n6 oa vbn en_h en_hb sadmpd_out
+xfb   avdd avss force out pd gain_h gain_hb ref en_hb clamp sadmpd_fb
 
 * estimated wire loads of the routed nets
 cw_pd    pd    avss 60f

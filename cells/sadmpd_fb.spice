@@ -1,5 +1,5 @@
 * sadmpd_fb: feedback networks of both ranges with their force and sense switches
-.subckt sadmpd_fb avdd avss oa out pd gain_h gain_hb
+.subckt sadmpd_fb avdd avss oa out pd gain_h gain_hb ref en_hb clamp
 
 * Both resistors are strings of one rppd unit, 10.0 kOhm at tt with its heads, so that
 * the heads scale with the body and the range ratio stays at 10 over process and
@@ -55,4 +55,16 @@ xsp0   f0    gain_h  out out  sg13_hv_pmos w=10u l=0.45u
 xsn0   f0    gain_hb out avss sg13_hv_nmos w=4u l=0.45u
 xsp1   f1    gain_hb out out  sg13_hv_pmos w=10u l=0.45u
 xsn1   f1    gain_h  out avss sg13_hv_nmos w=4u l=0.45u
+
+* Input clamp. When the high range clips, the 35 to 40 uA that Rf1 cannot return leave pd
+* through xmc, which is off while pd sits at ref. At ss_cold it still works in weak
+* inversion with its source 0.4 V above the bulk, so it is wide: 60 um holds pd at 0.40 V
+* there (0.35 V at 20 um) and at 0.46 to 0.60 V at the other corners. It puts 28 fF on pd
+* and its drain leaks under 2 pA at ff_hot, half of it into pd.
+xmc    clamp ref     pd  avss sg13_hv_nmos w=60u l=0.45u ng=6
+
+* xmc's drain is fed only while en_hb is low. In power-down with light, pd falls below avss
+* and xmc conducts, but it then draws nothing from avdd. At 4 um the PMOS drops 35 to 82 mV
+* at 40 uA.
+xmcp   clamp en_hb   avdd avdd sg13_hv_pmos w=4u l=0.45u
 .ends sadmpd_fb

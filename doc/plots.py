@@ -190,7 +190,7 @@ def loop_gain():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for current, label in CURRENTS.items():
         path = folder("stb", f"tt_iph_{current}")
-        found, _ = log_figures(path, ["pm_deg", "ugf_mhz"])
+        found, _ = log_figures(path, ["pm_deg", "ugf_mhz", "gm_db"])
         data = table(path / "stb_loop.dat", 3)
         frequency, loop = data[:, 0], data[:, 1] + 1j * data[:, 2]
         gain = 20 * np.log10(np.abs(loop))
@@ -206,10 +206,24 @@ def loop_gain():
             raise PlotError(f"{relative(path)}: stb_loop.dat gives {margin:.1f} deg at {ugf / 1e6:.2f} MHz, "
                             f"the log {found['pm_deg']:.1f} deg at {found['ugf_mhz']:.2f} MHz")
 
+        # gain margin where the phase first falls through -180 deg
+        crossings = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
+        if len(crossings) == 0:
+            raise PlotError(f"{relative(path / 'stb_loop.dat')}: the phase never falls through -180 deg")
+        index = crossings[0]
+        share = (phase[index] + 180) / (phase[index] - phase[index + 1])
+        f180 = frequency[index] * (frequency[index + 1] / frequency[index]) ** share
+        gain_margin = -(gain[index] + share * (gain[index + 1] - gain[index]))
+        if abs(gain_margin - found["gm_db"]) > 0.5:
+            raise PlotError(f"{relative(path)}: stb_loop.dat gives a gain margin of {gain_margin:.1f} dB, "
+                            f"the log {found['gm_db']:.1f} dB")
+
         style = {"color": "black" if current == "5e-07" else "tab:red", "lw": 1.2}
-        upper.semilogx(frequency, gain, label=f"{label}, PM {margin:.0f} deg at {ugf / 1e6:.1f} MHz", **style)
+        upper.semilogx(frequency, gain, label=f"{label}, PM {margin:.0f} deg at {ugf / 1e6:.1f} MHz, "
+                       f"GM {gain_margin:.0f} dB", **style)
         lower.semilogx(frequency, phase, **style)
         upper.plot(ugf, 0, "o", ms=3, color=style["color"])
+        upper.vlines(f180, -gain_margin, 0, color=style["color"], lw=0.8, ls=":")
         lower.vlines(ugf, -180, margin - 180, color=style["color"], lw=0.8, ls=":")
 
     upper.axhline(0, color="0.5", lw=0.6)
@@ -406,18 +420,22 @@ def supply_rejection():
     for axes, (gain, (title, currents)) in zip(panels, RANGES.items()):
         for current in currents:
             for corner, path in range_runs("psrr", gain, current):
-                found, _ = log_figures(path, ["psrr_db_10k", "psrr_db_1m"])
+                found, _ = log_figures(path, ["psrr_db_10k", "psrr_db_1m", "psrr_db_2m"])
                 data = table(path / "psrr_response.dat", 3)
                 frequency = data[:, 0]
                 rejection = -20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
-                at_10k = np.interp(4, np.log10(frequency), rejection)
-                if abs(at_10k - found["psrr_db_10k"]) > 0.1:
-                    raise PlotError(f"{relative(path)}: psrr_response.dat gives {at_10k:.2f} dB at 10 kHz, "
-                                    f"the log {found['psrr_db_10k']:.2f}")
+                for decade, name in ((4, "psrr_db_10k"), (6, "psrr_db_1m"), (np.log10(2e6), "psrr_db_2m")):
+                    read = np.interp(decade, np.log10(frequency), rejection)
+                    if abs(read - found[name]) > 0.1:
+                        raise PlotError(f"{relative(path)}: psrr_response.dat gives {read:.2f} dB at "
+                                        f"{10 ** decade:g} Hz, the log {found[name]:.2f}")
                 amps = f"{float(current) * 1e6:g} uA"
-                label = f"tt, {amps}, {found['psrr_db_10k']:.0f} dB at 10 kHz"
+                label = f"tt, {amps}, {found['psrr_db_10k']:.0f} dB at 10 kHz, {found['psrr_db_1m']:.0f} dB at 1 MHz"
                 axes.semilogx(frequency, rejection, **corner_style(corner, current, currents, label))
         axes.axhline(40, color="black", lw=0.6, ls=":")
+        axes.axhline(20, color="black", lw=0.6, ls=":")
+        for frequency in (1e6, 2e6):
+            axes.axvline(frequency, color="0.4", lw=0.5, ls="--")
         axes.plot([], [], color="0.65", lw=0.6, label="other corners")
         axes.set(xlabel="frequency (Hz)", title=title)
         axes.grid(alpha=0.3, which="both")

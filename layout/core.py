@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import TRACK, Sheet, cover, dummy, finish, mos, ring, row, strap, tie, trunk  # noqa: E402
+from sheet import Sheet, cover, dummy, finish, mos, ring, row, strap, tie, trunk  # noqa: E402
 
 # input pair, top row first: A is xm1 (inp), B is xm2 (inn). Both rows cross-coupled, so each
 # half has its gate centroid on the pair's centre along both axes.
@@ -28,12 +28,50 @@ def ota():
 
     # xm6c and xm5c
     y_cascode = y_mirror + 5.0 + 3.0
-    xm6c = [mos("n", 0.5, 5.0, 1, "n6", "o1", "vbnc", 1, flip) for flip in (False, True)]
-    xm5c = [mos("n", 0.5, 5.0, 1, "n5", "p1", "vbnc", 1, flip) for flip in (False, True)]
+    xm6c = [mos("n", 0.5, 5.0, 1, "n6", "o1", "vbncf", 1, flip) for flip in (False, True)]
+    xm5c = [mos("n", 0.5, 5.0, 1, "n5", "p1", "vbncf", 1, flip) for flip in (False, True)]
     row(sheet, y_cascode, [xm6c[0], xm5c[0], xm5c[1], xm6c[1]],
         {"n6": 0.6, "p1": 1.8, "o1": 3.2, "n5": 4.4})
     edge = half + 2.5
     ring(sheet, "p", -edge, 0.0, edge, y_cascode + 5.0 + 2.5)
+
+    # cascode gate filter below, its rppd string in a ptap ring joined to the NMOS ring
+    length, head = 38.65, 0.28
+    y_top = -2.2
+    base = y_top - length - head
+    y_bottom = base - head
+    ring(sheet, "p", -edge, base - 2.0, edge, -0.5)
+    for x in (-edge, edge - 1.0):
+        sheet.box("Metal1", x + 0.08, -1.0, x + 0.92, 0.5)
+    heads = [-9.0 + 2.0 * index for index in range(10)]
+    for x in heads:
+        sheet.place("rppd", {"w": "1u", "l": f"{length}u", "b": "0"}, x - 0.5, base)
+
+    # string from vbnc at the first top head to vbncf at the last, heads merged on Metal1
+    for index, (first, second) in enumerate(zip(heads, heads[1:])):
+        y = y_bottom if index % 2 == 0 else y_top
+        sheet.box("Metal1", first - 0.48, y - 0.15, second + 0.48, y + 0.15)
+    sheet.via("Metal1", "Metal2", heads[0], y_top)
+    sheet.box("Metal2", heads[0] - 0.5, y_top - 0.5, heads[0] + 0.5, y_top + 0.5)
+    sheet.label("Metal2", "vbnc", heads[0], y_top)
+    x_vbncf = heads[-1] + 1.0
+    sheet.via("Metal1", "Metal2", heads[-1], y_top)
+    sheet.segment("vbncf", y_top, heads[-1], x_vbncf)
+
+    # Cf sits over the string and costs no area. Its avss plate only adds to the filter's
+    # capacitance to ground.
+    x_cap, y_cap = -18.25, base - 1.27
+    sheet.place("cmim", {"w": "36.5u", "l": "36.5u"}, x_cap, y_cap)
+
+    # bottom plate onto the ring's lower bar, top plate up to the vbncf trunk
+    for x in (-14.0, 14.0):
+        sheet.stack("Metal1", "Metal5", x, base - 1.5)
+        # a stack from Metal1 leaves a one-via Metal2 pad under M2.d's minimum area
+        sheet.box("Metal2", x - 0.2, base - 1.7, x + 0.2, base - 1.3)
+    sheet.box("TopMetal1", x_vbncf - 1.5, y_cap + 35.0, x_vbncf + 1.5, y_top + 1.0)
+    sheet.via("Metal3", "TopMetal1", x_vbncf, y_top)
+    sheet.box("Metal4", x_vbncf - 0.2, y_top - 0.2, x_vbncf + 0.2, y_top + 0.2)
+    trunk(sheet, "vbncf", x_vbncf)
 
     # input pair in its own well on cs, top row first
     finger = 16.25
@@ -75,12 +113,11 @@ def ota():
                             ("o1", 1, 2), ("n7", -1, 3), ("n8", 1, 3), ("inp", -1, 4), ("inn", 1, 4),
                             ("cs", -1, 5), ("vbpc", 1, 5)):
         low, high = trunk(sheet, net, side * (column + slot))
-        if net not in ("cs", "n5", "n6", "n7", "n8"):
+        if net not in ("cs", "n5", "n7", "n8"):
             sheet.label("Metal3", net, side * (column + slot), (low + high) / 2)
-    for net in ("vbp", "vbnc"):
-        y, x0, x1 = sheet.segments[net][0]
-        strap(sheet, net)
-        sheet.label("Metal2", net, (x0 + x1) / 2, y)
+    y, x0, x1 = sheet.segments["vbp"][0]
+    strap(sheet, "vbp")
+    sheet.label("Metal2", "vbp", (x0 + x1) / 2, y)
     sheet.label("Metal1", "avss", 0.0, 0.5)
     sheet.label("Metal1", "avdd", 0.0, y_end - 0.5)
     assert not sheet.segments, sheet.segments
@@ -107,28 +144,21 @@ def out():
     tie(sheet, "avss", 0.5)
     tie(sheet, "avdd", 0.5)
 
-    # Miller capacitor, o1 on the top plate; nulling resistor up its right side
+    # Miller capacitor, comp on the top plate, oa on the bottom plate
     x_cap, y_cap = 2.0, y_well + 22.0
     sheet.place("cmim", {"w": "60u", "l": "60u"}, x_cap, y_cap)
-    x_res = x_cap + 66.0
-    y_res = y_cap - 3.0
-    sheet.place("rppd", {"w": "2u", "l": "30u", "b": "0"}, x_res, y_res)
 
-    # nz: bottom plate out to the right, down to the resistor's top head
-    head = y_res + 30.28
-    sheet.box("Metal5", x_cap + 60.0, head - 1.0, x_cap + 63.0, head + 1.0)
-    sheet.stack("Metal2", "Metal5", x_cap + 62.5, head)
-    sheet.box("Metal2", x_cap + 62.5, head - TRACK / 2, x_res + 1.0, head + TRACK / 2)
-    sheet.via("Metal1", "Metal2", x_res + 1.0, head)
+    # oa: bottom plate down below the capacitor, over to the trunk
+    sheet.box("Metal5", x_cap + 54.0, y_cap - 3.5, x_cap + 58.0, y_cap + 1.0)
+    sheet.stack("Metal2", "Metal5", x_cap + 56.0, y_cap - 2.5)
+    sheet.segment("oa", y_cap - 2.5, x_cap + 56.0, x_cap + 56.0)
 
-    # o1: top plate out to the left, down to Metal2
+    # comp: top plate out to the left, down to a Metal2 pin
     sheet.box("TopMetal1", x_cap - 6.0, y_cap + 28.0, x_cap + 1.0, y_cap + 32.0)
     sheet.stack("Metal2", "TopMetal1", x_cap - 5.0, y_cap + 30.0)
-    sheet.segment("o1", y_cap + 30.0, x_cap - 5.0, x_cap - 5.0)
+    sheet.box("Metal2", x_cap - 5.5, y_cap + 29.5, x_cap - 4.5, y_cap + 30.5)
+    sheet.label("Metal2", "comp", x_cap - 5.0, y_cap + 30.0)
 
-    # oa: resistor's lower head
-    sheet.via("Metal1", "Metal2", x_res + 1.0, y_res - 0.28)
-    sheet.segment("oa", y_res - 0.28, x_res + 1.0, x_res + 1.0)
     trunk(sheet, "o1", -2.0)
     low, high = trunk(sheet, "oa", 26.0)
     sheet.label("Metal3", "oa", 26.0, (low + high) / 2)

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sheet import TRACK, Sheet, cover, finish, mos, ring, row, trunk  # noqa: E402
+from sheet import TRACK, Sheet, cover, finish, mos, ring, row, tie, trunk  # noqa: E402
 
 # resistor row, left to right: a dummy, Rf1 and Rf0 segments, a dummy. Rf0 sits at places 4
 # and 17 of the 22, symmetric about the centre and close to the spread at which both networks
@@ -163,12 +163,31 @@ def fb():
     sheet.box("TopMetal1", x_cf1 + 28.0, y_f1 - 1.5, x_f1 + 0.8, y_f1 + 1.5)
     landing(sheet, x_f1, y_f1)
 
+    # input clamp above Cf1: the NMOS in a ptap ring strapped to the resistor ring's, the PMOS
+    # in an avdd well
+    y_clamp = 33.0
+    x_nmos = 81.0
+    row(sheet, y_clamp + 3.0, [mos("n", 0.45, 10.0, 6, "pd", "clamp", "ref", 1)], {"pd": 2.0, "clamp": 6.0},
+        x=x_nmos + 3.0)
+    ring(sheet, "p", x_nmos, y_clamp, x_ring - 3.5, y_clamp + 16.0)
+    sheet.box("Metal1", x_ring - 4.0, y_clamp + 7.0, x_ring + 0.5, y_clamp + 8.0)
+    x_pmos = 71.0
+    row(sheet, y_clamp + 7.0, [mos("p", 0.45, 4.0, 1, "avdd", "clamp", "en_hb", 1)], {"avdd": 1.0, "clamp": 3.0},
+        x=x_pmos + 2.5)
+    ring(sheet, "n", x_pmos, y_clamp + 4.0, x_nmos - 3.0, y_clamp + 16.0)
+    tie(sheet, "avdd", x_pmos + 0.5)
+
+    # pd down to the capacitor plates' stack, the other clamp nets on pins
+    low, high = trunk(sheet, "pd", x_pd)
+    sheet.box("Metal3", x_pd - TRACK / 2, y_pd - 0.2, x_pd + TRACK / 2, low)
+    for net, x in (("en_hb", x_pmos - 2.0), ("clamp", x_nmos - 1.5), ("ref", x_nmos - 0.7)):
+        low, high = trunk(sheet, net, x)
+        sheet.box("Metal3", x - TRACK / 2, low - 1.0, x + TRACK / 2, high + 1.0)
+        sheet.label("Metal3", net, x, (low + high) / 2)
+
     # supplies
     sheet.label("Metal1", "avss", x_switch + width / 2, 0.5)
-
-    # No device here uses avdd, so its port gets a pad of its own for the level above.
-    sheet.box("Metal2", x_out + 5.0, 0.0, x_out + 6.0, 1.0)
-    sheet.label("Metal2", "avdd", x_out + 5.5, 0.5)
+    sheet.label("Metal1", "avdd", x_pmos + 4.0, y_clamp + 15.5)
     assert not sheet.segments, sheet.segments
     cover(sheet)
     return sheet

@@ -11,7 +11,7 @@ CONFIG = "records/crossings.toml"
 CROSSINGS = ["ss_cold_high", "ff_hot_low", "ff_cold_low", "ss_hot_fast_passives", "ff_cold_slow_passives", "sf", "fs"]
 # offset and trim with their seed counts; the rest at nominal
 GROUPS = [("offset", ["offset"], 40), ("trim", ["trim"], 4),
-          ("nominal", ["range", "idle", "startup", "dc", "ac", "stb", "settle", "rangestep", "serial"], 0)]
+          ("nominal", ["range", "idle", "startup", "dc", "ac", "stb", "settle", "rangestep", "noise", "psrr", "serial"], 0)]
 OUT = "build/records/crossings"
 RECORD = "doc/records/crossings.csv"
 ROWS = "doc/records/crossings_rows.csv"
