@@ -47,10 +47,12 @@ CHANNEL_AC = """* sadmpd channel AC for the model fit
 .option klu noopiter
 
 * small-signal photocurrent, and the feedback block alone in the run's range for the
-* impedance from its force input to pd, both held at the reference's 1.2 V
+* impedance from its force input to pd, both held at the reference's 1.2 V. The copy's
+* clamp gate sits on its own pd: on the channel's ref it put the operating point into
+* the transient fallback at tt and ff_cold (design notes, the input clamp).
 iac    pd    0  dc 0 ac 1
 {range}
-xfbt   avdd  0  ft fts fpd gain_h gain_hb ref 0 fclamp sadmpd_fb
+xfbt   avdd  0  ft fts fpd gain_h gain_hb fpd 0 fclamp sadmpd_fb
 vfpd   fpd   0  1.2
 vft    ft    fpd dc 0 ac 1
 

@@ -64,7 +64,7 @@ ROLES = {
     "xm1": ("pmos", "inp"), "xm2": ("pmos", "inn"),
     "xm3": ("nmos", "idn"), "xm4": ("nmos", "iup"),
     "xm5": ("nmos", "idn"), "xm6": ("nmos", "iup"),
-    "xm5c": ("nmos", "vbnc"), "xm6c": ("nmos", "vbnc"),
+    "xm5c": ("nmos", "vbncf"), "xm6c": ("nmos", "vbncf"),
     "xm7": ("pmos", "p1"), "xm8": ("pmos", "p1"),
     "xm7c": ("pmos", "vbpc"), "xm8c": ("pmos", "vbpc"),
 }
