@@ -10,7 +10,8 @@ reads 0.05 to 5 uA. Switches inside the feedback block select the range: a force
 joins the output stage to the chosen network and a sense switch joins that network's top
 node to out, so no switch carries the photocurrent and none lies in the transimpedance.
 The amplifier is a symmetric cascode OTA with a PMOS input pair followed by a class-A PMOS
-output stage with Miller compensation. Its input offset, about 1.1 mV sigma, is cancelled
+output stage. Its Miller capacitor returns through the OTA's NMOS cascode, so ripple on avdd
+stays off out above the loop's bandwidth too. Its input offset, about 1.1 mV sigma, is cancelled
 by a 6-bit sign-magnitude current DAC in the OTA's mirrors, set once by a production trim
 to 250 uV or less. The channel runs from a 3.0 to 3.6 V supply over -40 to 105 C, and its
 enable, gain and trim pins are 1.2 V logic, and a trim register written through a
@@ -48,7 +49,8 @@ Pins
    * - pd
      - in
      - about 1.2 V
-     - photodiode cathode, 0 to 50 uA out of the pin
+     - photodiode cathode, 0 to 50 uA out of the pin; held at 0.4 V or more by the input
+       clamp while the high range is clipped
    * - out
      - out
      - 1.2 to 2.2 V
@@ -113,6 +115,13 @@ Operating conditions
    * - Photocurrent
      - 0.5 to 50 uA, or 0.05 to 5 uA
      - out of pd, low or high range
+   * - Photocurrent beyond the high range
+     - up to 50 uA
+     - out clips at the rail and the input clamp holds pd at 0.4 V or more; with en low the
+       photodiode's own junction takes the current
+   * - Ripple on avdd
+     - 10 kHz to 2 MHz
+     - rejected by 81 dB or more at 10 kHz and 28 dB or more at 1 and 2 MHz, both ranges
    * - Photodiode capacitance on pd
      - 10 pF
      - the loop is designed with 11 pF at pd in all
@@ -131,15 +140,16 @@ Each figure is the least, typical (tt) and largest value over the five corners (
 over both photocurrents. Three views are given:
 
 - Schematic: every block from its SPICE netlist, ``make schematic-rows``
-  (doc/records/schematic_rows.csv, commit dbe9e1c).
+  (doc/records/schematic_rows.csv, commit cdd53b3). One trim seed stopped there (tt
+  sample 7, timestep too small during the supply ramp), so its trim rows give 59 seeds.
 - Extracted: all six analog blocks from the netlists that signoff extracts from their
   layouts, with the wiring between blocks still estimated. ``signoff run
-  signoff/sadmpd.toml`` on the tree of fc018d7, the command that CI runs; the start-up row
-  runs the macro with the register and comes from ``signoff sim`` on 1e83d25 (README,
-  section Results).
+  signoff/sadmpd.toml`` on the tree of cdd53b3, the command that CI runs, where the
+  start-up and serial rows run the macro with the register (README, section Results).
 - Model: the Verilog-A model fitted to the extracted blocks at each corner in the same
   run (model and model_loop benches), and the 500-seed trim record of ``make yield``
-  (doc/records/yield_summary.csv, on dbe9e1c).
+  (doc/records/yield_summary.csv, on dbe9e1c, before the compensation and the input clamp
+  changed).
 
 Mismatch rows use fixed seeds: 40 a corner for the offset, 20 at 27 C on tt, ss and ff
 for the trim. A dash means that the view does not give the figure.
@@ -165,33 +175,38 @@ for the trim. A dash means that the view does not give the figure.
      - \-
    * - Closed-loop -3 dB bandwidth
      - 1 MHz min
-     - 1.50 / 1.88 / 2.47 MHz
-     - 1.49 / 1.87 / 2.44 MHz
-     - 1.46 / 1.82 / 2.36 MHz
+     - 1.49 / 1.89 / 2.42 MHz
+     - 1.48 / 1.87 / 2.39 MHz
+     - 1.45 / 1.82 / 2.32 MHz
    * - Loop phase margin
      - 55 deg min
-     - 62.7 / 72.4 / 85.4 deg
-     - 63.4 / 73.1 / 86.2 deg
-     - 63.6 / 73.9 / 83.8 deg (0.5 uA)
+     - 68.6 / 74.0 / 78.5 deg
+     - 69.4 / 74.8 / 79.3 deg
+     - 71.9 / 77.5 / 82.4 deg (0.5 uA)
+   * - Loop gain margin
+     - 10 dB min (project)
+     - 18.3 / 18.4 / 20.8 dB
+     - 17.8 / 18.0 / 20.3 dB
+     - \-
    * - Model bandwidth against transistors
      - 15% max
      - \-
      - \-
-     - 1.61 / 2.45 / 3.21%
+     - 1.73 / 2.07 / 2.78%
    * - Untrimmed offset sigma
      - 2.5 mV max
-     - 1.27 / 1.38 / 1.48 mV
-     - 1.29 / 1.41 / 1.50 mV
+     - 1.37 / 1.48 / 1.59 mV
+     - 1.46 / 1.58 / 1.68 mV
      - drawn from the extracted 27 C readings
    * - Trim range each way
      - 10 mV min
-     - 11.21 / 13.51 / 16.50 mV
+     - 11.22 / 13.52 / 16.50 mV
      - 11.22 / 13.51 / 16.50 mV
      - 13.48 / 13.52 / 13.55 mV (27 C, tt, ss, ff)
    * - Offset after trim at 27 C
      - 250 uV max
-     - 2.9 / 102.6 (mean, tt) / 211.8 uV
-     - 1.7 / 110.8 (mean, tt) / 218.0 uV
+     - 0.2 / 110.2 (mean of 19, tt) / 209.0 uV, 59 of 60 seeds
+     - 1.0 / 92.7 (mean, tt) / 217.7 uV
      - 500 of 500 copies a corner, worst 248.9 uV (tt)
    * - Supply current at zero photocurrent, tt
      - 250 uA max
@@ -200,23 +215,23 @@ for the trim. A dash means that the view does not give the figure.
      - \-
    * - Start-up to 2 mV of final
      - 20 us max
-     - 2.27 / 2.34 / 2.50 us (macro)
-     - 2.28 / 2.35 / 2.50 us (macro)
+     - 1.99 / 2.36 / 3.01 us (macro)
+     - 1.97 / 2.31 / 3.02 us (macro)
      - \-
    * - Power-down current (en low, 50 uA light)
      - 1 uA max
      - 0.016 / 0.032 / 0.060 uA
-     - 0.016 / 0.032 / 0.059 uA
+     - 0.017 / 0.033 / 0.059 uA
      - \-
    * - Offset drift after a 27 C trim, tt, 20 seeds (stretch)
      - 1 mV max
-     - 0.01 / 0.22 (mean) / 0.48 mV
-     - 0.02 / 0.19 (mean) / 0.48 mV
+     - 0.05 / 0.24 (mean, tt) / 0.55 mV
+     - 0.03 / 0.23 (mean) / 0.68 mV
      - \-
    * - Settling of a 5 to 50 uA step to 0.1% (stretch)
      - 2 us max
-     - 0.63 / 0.78 / 1.00 us
-     - 0.62 / 0.77 / 0.99 us
+     - 0.50 / 0.64 / 0.81 us
+     - 0.50 / 0.64 / 0.81 us
      - \-
    * - Force switch resistance at 50 uA
      - 300 Ohm max
@@ -230,58 +245,68 @@ for the trim. A dash means that the view does not give the figure.
      - same feedback network
    * - High range: transfer INL, 0.05 to 5 uA
      - 0.05% max
-     - 0.000036 / 0.000039 / 0.00011%
+     - 0.000036 / 0.000039 / 0.000106%
      - 0.000036 / 0.000039 / 0.00011%
      - \-
    * - High range: closed-loop -3 dB bandwidth
      - 0.3 MHz min
      - 0.56 / 0.70 / 0.88 MHz
      - 0.55 / 0.68 / 0.86 MHz
-     - 0.55 / 0.67 / 0.85 MHz
+     - 0.55 / 0.68 / 0.85 MHz
    * - High range: loop phase margin
      - 55 deg min
-     - 62.0 / 70.3 / 78.0 deg
-     - 62.9 / 71.1 / 78.7 deg
+     - 63.3 / 70.0 / 75.3 deg
+     - 64.3 / 70.8 / 76.0 deg
+     - \-
+   * - High range: loop gain margin
+     - 10 dB min (project)
+     - 28.5 / 28.8 / 30.2 dB
+     - 27.9 / 28.3 / 29.6 dB
      - \-
    * - High range: model bandwidth against transistors
      - 15% max
      - \-
      - \-
-     - 0.44 / 0.83 / 1.05%
+     - 0.36 / 0.80 / 1.02%
    * - High range: offset with the low range's trimmed code, 27 C
      - 250 uV max
-     - 0.2 / 101.6 (mean, tt) / 205.7 uV
-     - 8.3 / 108.5 (mean, tt) / 208.1 uV
+     - 5.0 / 112.2 (mean of 19, tt) / 213.7 uV, 59 of 60 seeds
+     - 0.4 / 94.9 (mean, tt) / 227.5 uV
      - \-
    * - High range: power-down current (en low, 50 uA light)
      - 1 uA max
      - 0.016 / 0.032 / 0.060 uA
-     - 0.016 / 0.032 / 0.059 uA
+     - 0.017 / 0.033 / 0.059 uA
      - \-
    * - Range change at 4 uA, low to high, to 0.1%
      - 10 us max
-     - 1.37 / 1.75 / 2.18 us
-     - 1.40 / 1.76 / 2.19 us
+     - 1.37 / 1.72 / 2.19 us
+     - 1.40 / 1.75 / 2.19 us
      - \-
    * - Range change at 4 uA, high to low, to 0.1%
      - 10 us max
-     - 1.06 / 1.29 / 1.56 us
-     - 1.12 / 1.43 / 1.68 us
+     - 1.10 / 1.32 / 1.60 us
+     - 1.15 / 1.45 / 1.71 us
      - \-
    * - Return from the clipped high range at 50 uA to the low range
      - 10 us max
-     - 1.62 / 1.64 / 1.87 us
-     - 1.62 / 1.64 / 1.88 us
+     - 0.82 / 1.02 / 1.30 us
+     - 0.85 / 1.02 / 1.30 us
+     - \-
+   * - pd held by the input clamp, high range clipped at 50 uA
+     - 0.3 V min (project)
+     - 0.401 / 0.496 / 0.602 V
+     - 0.401 / 0.496 / 0.602 V
      - \-
    * - Output noise, 1 kHz to 10 MHz, low range
      - 200 uV rms max
-     - 95.5 / 116.2 / 142.6 uV rms
-     - 94.9 / 116.7 / 141.5 uV rms
+     - 97.5 / 117.6 / 141.8 uV rms
+     - 97.0 / 116.8 / 140.8 uV rms
      - \-
    * - Output noise, 1 kHz to 10 MHz, high range
      - 350 uV rms max
-     - 165.9 / 200.6 / 243.2 uV rms
-     - 164.5 / 198.8 / 240.7 uV rms
+     - 168.1 / 204.0 / 248.1 uV rms
+     - 166.8 / 202.2 / 245.7 uV rms
      - \-
    * - Output noise density at 10 kHz, low range
      - \-
@@ -296,38 +321,48 @@ for the trim. A dash means that the view does not give the figure.
    * - Density at 10 kHz over sqrt(4kT Rf1), high range
      - 1 min
      - \-
-     - 1.24 / 1.29 / 1.34
+     - 1.24 / 1.29 / 1.35
      - \-
    * - PSRR at 10 kHz, low range
      - 40 dB min
-     - 55.8 / 58.6 / 61.5 dB
-     - 55.8 / 58.6 / 61.4 dB
+     - 85.5 / 89.2 / 91.1 dB
+     - 85.4 / 89.0 / 90.7 dB
      - \-
    * - PSRR at 10 kHz, high range
      - 40 dB min
-     - 56.5 / 59.6 / 62.8 dB
-     - 56.1 / 59.0 / 62.0 dB
+     - 78.7 / 79.7 / 81.2 dB
+     - 81.1 / 82.5 / 84.5 dB
      - \-
    * - PSRR at 1 MHz, low range
-     - \-
-     - \-
-     - 9.1 / 12.4 / 15.9 dB
+     - 20 dB min (project)
+     - 37.9 / 40.7 / 43.6 dB
+     - 38.0 / 40.9 / 43.8 dB
      - \-
    * - PSRR at 1 MHz, high range
+     - 20 dB min (project)
+     - 28.1 / 29.6 / 31.0 dB
+     - 28.4 / 30.0 / 31.4 dB
+     - \-
+   * - PSRR at 2 MHz, low range
      - \-
      - \-
-     - 0.6 / 1.9 / 3.2 dB
+     - 30.8 / 32.6 / 34.0 dB
+     - \-
+   * - PSRR at 2 MHz, high range
+     - \-
+     - \-
+     - 28.0 / 28.8 / 29.5 dB
      - \-
 
 The schematic and extracted columns draw their mismatch in a different order from the
 same seeds, so their offset figures differ by more than the netlists do (design notes,
 untrimmed sigma below its prediction once the OTA was extracted).
 
-The noise and PSRR rows come from the same run on the tree of fc018d7, with the six blocks
-extracted, at zero and full-scale
-photocurrent (0 and 50 uA in the low range, 0 and 5 uA in the high range). Their typical
-figure is tt at zero photocurrent. The schematic view of the noise and PSRR rows comes from
-``make schematic-rows``; the density and 1 MHz rows have no schematic figure.
+The noise and PSRR rows come from the same run on the tree of cdd53b3, with the six blocks
+extracted, at zero and full-scale photocurrent (0 and 50 uA in the low range, 0 and 5 uA in
+the high range). Their typical figure is tt at zero photocurrent. The schematic view of the
+noise and PSRR rows comes from ``make schematic-rows``; the density and 2 MHz rows have no
+schematic figure.
 
 Noise and supply rejection
 --------------------------
@@ -349,17 +384,17 @@ for Rf1 at 27 C.
      - Low range
      - High range
    * - Amplifier
-     - 89.3 uV rms (59%)
-     - 149.9 uV rms (56%)
+     - 90.0 uV rms (59%)
+     - 153.6 uV rms (58%)
    * - Feedback resistor (Rf0, Rf1)
-     - 25.7 uV rms (5%)
-     - 50.4 uV rms (6%)
+     - 26.3 uV rms (5%)
+     - 50.3 uV rms (6%)
    * - 10 kOhm source of ref
-     - 70.4 uV rms (36%)
-     - 121.8 uV rms (37%)
+     - 69.7 uV rms (36%)
+     - 121.6 uV rms (36%)
    * - Total
-     - 116.6 uV rms
-     - 199.6 uV rms
+     - 116.8 uV rms
+     - 202.2 uV rms
 
 The percentages are shares of the noise power. The shares come from ngspice's noise
 summary of each device in the same runs (benches/noise_share.py). Rf is every rppd unit
@@ -367,7 +402,11 @@ of sadmpd_fb, the reference's source is the bench's 10 kOhm resistor, and everyt
 counts as the amplifier, because the extracted blocks renumber their devices. The
 amplifier's share therefore also holds the output stage, the bias block, the range
 switches and the bench's PMOS mirror that feeds ibias. A stiffer reference lowers its
-share, which goes with the square root of the source resistance.
+share, which goes with the square root of the source resistance. Above the loop's
+bandwidth out follows the OTA's n6, where the Miller capacitor returns, and n6 follows the
+NMOS cascode's gate, so the bias generator's noise on vbnc would reach out there. The
+100 kOhm and 2 pF filter on the cascode gate keeps it out: without it the low range gave
+301 uV rms at ff_hot (design notes, supply rejection at 1 MHz and the cascode return).
 
 In the high range the noise bench also checks that the kit's rppd makes noise in the
 simulation at all. The density at 10 kHz is divided by sqrt(4kT Rf1), with T the run's
@@ -379,26 +418,52 @@ such check, because there the other sources are larger than Rf0's 18 nV/rtHz.
 .. image:: img/noise_density.png
 
 Output noise density at the five corners in both ranges, tt thick at zero photocurrent
-and dashed at full scale, the other corners thin (``make plots`` from ``signoff run signoff/sadmpd.toml`` on the tree
-of fc018d7, the six blocks extracted).
+and dashed at full scale, the other corners thin (``make plots`` from ``signoff run
+signoff/sadmpd.toml`` on the tree of cdd53b3, the six blocks extracted).
 
-The psrr bench puts an ac source on avdd (3.0 to 3.6 V dc) and reads out. The rejection
-is 56 dB or more at 10 kHz in both ranges and falls with the loop gain at higher
-frequencies. At 1 MHz it is 9 to 16 dB in the low range and only 0.6 to 3.2 dB in the
-high range, whose loop crosses lower. Ripple on avdd near 1 MHz therefore reaches out
-almost unattenuated in the high range, and avdd needs its own filtering there.
+The psrr bench puts an ac source on avdd (3.0 to 3.6 V dc) and reads out. A switching
+regulator puts its ripple at 1 to 3 MHz, above the loop's bandwidth, so the output stage
+must reject avdd there by itself. Its Miller capacitor returns to the OTA's n6, the source
+of the NMOS cascode, whose gate is a diode on avss, rather than to o1. The capacitor then
+holds oa on a node referred to avss, and the output PMOS no longer acts as a diode from
+avdd at high frequency. What remains at 1 MHz comes mostly through the cascode gate's bias
+and o1's capacitance to avss.
+
+.. list-table:: Rejection of avdd at out, worst of the five corners and both currents (typical at tt)
+   :header-rows: 1
+
+   * - Frequency
+     - Low range
+     - High range
+   * - 10 kHz
+     - 85.4 dB (89.0 dB)
+     - 81.1 dB (82.5 dB)
+   * - 1 MHz
+     - 38.0 dB (40.9 dB)
+     - 28.4 dB (30.0 dB)
+   * - 2 MHz
+     - 30.8 dB (32.6 dB)
+     - 28.0 dB (28.8 dB)
+
+10 mV of ripple at 1 MHz therefore reaches out as 0.38 mV at most in the high range, and
+0.13 mV in the low range. With the capacitor on o1, as first built, the figures at 1 MHz
+were 9 to 16 dB in the low range and 0.6 to 3.2 dB in the high range. With the indirect
+compensation the low range's loop gain comes back toward 0 dB at 40 to 60 MHz, well past
+the crossing that sets the phase margin, so the gain margin has a row of its own (10 dB)
+next to the phase margin in the table above.
 
 .. image:: img/supply_rejection.png
 
 Rejection of avdd at out at the five corners in both ranges, tt thick at zero
-photocurrent and dashed at full scale, the dotted line at the 40 dB limit (the same run on
-the tree of fc018d7, the six blocks extracted).
+photocurrent and dashed at full scale, the dotted lines at the 40 dB limit at 10 kHz and
+the 20 dB limit at 1 MHz, and the dashed lines at 1 and 2 MHz (the same run on the tree of
+cdd53b3, the six blocks extracted).
 
 Typical curves
 --------------
 
 Every plot is drawn by ``make plots`` (doc/plots.py) from the folders of ``signoff run
-signoff/sadmpd.toml`` on the tree of fc018d7, with the six blocks extracted, and the records
+signoff/sadmpd.toml`` on the tree of cdd53b3, with the six blocks extracted, and the records
 named under it, and its footer names its source.
 
 .. image:: img/transfer_inl.png
@@ -413,7 +478,8 @@ bench, extracted).
 .. image:: img/loop_gain.png
 
 Loop gain and phase at tt, broken between the output stage's oa and the feedback block's
-force input by Tian's probe (stb bench, extracted).
+force input by Tian's probe (stb bench, extracted). The dotted line in the upper panel
+marks the gain margin where the phase crosses -180 deg.
 
 .. image:: img/offset_histogram.png
 
@@ -443,8 +509,8 @@ Drawn blocks
 Each analog block is drawn by a script of its own (layout/) and signed off by its own
 configuration: zero DRC errors, an LVS match, extraction, and a row on the block alone with
 its neighbours' netlists as loads. Wiring is the capacitance that extraction adds inside the
-block. The OTA and output stage figures come from ``signoff run`` of their configurations on
-b589d73, the others from the same command on fc018d7.
+block. The OTA, output stage and feedback block figures come from ``signoff run`` of their
+configurations on the tree of f027f9c, the others from the same command on fc018d7.
 
 .. list-table::
    :header-rows: 1
@@ -457,23 +523,23 @@ b589d73, the others from the same command on fc018d7.
      - Limit
      - Worst corner
    * - sadmpd_ota
-     - 6069 um2
-     - 257 fF
-     - gain-bandwidth from inp to o1 into the output stage
+     - 8446 um2
+     - 340 fF
+     - gain-bandwidth from inp to oa through the output stage
      - 4.2 MHz min
-     - 6.05 MHz (ss_hot)
+     - 6.22 MHz (ss_hot)
    * - sadmpd_out
-     - 7868 um2
-     - 101 fF
+     - 7073 um2
+     - 88 fF
      - unity gain from o1 to oa into the feedback block and the ADC
      - 9.3 MHz min
-     - 12.25 MHz (ss_hot)
+     - 10.34 MHz (ss_hot)
    * - sadmpd_fb
-     - 11174 um2
-     - 330 fF
-     - Rf1 / Rf0 off 10; force switch at 50 uA
-     - 1% max; 300 Ohm max
-     - 0.0017% (ss_cold); 160.3 Ohm (ss_hot)
+     - 11003 um2
+     - 348 fF
+     - Rf1 / Rf0 off 10; force switch at 50 uA; input clamp's drain current with pd at ref
+     - 1% max; 300 Ohm max; 50 pA max
+     - 0.0017% (ss_cold); 160.3 Ohm (ss_hot); 5.45 pA (ff_hot)
    * - sadmpd_bias
      - 1442 um2
      - 135 fF
@@ -506,9 +572,9 @@ b589d73, the others from the same command on fc018d7.
 .. image:: img/layout_sadmpd_lvl.png
 
 From the top, from ``make layout-png``: the OTA (common-centroid input pair in its own
-well, interdigitated mirrors), the output stage (60 um by 60 um Miller capacitor with its
-nulling resistor), the feedback block (Cf0 and Cf1, the interleaved rppd row and the
-switches), the bias generator, the DAC (the 7 by 5 unit array in its ring of dummies, the
+well, interdigitated mirrors, the cascode gate filter below them), the output stage (60 um
+by 60 um Miller capacitor), the feedback block (Cf0 and Cf1, the interleaved rppd row, the
+switches and the input clamp above Cf1), the bias generator, the DAC (the 7 by 5 unit array in its ring of dummies, the
 cascodes above it and the steering beside them) and the level shifters (eight bits in a row
 with the detector's replica among them).
 
@@ -517,12 +583,15 @@ Range selection
 
 gain selects the range at any time while the channel runs. Both networks switch at once,
 and out settles to 0.1% of its new value within 2.2 us at every corner at 4 uA, in either
-direction (rangestep bench, ``signoff run`` on the tree of fc018d7). The change up overshoots by about 2.5% and
+direction (rangestep bench, ``signoff run`` on the tree of cdd53b3). The change up overshoots by about 2.5% and
 the change down dips about 55 mV below ref on the way. A photocurrent above 5 uA in the
-high range drives out to the rail and pulls pd down, in the bench to -0.8 to -1.2 V, where
-the idle network's switch junctions conduct to the substrate. A real photodiode's own
-junction would conduct before that, which the bench's current source does not model. The channel comes back within 1.9 us of a change to the low
-range from that state.
+high range drives out to the rail and pulls pd down. An input clamp in the feedback block
+then holds pd at 0.40 V (ss_cold) to 0.60 V (ff_hot), so the idle network's switch
+junctions stay off. The clamp is an NMOS from pd to a drain fed from avdd through a PMOS
+gated by en_hb, with its gate on ref. It is off while pd sits at ref (5.5 pA at ff_hot,
+most of it the simulator's node shunt) and draws nothing from avdd while the channel is
+powered down, when light can pull pd below avss. The channel comes back within 1.3 us of a
+change to the low range from the clipped state.
 
 Power-up and power-down
 -----------------------
@@ -536,8 +605,8 @@ Power-up is therefore:
    while dvdd rises.
 2. Drive trim[5:0] with the part's stored code, or release rstb and write the code's
    frame to the trim register.
-3. Raise en. out reaches ref + 20 kOhm x Iph within 2.51 us at every corner (startup
-   bench, 5 uA, on the macro with the register: CI on beda1d5).
+3. Raise en. out reaches ref + 20 kOhm x Iph within 3.02 us at every corner (startup
+   bench, 5 uA, on the macro with the register: ``signoff run`` on the tree of cdd53b3).
 
 With en low the macro draws under 0.06 uA from avdd even with 50 uA of light, and the
 same holds with avdd up and dvdd lost. With sel = 0 the trim code is read continuously
@@ -560,7 +629,7 @@ the other side of zero and keeps the nearer. A part passes when the kept residua
 The trim is made in the low range, and the same code serves the high range: the offset
 is referred to the amplifier's input and the DC noise gain is 1 in both ranges. On the 60
 seeds of the trim bench, out - ref in the high range with the low range's code stayed
-within 208.1 uV (trim bench, ``signoff run signoff/sadmpd.toml`` on the tree of fc018d7). About 11 uV
+within 227.5 uV (trim bench, ``signoff run signoff/sadmpd.toml`` on the tree of cdd53b3). About 11 uV
 of that reading comes from the simulator's 1 TOhm node shunts, not from the circuit.
 
 For example, a part that reads +1.520 mV at code 0 (436 uV a step) takes six readings:
@@ -660,11 +729,11 @@ while dvdd rises.
 
 .. image:: img/serial_frames.png
 
-Frames on the transistors at tt (serial bench, ``signoff sim signoff/sadmpd.toml serial`` on 837c111, drawn by ``doc/plots.py --run``): with the pins at the low
+Frames on the transistors at tt (serial bench, ``signoff run signoff/sadmpd.toml`` on the tree of cdd53b3): with the pins at the low
 range and code 0, word 245 (the high range at code -21) with sdo reading 0, then seven
 bits, dropped, with sdo reading word 245's top seven bits. out - ref follows the word to
 the pins' reading for the same range and code, and stays there after the short frame.
-At the five corners (CI on beda1d5) the written word put out - ref within 27 uV of the
+At the five corners (the same run) the written word put out - ref within 21 uV of the
 pins' reading, and sdo read 0 and then word 245's top seven bits at every corner.
 
 .. list-table:: Serial timing (routed register, slow 1.08 V 125 C and fast 1.32 V -40 C, 5% derate)
@@ -698,8 +767,9 @@ Behavioural model
 model/sadmpd_amp.va is a Verilog-A model of the OTA and output stage as one two-stage
 amplifier, with the trim DAC, compiled by OpenVAF (``make model``). It is continuous-time
 only. The feedback block is not in the model: place cells/sadmpd_fb.spice with its force
-input on the model's out and its pd terminal on inn, drive its range inputs at avdd levels
-and take the channel's out from the block's sense output, as the channel does. Give pd,
+input on the model's out and its pd terminal on inn, drive its range inputs at avdd levels,
+tie its ref port to the reference and its en_hb port low, leave its clamp port open, and
+take the channel's out from the block's sense output, as the channel does. Give pd,
 the model's out and the sense output a nodeset at the reference. The model's equations are
 
 .. code-block:: text
@@ -718,7 +788,7 @@ crossover, in the channel with all its loads, at each photocurrent; they are eff
 values that reproduce the phase at crossover, not the physical poles. The DAC weights and
 the output limits come from the channel's own code table at 27 C.
 
-.. list-table:: Model parameters fitted at tt, 27 C, 0.5 uA (``signoff run signoff/sadmpd.toml`` on the tree of fc018d7)
+.. list-table:: Model parameters fitted at tt, 27 C, 0.5 uA (``signoff run signoff/sadmpd.toml`` on the tree of cdd53b3)
    :header-rows: 1
 
    * - Parameter
@@ -728,13 +798,13 @@ the output limits come from the channel's own code table at 27 C.
      - 106.4 dB (2.10e5)
      - DC gain
    * - fp1
-     - 39.84 Hz (gain-bandwidth 8.37 MHz)
+     - 40.43 Hz (gain-bandwidth 8.49 MHz)
      - dominant pole
    * - fp2
-     - 4.100 MHz
+     - 14.51 MHz
      - effective second pole
    * - tz
-     - 42.70 ns (left-half-plane zero at 3.73 MHz)
+     - 17.11 ns (left-half-plane zero at 9.30 MHz)
      - effective zero as 1 / (2 pi fz), negative in the right half-plane
    * - cin
      - 0.260 pF

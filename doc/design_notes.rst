@@ -654,3 +654,104 @@ deck then found its operating point at once, as did every deck of a0 from 1e5 to
 of -20, 8 and 30 uV, and ``signoff sim signoff/sadmpd.toml model --schematic --corner
 ss_cold`` met model_bandwidth_27c and model_dac_fit at every point with no gmin stepping in
 any model deck's log. model_loop printed the same figures as before at the five corners.
+
+Supply rejection at 1 MHz and the cascode return
+------------------------------------------------
+
+With plain Miller compensation the channel passed avdd ripple above the loop's bandwidth
+almost whole: 9.1 dB at 1 MHz in the low range and 1.1 dB in the high range at ss_hot.
+Cc tied o1 to oa there, so the output PMOS acted as a diode and oa followed avdd. The
+capacitor now returns to n6, the source of the OTA's NMOS cascode xm6c, whose gate bias is
+a diode on avss. Its current still reaches o1 through the cascode, and oa is held on n6.
+The three attempts, each a run of ``signoff sim signoff/sadmpd.toml BENCH --schematic`` at
+the corners named, follow.
+
+*First attempt: Cc and its 3.9 kOhm nulling resistor moved to n6, sizes unchanged.* The
+gain margin at tt was 4.2 and 6.9 dB in the low range (0.5 and 50 uA), against the new
+10 dB row. The loop gain levelled off at -4 to -5 dB from 10 to 50 MHz before it fell. Above
+1 / (Rz Cc), about 7.5 MHz, the Miller branch looks like Rz alone, so the first stage's
+gain to oa stops falling at gm1 Rz (about 1.15) times the feedback factor. In the indirect
+form the capacitor's current already enters a low-impedance node, so there is no
+feedforward zero for Rz to cancel.
+
+*Second attempt: Rz cut to one square (about 260 Ohm) and then left out.* With 260 Ohm the
+gain margin was 15.1 dB or more and the phase margin 64.2 deg or more at the five corners.
+Without the resistor the gain margin rose to 16.7 dB or more and the phase margin was 63.4
+deg at worst (ff_hot, high range), so Rz was left out. Rejection at 1 MHz was 36.4 dB in
+the low range and 27.9 dB in the high range at ss_hot. The noise bench then failed at
+ff_hot, 301 uV rms in the low range and 390 uV rms in the high range against 200 and 350.
+ngspice's noise summary put the bias generator's vbnc devices (xmp3, xmpb, xmnc) on top.
+Above the loop's bandwidth oa follows n6, and n6 follows the cascode gate, so the gate's
+noise reaches out. The same path carried avdd: in the high range at ss_hot and 1 MHz,
+vbnc moved by 0.027 V a volt of avdd and n6 by 0.033 V (a scratch copy of the run's deck
+that saved the inner nodes). A PMOS cascode on the vbnc current source (xmp3) in a scratch
+copy raised the 1 MHz figure only to 28.6 dB, so it was not kept.
+
+*Third attempt: a low-pass filter on the cascode gate.* sadmpd_ota takes vbnc through
+100 kOhm (ten of the feedback block's 10 kOhm rppd units) with 2 pF of cap_cmim to avss,
+a pole near 800 kHz. Scratch copies with ideal parts of 100 kOhm and 2 pF, 200 kOhm and
+5 pF, 500 kOhm and 2 pF and 1 MOhm and 1 pF gave 138 to 142 uV rms and 242 to 246 uV rms
+at ff_hot, so the smallest was kept. On the schematic of f027f9c (stb, psrr and noise at
+the five corners, noise at ff_hot) the noise is 141.8 and 248.1 uV rms at ff_hot, the gain margin 18.3 dB or more in the low range and
+28.5 dB or more in the high range, the phase margin 68.6 and 63.3 deg at worst (ff_hot),
+and the rejection at 1 MHz 37.9 to 43.1 dB in the low range and 28.1 to 31.0 dB in the
+high range, the five corners at zero and full-scale current. At 10 kHz it rose from 56 to
+78 dB or more, because oa no longer follows avdd through the output PMOS at all. The aim of
+30 dB in the high range is reached at ss_cold only (ff_hot 28.1 dB). The settling bench
+gave 0.81 us at ss_hot and 0.80 us at ff_hot before the filter went in. The extracted
+figures are in the datasheet.
+
+*Planted faults.* Without a nulling resistor the fault nulling_shorted has nothing to
+short, so it is replaced by the slip that the new network invites: plain Miller's 3.9 kOhm
+resistor kept in series with the capacitor (tests/faults/series_resistor_kept.patch),
+aimed at gain_margin (4.2 dB at tt on the schematic). The fix itself is undone by
+tests/faults/miller_plain.patch, the capacitor back on o1, aimed at psrr_1m (8.5 dB in the
+low range and 0 dB in the high range at ss_hot on the schematic). The Miller capacitor at a
+third of its size now gives 64.5 to 69.3 deg of phase margin (stb at tt, ff_cold and ff_hot
+on scratch copies of the schematic), because the indirect form sets the second pole by the
+output stage and the cascode rather than by Cc. It is no longer caught by phase_margin and
+stays a listed miss in signoff/pending. The model's unity-gain row still catches it.
+All three patched layouts pass DRC and LVS (``signoff run signoff/sadmpd_out.toml`` on a
+patched copy each).
+
+The input clamp
+---------------
+
+With the high range clipped at 50 uA, the photocurrent pulled pd 0.8 to 1.2 V below avss,
+where the idle switches' junctions conducted into the substrate next to the input pair.
+sadmpd_fb now holds an NMOS clamp (xmc) from a drain fed through a PMOS (xmcp, gate
+en_hb) to pd, with its gate on ref. About 35 to 40 uA leave through it while clipped,
+what Rf1 cannot return from out at the rail. At ss_cold the NMOS is still in weak
+inversion at that current with its source 0.4 V above its bulk, so only width raises the
+level. At 40 uA in a scratch deck, 20 um held pd at 0.35 V, 40 um at 0.38 V, 60 um at
+0.40 V and 80 um at 0.41 V, and 60 um was kept (28 fF on pd at ref). Its gate on ref
+rather than on avss keeps it from conducting from avdd in power-down, when light pulls pd
+below avss. The clamp's drain is a port of the block, so its own bench reads the leakage
+that reaches pd with pd held at ref. The reading (3.0 to 5.5 pA) is mostly the
+simulator's 1 TOhm shunt on the drain node.
+
+The first full run with the clamp lost every model row at tt, ff_cold and the 27 C fits.
+The model bench's transistor deck found its operating point only through the transient
+fallback, after gmin and source stepping had failed with a singular matrix inside the
+feedback block. The deck also holds a copy of the feedback block alone, with its force
+input and pd held at 1.2 V, to read the network's impedance. That copy's clamp had its
+gate on the channel's ref, so while Newton moved ref the copy's 60 um clamp drove current
+between avdd and the held pd. With the copy's clamp gate on its own pd the deck found its
+operating point directly at tt and ff_cold, and removing either the copy or the clamp in a
+scratch copy of the deck did the same. The clamp carries no part of the impedance that the
+copy reads.
+
+A trim seed that stopped on the schematic
+-----------------------------------------
+
+``make schematic-rows`` on cdd53b3 met every row it measured, but one of the 60 trim seeds,
+tt sample 7, stopped 3.05 us into the tester's supply ramp with "timestep too small,
+trouble with node bref", the reference of the bench's bias mirror. That is the kind of stop
+described under power-ups that stopped at the bias pin, which the 5 ns steps on the ramp
+had cleared on every draw since. The stop is repeatable: benches/trim_bench.py, run by hand
+on the record's folder, stopped at the same time. Taking either the input clamp or the
+cascode gate filter out of the seed's netlist let it run through, but each removal also
+changes the order in which the instances draw their mismatch, so those runs were other
+parts and do not locate the cause. The extracted channel's 60 seeds in the sign-off run on
+the tree of cdd53b3 and the 28 trim seeds of ``make crossings`` ran through. The cause is
+not found, and the seed stays in the record as a stopped run.

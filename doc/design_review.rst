@@ -42,7 +42,9 @@ the first landing, on the schematic, except where the row says otherwise.
      - ``stb`` at five corners and both currents, with the OTA and output stage
        extracted since they were drawn
      - Fixed. Worst 63.7 degrees (ff_hot) on the schematic at the first landing, and
-       64.5 degrees (ff_hot) with the OTA and output stage extracted (CI run on e1b26a6)
+       64.5 degrees (ff_hot) with the OTA and output stage extracted (CI run on e1b26a6).
+       Since Cc returns through the OTA's cascode (T1) the right-half-plane zero is gone
+       and the nulling resistor with it
    * - R3
      - A sign-only binary search ends on the last code short of zero. With a
        0.44 mV step and +1.30 mV offset it stops at -2 with 420 uV left where
@@ -327,7 +329,10 @@ cases, each with its fix, the run or test that covers it and its state.
      - Fixed. The copy without Rz gives 46.4 deg at ff_hot and 0.5 uA and misses the
        row at nine of ten points. With the probe moved to oa (P1) the Miller-third copy
        gives 54.0 deg there and fails the row too, so it is no longer a listed miss
-       (stb at five corners on patched copies, design notes)
+       (stb at five corners on patched copies, design notes). Both faults changed again
+       with the indirect compensation of T1: the resistor fault became
+       series_resistor_kept_gm, and the Miller-third copy is a listed miss on
+       phase_margin once more
    * - N5
      - The datasheet gave no noise and no supply rejection, although a designer placing
        the macro reads those first.
@@ -429,3 +434,73 @@ the range steps at 4 uA. P2 and P4 concern the trim register and were entered wi
      - Fixed. The reg bench makes 38756 checks with no failure (``signoff sim
        signoff/sadmpd.toml reg``), and on a copy with the seven-bit fault's patch it
        printed failures = 13226; signoff's faults check caught the fault in CI on beda1d5
+
+Supply rejection above the loop's bandwidth and the clipped input
+-----------------------------------------------------------------
+
+A review of the high-range landing found Q2 and Q3, and a review of the plan for supply
+rejection and the input clamp found T1 and T2 in the fixes first proposed. The State column
+gives the extracted figures of ``signoff run signoff/sadmpd.toml`` on the tree of cdd53b3
+(the six blocks extracted), except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - Q2
+     - Supply rejection at 1 MHz was 9.1 dB in the low range and 1.1 dB in the high range
+       at ss_hot, so 10 mV of ripple at 1 MHz on avdd reached out about as large as the
+       signal of 0.5 uA in the low range.
+     - Ripple from a switching regulator at out
+     - Project rows of 20 dB at 1 MHz in both ranges, with the topology of T1.
+     - Rows psrr_1m and psrr_1m_high at every corner, zero and full-scale current; the
+       planted fault miller_plain_psrr
+     - Fixed. 38.0 to 43.8 dB in the low range and 28.4 to 31.4 dB in the high range.
+       With the capacitor back on o1 the fault's copy gives 8.4 to 15.6 dB in the low
+       range and fails psrr_1m at all ten points
+   * - Q3
+     - With the high range clipped at 50 uA, pd sat 0.8 to 1.2 V below avss and the
+       idle network's switch junctions injected the photocurrent into the substrate
+       beside the input pair.
+     - Substrate injection
+     - The gated input clamp of T2.
+     - Row clamp_level (rangestep.clip_pd_v, 0.3 V or more) at every corner
+     - Fixed. pd stays at 0.401 V (ss_cold) to 0.602 V (ff_hot) while clipped, and the
+       range changes still settle within 2.19 us
+   * - T1
+     - The first candidate returned Cc through the avdd-side cascode's source n8. vbpc
+       is a PMOS diode on avdd, so n8 follows avdd at 1 MHz and the local loop through
+       Cc, o1 and the output PMOS holds oa on n8, which leaves rejection unchanged.
+     - Fix that fixes nothing
+     - Cc returns to n6, the source of the NMOS cascode, whose gate is a diode on avss.
+       The nulling resistor is left out, since it set a plateau of the loop gain and a
+       gain margin of 4.2 dB, and the cascode gate gets a 100 kOhm and 2 pF filter,
+       since noise and ripple on it reach out through n6 (design notes, supply rejection
+       at 1 MHz and the cascode return). The nulling-resistor fault is replaced by the
+       plain-Miller resistor kept in series.
+     - Rows gain_margin and gain_margin_high (10 dB) beside the phase-margin rows; noise
+       rows; the fault series_resistor_kept_gm
+     - Fixed. Gain margin 17.8 dB or more in the low range and 27.9 dB or more in the
+       high range, phase margin 69.4 and 64.3 deg at worst, noise 140.8 and 245.7 uV rms
+       at worst. The fault's copy gives a gain margin of 2.0 to 7.9 dB. The Miller
+       capacitor at a third no longer reaches phase_margin (65.8 deg at worst) and is a
+       listed miss in signoff/pending, still caught by model_ugf
+   * - T2
+     - A clamp gated off by pulling its NMOS gate to avss conducts in power-down, when
+       light pulls pd below avss, and would carry 20 to 47 uA from avdd. A 50 pA leakage
+       row also lies below what the channel's benches resolve.
+     - Power-down current; unmeasurable row
+     - The clamp NMOS has its gate on ref and its drain fed by a PMOS gated by en_hb, in
+       sadmpd_fb. The drain is a port of the block, and the block's bench reads its
+       current with pd held at ref.
+     - Row clamp_leakage of signoff/sadmpd_fb.toml (50 pA) at every corner; rows
+       power_down_current, power_down_current_high and off_current
+     - Fixed. 3.0 to 5.5 pA (ff_hot), of which 3.0 to 3.6 pA is the simulator's 1 TOhm
+       shunt on the drain node (``signoff run signoff/sadmpd_fb.toml`` on f027f9c).
+       Power-down current 0.059 uA at most in both ranges, 0.060 uA with dvdd absent

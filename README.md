@@ -26,55 +26,55 @@ the trim code in place of the pins (section Trim register).
 ## Results
 
 Each row is given in three views. The extracted column comes from `signoff run
-signoff/sadmpd.toml`, the command that CI runs, on the tree of fc018d7 (its report is
+signoff/sadmpd.toml`, the command that CI runs, on the tree of cdd53b3 (its report is
 build/signoff/sadmpd/report.json, and each run's log lies beside it). There all six analog
 blocks are simulated from the netlists that signoff extracts from their drawn layouts, with
 wiring capacitance and no wiring resistance (the configuration keeps signoff's default,
 parasitics "c"); the DAC's netlist leaves out its shorted dummies (section Drawn blocks). The
 wiring between the blocks is still the estimate in cells/sadmpd_core.spice, until the
 channel is drawn as one cell. signoff's own table and values file label these figures
-"configured"; the cells.spice of each run folder holds the extracted subcircuits. The serial
-and start-up rows, whose benches run the register, come from the runs named under the tables.
-The model column comes from the Verilog-A model fitted to the extracted blocks at each corner
-in the same run (model and model_loop benches), and for the trim from the 500-seed record of
-`make yield` (doc/records/yield_summary.csv). The schematic column comes from `make
-schematic-rows` (doc/records/schematic_rows.csv) on dbe9e1c, every block from its SPICE
-netlist. There every row was met, and one run failed: the model bench at ss_cold, 27 C and
-0.5 uA, whose model deck needed ngspice's transient fallback for its operating point, so
-model_bandwidth_27c and model_dac_fit have no value at that point. The model decks now start
-pd where the fitted offset puts the input at zero, and the model bench at ss_cold on the
-schematic then met both rows (design notes, the model's operating point on the schematic's
-fit). Worst means worst
-over the five corners and, where a row has them, both photocurrents (0.5 and 50 uA, or 0.05
-and 5 uA in the high range). Mismatch rows use fixed seeds.
+"configured"; the cells.spice of each run folder holds the extracted subcircuits. The
+startup and serial benches run the whole macro with the register on transistors in the same
+run. The model column comes from the Verilog-A model fitted to the extracted blocks at each
+corner in the same run (model and model_loop benches), and for the trim from the 500-seed
+record of `make yield` (doc/records/yield_summary.csv, on dbe9e1c, before the compensation
+and the clamp changed). The schematic column comes from `make schematic-rows`
+(doc/records/schematic_rows.csv) on cdd53b3, every block from its SPICE netlist. Two block
+configurations' descriptions were edited in the tree during that run (committed in 92cbe2a),
+which the run does not read, so the record's first line says "+changes". Every measured row
+was met there, but one trim seed stopped (tt sample 7, ngspice's "timestep too small" at
+node bref, the bench's bias mirror, 3.05 us into the supply ramp), so signoff gave the two
+trimmed-offset rows no value and the schematic figures of those rows come from the other 59
+seeds' logs (design notes, a trim seed that stopped on the schematic). Worst means worst over the five corners and, where a row has them, both photocurrents (0.5
+and 50 uA, or 0.05 and 5 uA in the high range). Mismatch rows use fixed seeds.
 
 | Row | Limit | Schematic | Extracted | Model | Bench |
 |---|---|---|---|---|---|
 | Transimpedance at tt | 19.8 to 20.2 kOhm | 20.000 kOhm | 20.000 kOhm | - | dc |
 | Transimpedance, every corner | 17.5 to 22.5 kOhm | 17.85 kOhm (ff_cold) to 22.32 kOhm (ss_hot) | 17.85 kOhm (ff_cold) to 22.32 kOhm (ss_hot) | - | dc |
 | Transfer INL, 0.5 to 50 uA | 0.05% | 0.00009% (ff_hot) | 0.00009% (ff_hot) | - | dc |
-| Closed-loop bandwidth | 1 MHz, extracted | 1.50 MHz (ss_hot) | 1.49 MHz (ss_hot) | 1.46 MHz (ss_hot) | ac; model |
-| Phase margin | 55 deg, extracted | 62.7 deg (ff_hot) | 63.4 deg (ff_hot) | 63.6 deg (ff_hot) at 0.5 uA | stb; model_loop |
-| Model against transistors, closed-loop bandwidth | 15% | - | - | 3.21% (ff_cold) | model |
-| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.27 mV (ss_cold) to 1.48 mV (ff_hot) | 1.29 mV (ss_cold) to 1.50 mV (ff_hot) | - | offset |
-| Measured over predicted sigma, tt | 0.769 to 1.429 | 0.960 (tt) | 1.039 (tt) | - | offset |
-| Trim range each way | 10 mV | 11.21 mV (ff_cold), 13.51 mV at tt | 11.22 mV (ff_cold), 13.51 mV at tt | 13.48 mV (ff) at 27 C | range; model |
-| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 211.8 uV (ff at 27 C) | 218.0 uV (ff at 27 C) | 248.9 uV (tt), 500 of 500 copies a corner | trim; make yield |
+| Closed-loop bandwidth | 1 MHz, extracted | 1.49 MHz (ss_hot) | 1.48 MHz (ss_hot) | 1.45 MHz (ss_hot) | ac; model |
+| Phase margin | 55 deg, extracted | 68.6 deg (ff_hot) | 69.4 deg (ff_hot) | 71.9 deg (ff_hot) at 0.5 uA | stb; model_loop |
+| Model against transistors, closed-loop bandwidth | 15% | - | - | 2.78% (ff_cold) | model |
+| Untrimmed offset sigma, 40 seeds a corner | 2.5 mV | 1.37 mV (ss_cold) to 1.59 mV (ff_hot) | 1.46 mV (ss_cold) to 1.68 mV (ff_hot) | - | offset |
+| Measured over predicted sigma, tt | 0.769 to 1.429 | 1.032 (tt) | 1.167 (tt) | - | offset |
+| Trim range each way | 10 mV | 11.22 mV (ff_cold), 13.52 mV at tt | 11.22 mV (ff_cold), 13.51 mV at tt | 13.48 mV (ff) at 27 C | range; model |
+| Offset after trim at 27 C, 20 seeds on tt, ss, ff | 250 uV | 209.0 uV (ff at 27 C), 59 of 60 seeds (tt sample 7 stopped) | 217.7 uV (ff at 27 C) | 248.9 uV (tt), 500 of 500 copies a corner | trim; make yield |
 | Supply current at zero photocurrent, tt | 250 uA | 187.8 uA | 186.8 uA | - | idle |
-| Start-up to 2 mV of final | 20 us | 2.50 us (ff_hot) | 2.50 us (ff_hot), on the macro | - | startup |
-| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.48 mV (tt) | 0.48 mV (tt) | - | drift |
-| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 1.00 us (ss_hot) | 0.99 us (ss_hot) | - | settle |
+| Start-up to 2 mV of final | 20 us | 3.01 us (ss_hot) | 3.02 us (ss_hot), on the macro | - | startup |
+| Offset drift after a 27 C trim, 20 seeds (stretch) | 1 mV | 0.55 mV (tt) | 0.68 mV (tt) | - | drift |
+| Settling of a 5 to 50 uA step to 0.1% (stretch) | 2 us | 0.81 us (ss_hot) | 0.81 us (ss_hot) | - | settle |
 | High range: transimpedance at tt | 198 to 202 kOhm | 200.00 kOhm | 200.00 kOhm | - | dc |
 | High range: transimpedance, every corner | 175 to 225 kOhm | 178.5 kOhm (ff_cold) to 223.2 kOhm (ss_hot) | 178.5 kOhm (ff_cold) to 223.2 kOhm (ss_hot) | - | dc |
-| High range: phase margin | 55 deg, extracted | 62.0 deg (ff_hot) | 62.9 deg (ff_hot) | - | stb |
-| High range: model against transistors, bandwidth | 15% (project) | - | - | 1.05% (ff_cold) | model |
+| High range: phase margin | 55 deg, extracted | 63.3 deg (ff_hot) | 64.3 deg (ff_hot) | - | stb |
+| High range: model against transistors, bandwidth | 15% (project) | - | - | 1.02% (ff_cold) | model |
 
-The untrimmed sigma's extracted figures are a new draw from the same seeds: the drawn DAC,
-bias generator, level shifters and feedback block changed the order in which the netlist's
-instances draw their mismatch, so the offsets of every seed moved (the figures on 7aff3a5,
-with the OTA and output stage drawn, were 1.43 to 1.66 mV, measured over predicted 1.147).
-200 seeds of another draw gave 1.49 mV on a04e6f93b8f4 (design notes, untrimmed sigma below
-its prediction once the OTA was extracted).
+The untrimmed sigma's extracted figures are a new draw from the same seeds: the cascode gate
+filter in the OTA and the input clamp in the feedback block changed the order in which the
+netlist's instances draw their mismatch, so the offsets of every seed moved (the figures on
+the tree of fc018d7, before those devices, were 1.29 to 1.50 mV, measured over predicted
+1.039). 200 seeds of another draw gave 1.49 mV on a04e6f93b8f4 (design notes, untrimmed
+sigma below its prediction once the OTA was extracted).
 
 Measured over predicted sigma divides by the prediction for the netlist that ran: the
 schematic's in the schematic column, the drawn OTA's (one instance a finger, as extracted) in
@@ -90,21 +90,26 @@ The project holds rows of its own, all met in the same run with the six blocks e
 | avdd current with dvdd absent or lost | 1 uA | 0.060 uA (ff_cold) | startup |
 | dvdd-valid detector after the last level-shifter latch | 50 mV | 167 mV (ff_cold) | lvl_order |
 | dvdd at which the detector releases | 1.0 V | 0.938 V (ss_cold) | lvl_order |
-| High range: closed-loop bandwidth at 0.05 and 5 uA | 0.3 MHz | 0.55 MHz (ss_cold) | ac |
+| High range: closed-loop bandwidth at 0.05 and 5 uA | 0.3 MHz | 0.55 MHz (ss_hot) | ac |
 | High range: transfer INL, 0.05 to 5 uA | 0.05% | 0.0001% (ss_hot) | dc |
 | Force switch resistance at 50 uA | 300 Ohm | 160 Ohm (ss_hot) | dc |
-| High range: out - ref with the low range's trimmed code, 27 C, 20 seeds on tt, ss, ff | 250 uV | 208.1 uV (ff at 27 C) | trim |
+| High range: out - ref with the low range's trimmed code, 27 C, 20 seeds on tt, ss, ff | 250 uV | 227.5 uV (ff at 27 C) | trim |
 | Range change at 4 uA, low to high, to 0.1% | 10 us | 2.19 us (ss_hot) | rangestep |
-| Range change at 4 uA, high to low, to 0.1% | 10 us | 1.68 us (ss_hot) | rangestep |
-| Return from the clipped high range at 50 uA to the low range, to 0.1% | 10 us | 1.88 us (ss_hot) | rangestep |
-| Output noise, 1 kHz to 10 MHz, low range, 0 and 50 uA | 200 uV rms | 141.5 uV rms (ff_hot) | noise |
-| Output noise, 1 kHz to 10 MHz, high range, 0 and 5 uA | 350 uV rms | 240.7 uV rms (ff_hot) | noise |
+| Range change at 4 uA, high to low, to 0.1% | 10 us | 1.71 us (ss_hot) | rangestep |
+| Return from the clipped high range at 50 uA to the low range, to 0.1% | 10 us | 1.30 us (ff_hot) | rangestep |
+| pd held by the input clamp while the high range is clipped at 50 uA | 0.3 V | 0.401 V (ss_cold) | rangestep |
+| Loop gain margin, low range, 0.5 and 50 uA | 10 dB | 17.8 dB (ss_cold) | stb |
+| Loop gain margin, high range, 0.05 and 5 uA | 10 dB | 27.9 dB (ss_cold) | stb |
+| Output noise, 1 kHz to 10 MHz, low range, 0 and 50 uA | 200 uV rms | 140.8 uV rms (ff_hot) | noise |
+| Output noise, 1 kHz to 10 MHz, high range, 0 and 5 uA | 350 uV rms | 245.7 uV rms (ff_hot) | noise |
 | High range: density at 10 kHz over sqrt(4kT Rf1) | 1 or more | 1.24 (ss_cold) | noise |
-| PSRR from avdd at 10 kHz, low range | 40 dB | 55.8 dB (ss_hot) | psrr |
-| PSRR from avdd at 10 kHz, high range | 40 dB | 56.1 dB (ss_hot) | psrr |
-| Model's phase margin at 0.5 uA | 55 deg | 63.6 deg (ff_hot) | model_loop |
-| Model's unity-gain frequency in its loads | 4 to 18 MHz | 6.50 (ss_hot) to 12.43 MHz (ff_cold) | model_loop |
-| Model against transistors, bandwidth, fitted at 27 C | 15% | 2.83% (ff_hot) | model |
+| PSRR from avdd at 10 kHz, low range | 40 dB | 85.4 dB (ss_hot) | psrr |
+| PSRR from avdd at 10 kHz, high range | 40 dB | 81.1 dB (ss_cold) | psrr |
+| PSRR from avdd at 1 MHz, low range | 20 dB | 38.0 dB (ss_hot) | psrr |
+| PSRR from avdd at 1 MHz, high range | 20 dB | 28.4 dB (ff_hot) | psrr |
+| Model's phase margin at 0.5 uA | 55 deg | 71.9 deg (ff_hot) | model_loop |
+| Model's unity-gain frequency in its loads | 4 to 18 MHz | 7.53 (ss_hot) to 14.12 MHz (ff_cold) | model_loop |
+| Model against transistors, bandwidth, fitted at 27 C | 15% | 2.51% (ff_hot) | model |
 | Channel's code table against the model's bit weights | 0.25 LSB | 0.060 LSB (ff_hot) | model |
 
 The start-up row keeps a channel that never starts from passing the start-up time. The
@@ -113,17 +118,17 @@ in both supply orders, on the drawn level shifters. The high
 range's trimmed reading carries about 11 uV from the simulator's 1 TOhm node shunts, which
 draw 60 pA from pd through the two networks (design notes, an offset shift of the high
 range). The trim step referred to the input is 436 uV at tt (range bench, the mean of the
-62 steps). Rows and parts that are not done yet are listed with their reasons in
-signoff/pending, which CI prints; with the register built the list is empty.
+62 steps). The 1 MHz rejection aims at 30 dB in the high range; it reaches 30.0 dB at tt and
+28.4 dB at ff_hot. Rows and parts that are not done yet are listed with their reasons in
+signoff/pending, which CI prints. It holds one listed miss: the Miller capacitor at a third
+of its size no longer moves the phase margin (section Planted faults), so the run ends
+SIGNOFF OPEN rather than SIGNOFF PASS.
 
 The startup and serial benches run the whole macro with the register on transistors, whose
-netlist now carries each routed net's wiring from the flow (design notes, the serial bench
-stopped on the register once the level shifters were drawn). Their figures come from
-`signoff sim signoff/sadmpd.toml serial startup` on 1e83d25 (startup) and `signoff sim
-signoff/sadmpd.toml serial` on 837c111 (serial, with sclk written out edge by edge): the
-start-up took 2.28 to 2.50 us (ff_hot), out - ref ended at 89.27 to 111.60 mV, avdd drew
-0.060 uA at most with dvdd absent or lost, and the serial bench counted no errors at the
-five corners.
+netlist carries each routed net's wiring from the flow (design notes, the serial bench
+stopped on the register once the level shifters were drawn). In the same run the start-up
+took 1.97 to 3.02 us (ss_hot), out - ref ended at 89.27 to 111.60 mV, avdd drew 0.060 uA at
+most with dvdd absent or lost, and the serial bench counted no errors at the five corners.
 
 ## Drawn blocks
 
@@ -138,15 +143,18 @@ within 20 um of a substrate tie.
   with a dummy at each end of both rows, in its own n-well on the tail node. The NMOS
   mirrors are interdigitated in one row with dummies at its ends and their cascodes in a
   row of their own. The PMOS cascodes (ABBA), the PMOS mirror (ABBA with dummies) and the
-  tail share the avdd well. Each matched pair is routed on mirrored tracks.
+  tail share the avdd well. Each matched pair is routed on mirrored tracks. The cascode gate
+  filter sits below the NMOS section in a ptap ring of its own: ten rppd units in a row under
+  the 36.5 um cap_cmim, whose bottom plate is on avss.
 - sadmpd_out: the sink and power-down NMOS, the output PMOS and the o1 pull-up, and above
-  them the 60 um by 60 um Miller cap_cmim with o1 on its top plate and the 2 um by 30 um
-  rppd nulling resistor beside it.
+  them the 60 um by 60 um Miller cap_cmim with its return (comp, the OTA's n6) on the top
+  plate and oa on the bottom plate.
 - sadmpd_fb: one row of 24 rppd segments of the 10 kOhm unit at a 2 um pitch, Rf1's twenty
   with Rf0's two placed symmetrically among them (places 4 and 17) and a dummy at each end.
   Cf0 and Cf1 sit beside the row, and the force and sense switches at its east end, where
   oa and out leave the block, each PMOS pair in a well on its own net. Force and sense leave
-  each network's end on separate tracks, so the sense wire carries no current.
+  each network's end on separate tracks, so the sense wire carries no current. The input
+  clamp's NMOS (its own ptap ring) and its PMOS feed (an avdd well) sit above Cf1.
 - sadmpd_bias: the NMOS reference diode and its two copies interdigitated in 2 um fingers
   with dummies, their cascodes in a row of their own, and the PMOS diode interdigitated with
   its copy between dummies in the avdd well.
@@ -171,19 +179,26 @@ own netlists. Wiring is the capacitance that extraction adds to the block.
 
 | Block | Area | Wiring | Row | Limit | Extracted, worst corner |
 |---|---|---|---|---|---|
-| sadmpd_ota | 6069 um2 | 257 fF | gain-bandwidth into its real loads | 4.2 MHz | 6.05 MHz (ss_hot) |
-| sadmpd_out | 7868 um2 | 101 fF | unity gain of the stage from o1 to oa into its real loads | 9.3 MHz | 12.25 MHz (ss_hot) |
-| sadmpd_fb | 11174 um2 | 330 fF | Rf1 / Rf0 off 10 | 1% | 0.0017% (ss_cold) |
+| sadmpd_ota | 8446 um2 | 340 fF | gain-bandwidth into its real loads | 4.2 MHz | 6.22 MHz (ss_hot) |
+| sadmpd_out | 7073 um2 | 88 fF | unity gain of the stage from o1 to oa into its real loads | 9.3 MHz | 10.34 MHz (ss_hot) |
+| sadmpd_fb | 11003 um2 | 348 fF | Rf1 / Rf0 off 10 | 1% | 0.0017% (ss_cold) |
 | | | | force switch at 50 uA | 300 Ohm | 160.3 Ohm (ss_hot) |
+| | | | input clamp's drain current with pd at ref | 50 pA | 5.45 pA (ff_hot) |
 | sadmpd_bias | 1442 um2 | 135 fF | a copy of the OTA's tail on vbp and vbpc | 28.5 to 31.5 uA | 30.23 (ss_cold) to 30.53 uA (ff_hot) |
 | | | | the output stage's sink on vbn | 90 to 110 uA | 98.34 (ss_cold) to 104.42 uA (ff_hot) |
 | sadmpd_trim | 6750 um2 | 494 fF | full scale at code +31 and -31 over the tail copy | 12.0% or more | 12.81% (ss_hot) |
 | sadmpd_lvl | 7546 um2 | 385 fF | dvdd-valid detector after the last bit, both supply orders | 50 mV | 166.8 mV (ff_cold) |
 
-The OTA and output stage figures come from `signoff run signoff/sadmpd_ota.toml` and
-`signoff/sadmpd_out.toml` on b589d73, the other four from `signoff run` of their
-configurations on fc018d7. The OTA and output stage rows are 70% of the schematic's worst
-corner, to catch a drawn block that loses that much to its wiring. The DAC's limit is where
+The OTA, output stage and feedback block figures come from `signoff run` of their
+configurations on the tree of f027f9c, the other three from `signoff run` of theirs on
+fc018d7. The OTA and output stage rows are 70% of the schematic's worst corner, to catch a
+drawn block that loses that much to its wiring. Both blocks' benches changed with the
+compensation: the OTA's gain-bandwidth is read at the output stage's oa with the Miller
+capacitor on n6 (the schematic's worst is 6.22 MHz at ss_hot, as before), and the output
+stage's unity gain is read with the capacitor's return held at AC ground, where it now
+loads oa (10.38 MHz on the schematic at ss_hot, against 13.2 MHz with the capacitor on o1).
+The clamp's leakage reading holds 3.0 to 3.6 pA from the simulator's 1 TOhm shunt on the
+drain node itself. The DAC's limit is where
 the channel's narrowest trim range (11.21 mV at ff_cold, where the ratio is 13.48%) would
 fall to the 10 mV that the trim range rows need. The feedback block's DC rows see no wiring
 resistance, since extraction is capacitance only; a side run with resistance extracted gave
@@ -207,13 +222,19 @@ Runs that CI does not make, each by one make target, recorded with the command, 
 netlists and commit in the first line of each file under doc/records/. All but the
 schematic rows simulate the six analog blocks from their extracted layouts, and the yield
 record runs the model fitted to them in the sign-off run on the tree of fc018d7. Each was
-run again once every block was drawn, on the commits named below.
+run again once every block was drawn, on the commits named below. The crossings and the
+schematic rows were run again after the Miller capacitor moved to n6 and the input clamp
+went in; the second power-up draw, the DAC steps and the yield were not, so they describe
+the channel before that change (plain Miller compensation, no clamp). The change adds no
+DC path to the trim other than the clamp's leakage at pd, but its new devices change the
+order in which every seed draws its mismatch, so those records' seeds are not the
+channel's seeds now.
 
 | Target | What it runs | Result |
 |---|---|---|
 | `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C (on dbe9e1c) | 72 of 72 seeds powered up and trimmed, no stops; worst residual 226.3 uV (tt), 226.3 uV (ss), 231.5 uV (ff) |
 | `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff (on 1e83d25) | 60 of 60 runs; largest step error 0.114, 0.112 and 0.117 LSB on tt, ss and ff (all on one seed, the step from +15 to +16), DNL -0.114 to +0.117 LSB, LSB 433.5 to 435.7 uV |
-| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb, settle, rangestep and serial at the seven crossings, both ranges where a row has them (on 837c111) | no stops, 1029 figures; bandwidth 1.53 MHz and phase margin 62.0 deg at worst in the low range, 0.55 MHz and 62.0 deg in the high range, transimpedance 17.85 to 21.79 kOhm and 178.5 to 217.9 kOhm (the tt-only window of the typical rows is missed there, as it must be), trim range 11.20 mV, trimmed residual 200.0 uV and 209.9 uV in the high range with the same code, start-up 2.48 us, range changes 2.24 us at worst, force switch 171 Ohm, serial errors 0 at every crossing; untrimmed sigma 1.29 to 1.51 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
+| `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb, settle, rangestep, noise, psrr and serial at the seven crossings, both ranges where a row has them (on cdd53b3) | no stops, 1267 figures; bandwidth 1.57 MHz, phase margin 68.9 deg and gain margin 16.9 dB at worst in the low range, 0.55 MHz, 63.6 deg and 27.1 dB in the high range, transimpedance 17.85 to 21.78 kOhm and 178.5 to 217.9 kOhm (the tt-only window of the typical rows is missed there, as it must be), trim range 11.20 mV, trimmed residual 218.0 uV and 230.1 uV in the high range with the same code, start-up 2.71 us, range changes 2.25 us at worst, pd held at 0.415 V or more while clipped, force switch 171 Ohm, noise 141.6 and 245.8 uV rms, rejection at 1 MHz 39.4 dB and 28.2 dB, serial errors 0 at every crossing; untrimmed sigma 1.45 to 1.69 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
 | `make schematic-rows` | every bench of the channel with --schematic (on dbe9e1c) | the schematic column above; 415 rows measured, every one met; the model bench's run at ss_cold, 27 C, 0.5 uA failed (transient fallback in its model deck), so model_bandwidth_27c and model_dac_fit have no value there; mended since, and the model bench at ss_cold on the schematic met both rows |
 | `make yield` | 500 model copies a corner at 27 C on tt, ss and ff, offsets drawn from the untrimmed sigma of the sign-off run's trim seeds and DAC bit weights from the step record's spread, each trimmed with trim/ (model from the run on the tree of fc018d7, on dbe9e1c) | 500 of 500 copies trimmed within 250 uV on each corner; residual sigma 125.6, 124.8 and 124.3 uV, worst 248.9, 230.9 and 237.0 uV on tt, ss and ff (doc/records/yield_summary.csv, histogram and failures beside it) |
 
@@ -225,7 +246,7 @@ run again once every block was drawn, on the commits named below.
 | dvdd | supply | 1.08 to 1.32 V | logic supply of the pin receivers |
 | ibias | in | 10 uA | bias current into the pin, which sits about 2.1 V above avss (schematic operating point at tt) |
 | ref | in | 1.2 V | reference, from a source of up to 10 kOhm |
-| pd | in | about 1.2 V | photodiode cathode, 0 to 50 uA out of the pin |
+| pd | in | about 1.2 V | photodiode cathode, 0 to 50 uA out of the pin; held at 0.4 V or more by the input clamp while the high range is clipped |
 | out | out | 1.2 to 2.2 V | ref + Rf x Iph (20 or 200 kOhm), drives a 2 pF ADC input |
 | en | in | dvdd logic | high runs the channel, low powers it down with out at avss |
 | gain | in | dvdd logic | range: low 20 kOhm (0.5 to 50 uA), high 200 kOhm (0.05 to 5 uA) |
@@ -254,10 +275,10 @@ is low or dvdd is absent, in either supply order and in both ranges.
 
 | Block | File | Function |
 |---|---|---|
-| sadmpd_ota | cells/sadmpd_ota.spice | symmetric cascode OTA, PMOS input pair, 30 uA tail, trim inputs on the NMOS mirror inputs |
-| sadmpd_out | cells/sadmpd_out.spice | class-A PMOS common-source stage, Miller cap_cmim with an rppd nulling resistor, power-down clamps |
+| sadmpd_ota | cells/sadmpd_ota.spice | symmetric cascode OTA, PMOS input pair, 30 uA tail, trim inputs on the NMOS mirror inputs, the NMOS cascode's source n6 as the Miller return, a 100 kOhm and 2 pF filter on the cascode gate |
+| sadmpd_out | cells/sadmpd_out.spice | class-A PMOS common-source stage, Miller cap_cmim from oa returned to the OTA's n6, power-down clamps |
 | sadmpd_bias | cells/sadmpd_bias.spice | cascode bias generator fed by ibias, gated by en_h |
-| sadmpd_fb | cells/sadmpd_fb.spice | both feedback networks, 20.0 kOhm with 4.9 pF and 200 kOhm with 1.5 pF, from one 10 kOhm rppd unit, with force switches from oa and sense switches to out |
+| sadmpd_fb | cells/sadmpd_fb.spice | both feedback networks, 20.0 kOhm with 4.9 pF and 200 kOhm with 1.5 pF, from one 10 kOhm rppd unit, with force switches from oa and sense switches to out, and the input clamp on pd, gated by en_hb |
 | sadmpd_trim | cells/sadmpd_trim.spice | 6-bit sign-magnitude current DAC, about 0.44 mV a step at the input; the netlist is written by cells/make_trim.py |
 | sadmpd_lvl | cells/sadmpd_lvl.spice | eight 1.2 V to avdd level shifters (en, gain, trim) and the dvdd-valid detector, which releases the channel only after a replica level-shifter bit has resolved |
 | sadmpd_reg | rtl/sadmpd_reg.sv; build/reg/sadmpd_reg.spice from `make reg` | the trim register and its serial port on the kit's 1.2 V standard cells (164 cells, 27 flip-flops), with the select between the pins and its word |
@@ -467,13 +488,14 @@ datasheet gives its equations and fitted parameters.
 Each fault is a patch under tests/faults/, applied by signoff to a copy of the project,
 whose first lines say that it is a deliberate test bug.
 
-| Fault | Patch | Must fail | Result (`signoff run signoff/sadmpd.toml` on the tree of fc018d7 with the six blocks drawn; AABB from `signoff/sadmpd_ota.toml` on b589d73; the DAC's own row from `signoff/sadmpd_trim.toml` on the tree of 1e83d25) |
+| Fault | Patch | Must fail | Result (`signoff run signoff/sadmpd.toml` on the tree of cdd53b3; AABB from `signoff/sadmpd_ota.toml` on the tree of f027f9c; the DAC's own row from `signoff/sadmpd_trim.toml` on the tree of 1e83d25) |
 |---|---|---|---|
 | Input pair placed AABB | layout/core.py, rebuilt by make layout | tests/test_centroid.py | caught |
 | DAC MSB segments at half width | cells/make_trim.py, cells/sadmpd_trim.spice and layout/trim.py, rebuilt by make layout | trim_range_pos, trim_range_neg; the DAC's own trim_full_scale | caught (8.58 mV at ss_cold, two corners under 10 mV; full scale 9.64 to 10.42% of the tail, every corner under 12%) |
-| Miller capacitor a third of its size | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | model_ugf | caught (unity-gain frequency 16.7 to 31.7 MHz, four of five corners over 18 MHz) |
-| the same | the same | phase_margin | caught (54.0 deg at ff_hot, 0.5 uA), since the stb probe opens the loop at oa (design notes) |
-| Nulling resistor of the Miller network left out | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | phase_margin | caught (46.4 deg at ff_hot, nine of ten points under 55 deg) |
+| Miller capacitor a third of its size | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | model_ugf | caught (unity-gain frequency 18.6 to 33.3 MHz, every corner over 18 MHz) |
+| the same | the same | phase_margin | listed miss: 65.8 deg or more, since the capacitor returns through the OTA's cascode, whose second pole does not move with Cc (signoff/pending) |
+| Plain Miller's 3.9 kOhm nulling resistor kept in series with the capacitor | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | gain_margin | caught (2.0 to 7.9 dB, every point under 10 dB) |
+| The capacitor back on o1, its plain Miller node | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | psrr_1m | caught (8.4 to 15.6 dB, every point under 20 dB) |
 | The register's frame-length check takes seven bits | rtl/sadmpd_reg.sv | register_bench | caught (failures = 13226; on a copy patched by hand the bench printed 13226 failures of 38669 checks) |
 
 ## Documents
