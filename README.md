@@ -235,7 +235,7 @@ channel's seeds now.
 | `make powerup-seed2` | trim bench, 72 seeds of a second draw at tt, ss and ff, 27 C (on dbe9e1c) | 72 of 72 seeds powered up and trimmed, no stops; worst residual 226.3 uV (tt), 226.3 uV (ss), 231.5 uV (ff) |
 | `make dac-steps` | all 63 codes on 20 seeds at 27 C on tt, ss and ff (on 1e83d25) | 60 of 60 runs; largest step error 0.114, 0.112 and 0.117 LSB on tt, ss and ff (all on one seed, the step from +15 to +16), DNL -0.114 to +0.117 LSB, LSB 433.5 to 435.7 uV |
 | `make crossings` | offset (40 seeds), trim (4 seeds), range, idle, startup, dc, ac, stb, settle, rangestep, noise, psrr and serial at the seven crossings, both ranges where a row has them (on cdd53b3) | no stops, 1267 figures; bandwidth 1.57 MHz, phase margin 68.9 deg and gain margin 16.9 dB at worst in the low range, 0.55 MHz, 63.6 deg and 27.1 dB in the high range, transimpedance 17.85 to 21.78 kOhm and 178.5 to 217.9 kOhm (the tt-only window of the typical rows is missed there, as it must be), trim range 11.20 mV, trimmed residual 218.0 uV and 230.1 uV in the high range with the same code, start-up 2.71 us, range changes 2.25 us at worst, pd held at 0.415 V or more while clipped, force switch 171 Ohm, noise 141.6 and 245.8 uV rms, rejection at 1 MHz 39.4 dB and 28.2 dB, serial errors 0 at every crossing; untrimmed sigma 1.45 to 1.69 mV (40 seeds, from the recorded offsets: signoff measures no sigma row there, because the sizing script predicts only at the five corners) |
-| `make schematic-rows` | every bench of the channel with --schematic (on dbe9e1c) | the schematic column above; 415 rows measured, every one met; the model bench's run at ss_cold, 27 C, 0.5 uA failed (transient fallback in its model deck), so model_bandwidth_27c and model_dac_fit have no value there; mended since, and the model bench at ss_cold on the schematic met both rows |
+| `make schematic-rows` | every bench of the channel with --schematic (on cdd53b3) | the schematic column above; 349 rows measured, every one met; trimmed_offset and trimmed_offset_high not measured, because one of the 60 trim seeds stopped (tt sample 7, timestep too small during the supply ramp; design notes) |
 | `make yield` | 500 model copies a corner at 27 C on tt, ss and ff, offsets drawn from the untrimmed sigma of the sign-off run's trim seeds and DAC bit weights from the step record's spread, each trimmed with trim/ (model from the run on the tree of fc018d7, on dbe9e1c) | 500 of 500 copies trimmed within 250 uV on each corner; residual sigma 125.6, 124.8 and 124.3 uV, worst 248.9, 230.9 and 237.0 uV on tt, ss and ff (doc/records/yield_summary.csv, histogram and failures beside it) |
 
 ## Pins
