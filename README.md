@@ -456,7 +456,12 @@ took 1557 s, with SIGNOFF PASS on all seven configurations: the channel's config
 444 bench runs and 10,484 s of bench CPU (trim 2799 s, serial 2423 s with 503 s its longest
 run, startup 1382 s, offset 1226 s, drift 823 s), and the six blocks' own configurations,
 run beside it on one core each, took 54 s (sadmpd_fb) to 283 s (sadmpd_trim, with its fault)
-each.
+each. With the Miller capacitor on n6, the cascode gate filter and the input clamp, CI on a
+clean clone of c74e220 with an empty HOME took 1652 s, over the 25 minutes aimed at for that
+step. The six blocks' configurations ended SIGNOFF PASS and the channel's SIGNOFF OPEN, with
+52 of 52 rows met and one listed miss among its seven faults. The channel ran 444 bench
+runs and 11,360 s of bench CPU (trim 3121 s, serial 2484 s with 518 s its longest run,
+startup 1611 s, offset 1126 s, drift 1062 s); no bench was shortened to bring it under.
 
 | Target | Does |
 |---|---|
