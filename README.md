@@ -118,8 +118,8 @@ in both supply orders, on the drawn level shifters. The high
 range's trimmed reading carries about 11 uV from the simulator's 1 TOhm node shunts, which
 draw 60 pA from pd through the two networks (design notes, an offset shift of the high
 range). The trim step referred to the input is 436 uV at tt (range bench, the mean of the
-62 steps). The 1 MHz rejection aims at 30 dB in the high range; it reaches 30.0 dB at tt and
-28.4 dB at ff_hot. Rows and parts that are not done yet are listed with their reasons in
+62 steps). The 1 MHz rejection aims at 30 dB in the high range; it is 30.4 to 31.4 dB at the cold
+corners, 29.8 to 30.0 dB at tt and ss_hot, and 28.4 dB at ff_hot. Rows and parts that are not done yet are listed with their reasons in
 signoff/pending, which CI prints. It holds one listed miss: the Miller capacitor at a third
 of its size no longer moves the phase margin (section Planted faults), so the run ends
 SIGNOFF OPEN rather than SIGNOFF PASS.
