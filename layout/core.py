@@ -66,8 +66,6 @@ def ota():
     # bottom plate onto the ring's lower bar, top plate up to the vbncf trunk
     for x in (-14.0, 14.0):
         sheet.stack("Metal1", "Metal5", x, base - 1.5)
-        # a stack from Metal1 leaves a one-via Metal2 pad under M2.d's minimum area
-        sheet.box("Metal2", x - 0.2, base - 1.7, x + 0.2, base - 1.3)
     sheet.box("TopMetal1", x_vbncf - 1.5, y_cap + 35.0, x_vbncf + 1.5, y_top + 1.0)
     sheet.via("Metal3", "TopMetal1", x_vbncf, y_top)
     sheet.box("Metal4", x_vbncf - 0.2, y_top - 0.2, x_vbncf + 0.2, y_top + 0.2)

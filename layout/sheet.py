@@ -36,9 +36,10 @@ class Sheet:
         self.place("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1}, x, y)
 
     def stack(self, bottom, top, x, y):
-        """A via stack through Metal3 and Metal4, whose one-via pads are below the minimum area."""
+        """A via stack through Metal3 and Metal4 (and Metal2 from Metal1), whose one-via pads
+        are below the minimum area."""
         self.via(bottom, top, x, y)
-        for layer in ("Metal3", "Metal4"):
+        for layer in ("Metal2", "Metal3", "Metal4") if bottom == "Metal1" else ("Metal3", "Metal4"):
             self.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     def label(self, layer, text, x, y):
