@@ -50,7 +50,7 @@ Pins
      - in
      - about 1.2 V
      - photodiode cathode, 0 to 50 uA out of the pin; held at 0.4 V or more by the input
-       clamp while the high range is clipped
+       clamp while the high range is clipped (rangestep bench, extracted, run of cdd53b3)
    * - out
      - out
      - 1.2 to 2.2 V
@@ -117,11 +117,12 @@ Operating conditions
      - out of pd, low or high range
    * - Photocurrent beyond the high range
      - up to 50 uA
-     - out clips at the rail and the input clamp holds pd at 0.4 V or more; with en low the
-       photodiode's own junction takes the current
+     - out clips at the rail and the input clamp holds pd at 0.4 V or more (rangestep bench,
+       extracted, run of cdd53b3); with en low the photodiode's own junction takes the current
    * - Ripple on avdd
      - 10 kHz to 2 MHz
      - rejected by 81 dB or more at 10 kHz and 28 dB or more at 1 and 2 MHz, both ranges
+       (psrr bench, extracted, run of cdd53b3)
    * - Photodiode capacitance on pd
      - 10 pF
      - the loop is designed with 11 pF at pd in all
@@ -406,7 +407,7 @@ share, which goes with the square root of the source resistance. Above the loop'
 bandwidth out follows the OTA's n6, where the Miller capacitor returns, and n6 follows the
 NMOS cascode's gate, so the bias generator's noise on vbnc would reach out there. The
 100 kOhm and 2 pF filter on the cascode gate keeps it out: without it the low range gave
-301 uV rms at ff_hot (design notes, supply rejection at 1 MHz and the cascode return).
+301 uV rms at ff_hot (noise bench on the schematic, ``signoff sim`` at ff_hot; design notes, supply rejection at 1 MHz and the cascode return).
 
 In the high range the noise bench also checks that the kit's rppd makes noise in the
 simulation at all. The density at 10 kHz is divided by sqrt(4kT Rf1), with T the run's
@@ -429,7 +430,7 @@ holds oa on a node referred to avss, and the output PMOS no longer acts as a dio
 avdd at high frequency. What remains at 1 MHz comes mostly through the cascode gate's bias
 and o1's capacitance to avss.
 
-.. list-table:: Rejection of avdd at out, worst of the five corners and both currents (typical at tt)
+.. list-table:: Rejection of avdd at out, worst of the five corners and both currents, typical at tt in brackets (psrr bench, extracted, ``signoff run signoff/sadmpd.toml`` on the tree of cdd53b3)
    :header-rows: 1
 
    * - Frequency
@@ -589,7 +590,8 @@ high range drives out to the rail and pulls pd down. An input clamp in the feedb
 then holds pd at 0.40 V (ss_cold) to 0.60 V (ff_hot), so the idle network's switch
 junctions stay off. The clamp is an NMOS from pd to a drain fed from avdd through a PMOS
 gated by en_hb, with its gate on ref. It is off while pd sits at ref (5.5 pA at ff_hot,
-most of it the simulator's node shunt) and draws nothing from avdd while the channel is
+most of it the simulator's node shunt; fb_block bench, extracted, ``signoff run
+signoff/sadmpd_fb.toml`` on the tree of f027f9c) and draws nothing from avdd while the channel is
 powered down, when light can pull pd below avss. The channel comes back within 1.3 us of a
 change to the low range from the clipped state.
 

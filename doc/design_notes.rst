@@ -727,7 +727,8 @@ level. At 40 uA in a scratch deck, 20 um held pd at 0.35 V, 40 um at 0.38 V, 60 
 0.40 V and 80 um at 0.41 V, and 60 um was kept (28 fF on pd at ref). Its gate on ref
 rather than on avss keeps it from conducting from avdd in power-down, when light pulls pd
 below avss. The clamp's drain is a port of the block, so its own bench reads the leakage
-that reaches pd with pd held at ref. The reading (3.0 to 5.5 pA) is mostly the
+that reaches pd with pd held at ref. The reading (3.0 to 5.5 pA at the five corners,
+extracted, ``signoff run signoff/sadmpd_fb.toml`` on the tree of f027f9c) is mostly the
 simulator's 1 TOhm shunt on the drain node.
 
 The first full run with the clamp lost every model row at tt, ff_cold and the 27 C fits.
@@ -755,3 +756,24 @@ changes the order in which the instances draw their mismatch, so those runs were
 parts and do not locate the cause. The extracted channel's 60 seeds in the sign-off run on
 the tree of cdd53b3 and the 28 trim seeds of ``make crossings`` ran through. The cause is
 not found, and the seed stays in the record as a stopped run.
+
+The offset rows after the cascode gate moved
+--------------------------------------------
+
+The first full run with the new OTA (``signoff run signoff/sadmpd.toml`` on f027f9c) gave
+untrimmed_sigma and sigma_prediction no value: offset_norm.py refused a prediction older
+than cells/sadmpd_ota.spice, because ``make size`` had not been run again after the OTA
+changed. Run by hand, sizing/size.py then stopped on its own role check, which still
+expected the cascodes' gates on vbnc. The check now expects vbncf, its test case
+(tests/cases/sizing_ota.spice) carries the filter, and CI builds the prediction in ``make
+build`` as before. The rerun on cdd53b3 measured both rows (1.46 to 1.68 mV, 1.167 at tt).
+
+CI time with the new compensation
+---------------------------------
+
+CI on a clean clone of c74e220 took 1652 s, against 1557 s before this step and the 25
+minutes it aimed at. The channel's bench CPU rose from 10,484 s to 11,360 s, most of it in
+startup (1382 to 1611 s), trim (2799 to 3121 s) and serial. Copies of the tt startup deck
+with the clamp or the filter taken out ran as long as the full deck (303 to 306 s, three at
+once), so neither part is the cause, and the cause was not found. No bench was shortened,
+and the time stays over the aim.

@@ -197,6 +197,9 @@ compensation: the OTA's gain-bandwidth is read at the output stage's oa with the
 capacitor on n6 (the schematic's worst is 6.22 MHz at ss_hot, as before), and the output
 stage's unity gain is read with the capacitor's return held at AC ground, where it now
 loads oa (10.38 MHz on the schematic at ss_hot, against 13.2 MHz with the capacitor on o1).
+Both schematic figures come from `signoff sim signoff/sadmpd_ota.toml ota_block` and
+`signoff sim signoff/sadmpd_out.toml out_block` with --schematic at ss_hot, run on the
+working tree that became f027f9c before the cascode gate filter and the clamp went in.
 The clamp's leakage reading holds 3.0 to 3.6 pA from the simulator's 1 TOhm shunt on the
 drain node itself. The DAC's limit is where
 the channel's narrowest trim range (11.21 mV at ff_cold, where the ratio is 13.48%) would
@@ -246,7 +249,7 @@ channel's seeds now.
 | dvdd | supply | 1.08 to 1.32 V | logic supply of the pin receivers |
 | ibias | in | 10 uA | bias current into the pin, which sits about 2.1 V above avss (schematic operating point at tt) |
 | ref | in | 1.2 V | reference, from a source of up to 10 kOhm |
-| pd | in | about 1.2 V | photodiode cathode, 0 to 50 uA out of the pin; held at 0.4 V or more by the input clamp while the high range is clipped |
+| pd | in | about 1.2 V | photodiode cathode, 0 to 50 uA out of the pin; held at 0.4 V or more by the input clamp while the high range is clipped (rangestep, extracted, run of cdd53b3) |
 | out | out | 1.2 to 2.2 V | ref + Rf x Iph (20 or 200 kOhm), drives a 2 pF ADC input |
 | en | in | dvdd logic | high runs the channel, low powers it down with out at avss |
 | gain | in | dvdd logic | range: low 20 kOhm (0.5 to 50 uA), high 200 kOhm (0.05 to 5 uA) |
