@@ -11,13 +11,14 @@ joins the output stage to the chosen network and a sense switch joins that netwo
 node to out, so no switch carries the photocurrent and none lies in the transimpedance.
 The amplifier is a symmetric cascode OTA with a PMOS input pair followed by a class-A PMOS
 output stage. Its Miller capacitor returns through the OTA's NMOS cascode, so ripple on avdd
-stays off out above the loop's bandwidth too. Its input offset, about 1.1 mV sigma, is cancelled
-by a 6-bit sign-magnitude current DAC in the OTA's mirrors, set once by a production trim
-to 250 uV or less. The channel runs from a 3.0 to 3.6 V supply over -40 to 105 C, and its
-enable, gain and trim pins are 1.2 V logic, and a trim register written through a
-three-wire serial port can hold the range and the code in their place. Every analog block
-is drawn, and the figures below come from their extracted layouts; the wiring between the
-blocks is still an estimate until the channel is drawn as one cell.
+stays off out above the loop's bandwidth too. Its input offset, 1.46 to 1.68 mV sigma over
+the five corners (40 seeds a corner, extracted, run of cdd53b3; Electrical characteristics),
+is cancelled by a 6-bit sign-magnitude current DAC in the OTA's mirrors, set once by a
+production trim to 250 uV or less. The channel runs from a 3.0 to 3.6 V supply over
+-40 to 105 C, and its enable, gain and trim pins are 1.2 V logic, and a trim register
+written through a three-wire serial port can hold the range and the code in their place.
+Every analog block is drawn, and the figures below come from their extracted layouts; the
+wiring between the blocks is still an estimate until the channel is drawn as one cell.
 
 Pins
 ----
