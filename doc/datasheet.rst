@@ -19,6 +19,11 @@ production trim to 250 uV or less. The channel runs from a 3.0 to 3.6 V supply o
 written through a three-wire serial port can hold the range and the code in their place.
 Every analog block is drawn, and the figures below come from their extracted layouts; the
 wiring between the blocks is still an estimate until the channel is drawn as one cell.
+Sign-off state (.ci/run on a clean clone of ff6f57f): ``signoff run signoff/sadmpd.toml``
+ends SIGNOFF OPEN, with every row of the specification met and one listed miss, the
+Miller capacitor at a third of its size, which the phase margin no longer catches and the
+model's unity-gain row does; each drawn block's own configuration ends SIGNOFF PASS. The
+channel drawn as one cell and the macro drawn are not built yet (signoff/pending).
 
 Pins
 ----

@@ -316,8 +316,11 @@ cases, each with its fix, the run or test that covers it and its state.
      - signoff/pending lists every locked row whose part is not built, the register
        itself and its logic fault, with reasons, and loses each as it lands.
      - signoff/pending, printed by every CI run
-     - Fixed. The high range's three locked rows left the list when they were met;
-       the register's seven rows, the register and its fault remain
+     - Fixed. The high range's rows and the register's left the list when they were
+       met. It lost the parts not built yet once more when the locked corner files of
+       sadmpd_core and sadmpd_macro came in without rows there; on ff6f57f it again lists
+       both cells and the two faults that come with them (sclk beside pd, the register's
+       reset)
    * - N4
      - No planted fault reached phase_margin: the Miller capacitor at a third kept
        55.8 deg with the probe at out.
@@ -504,3 +507,165 @@ gives the extracted figures of ``signoff run signoff/sadmpd.toml`` on the tree o
      - Fixed. 3.0 to 5.5 pA (ff_hot), of which 3.0 to 3.6 pA is the simulator's 1 TOhm
        shunt on the drain node (``signoff run signoff/sadmpd_fb.toml`` on f027f9c).
        Power-down current 0.059 uA at most in both ranges, 0.060 uA with dvdd absent
+
+Findings still open
+-------------------
+
+A review of the trim record held out from the tuning found Q1 and Q4, a review of the plan
+for the macro drawn found T3 to T5, and a review of the landings of the register, the drawn
+blocks, supply rejection and the clamp (steps 5 to 7 of the plan) found V1 to V10. Q1 and
+Q4 owe no fix; T3 to T5 come with the macro drawn; the repairs of V1 to V10 are the step of
+the plan before it, and most of them are not made yet. The State column was written by reading the tree of ff6f57f and the CI run of
+.ci/run on a clean clone of ff6f57f (``signoff run signoff/sadmpd.toml``, the six blocks
+extracted); no bench was run for this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - Q1
+     - The trimmed residual's margin is set by half the largest DAC step, and the step
+       referred to the input spreads with process (436 uV at tt, range bench), since the
+       DAC's unit current tracks the tail rather than the pair's gm.
+     - Margin, no failure
+     - None owed; a DAC step that tracks gm is a candidate for more margin.
+     - Rows trimmed_offset and trimmed_offset_high at five corners
+     - Met, no fix made. 217.7 uV and 227.5 uV at worst (ff_hot, sample 3); the second
+       is 9% under 250 uV. The held-out seeds of that review were not rerun here
+   * - Q4
+     - The transimpedance at ss_hot sits near its upper bound, set by the kit's rppd
+       spread and temperature coefficient, so the drawn network must land on the
+       schematic's value.
+     - Margin, no failure
+     - None owed.
+     - Rows transimpedance and transimpedance_high on the extracted feedback block
+     - Met. 22.32 kOhm against 22.5 and 223.2 kOhm against 225, both at ss_hot
+   * - T3
+     - With the register on transistors a Newton iteration costs about 3.4 times as
+       much, so a 10 us burst of frames on the macro and the layout fault's rerun would
+       take CI past its time.
+     - CI time
+     - About 2 us of frames from an operating point with rstb low; one feedthrough run
+       and one startup run timed before the rows are set.
+     - ``make ci-time`` in every CI run
+     - Open; the feedthrough bench is not built (signoff/pending, sadmpd_macro)
+   * - T4
+     - Extraction is capacitance only and the substrate is one node, so the feedthrough
+       row cannot tell a register ground joined beside the OTA from one joined at the
+       pin.
+     - Row that cannot see its cause
+     - The level shifters' avdd-side stages on the analog ground, the register and the
+       shifters' dvdd-side stages on their own strap to the pin, and the documents say
+       that ground bounce and substrate coupling are not simulated.
+     - The macro's layout picture and the documents
+     - Open; the macro is not drawn (signoff/pending, sadmpd_macro)
+   * - T5
+     - The stock flow's power grid draws a ring and stripes on TopMetal1 and TopMetal2,
+       which the plan leaves to the chip.
+     - Layer left to the chip taken
+     - The flow script's own PDN_TCL (Metal1 followpins strapped on Metal4 or Metal5),
+       and the layout rules script holds that the macro has no TopMetal2 shape.
+     - make rules on the macro
+     - Open; flow/config.mk sets no PDN_TCL, and the macro is not drawn
+   * - V1
+     - With sclk high when csb falls (SPI mode 3), the first falling edge advances the
+       read position before bit 7 is sampled, so sdo skips a bit; the bench's model
+       counts falling edges as the RTL does.
+     - Wrong read-back
+     - Mode 0 named in the pin table and datasheet; the read position follows the rising
+       edges; frames with sclk idle high in the reg bench, checked against the
+       datasheet's text.
+     - register_bench
+     - Open; rtl/sadmpd_reg.sv still steps the read position on falling edges
+   * - V2
+     - reg_reset samples with csb high and sel = 0, where sdo is forced low and the
+       outputs are the pins, so a reset dropped from word[6:0] passes it.
+     - Reset test blind to seven bits
+     - reg_reset reads the word through sdo after rstb and checks every flip-flop for X,
+       on the RTL and on the routed gate netlist; a planted patch drops the reset of
+       word[6:0].
+     - register_reset and that fault
+     - Open; the fault is listed in signoff/pending
+   * - V3
+     - A frame cut by rstb is taken: three edges, an rstb pulse, eight more edges, and the
+       register holds the last eight bits, where the datasheet takes only a frame of
+       exactly eight.
+     - Range and code that no frame carried
+     - A flag set by rstb and cleared at csb falling blocks the update; the bench's model
+       follows the datasheet.
+     - register_bench
+     - Open; rstb clears the edge count, so the eight edges after it make a frame
+   * - V4
+     - On the schematic, trim seed 7 at tt stops 3.05 us into the power-up ramp at the
+       bench's bias node, so the schematic record lacks one trimmed figure.
+     - Schematic record incomplete
+     - Separate the suspects on a copy of that seed; if the clamp is the cause, its feed
+       becomes a current limit near 100 uA.
+     - ``make schematic-rows`` with every seed run to its end
+     - Open; the cause is not found (design notes, a trim seed that stopped on the
+       schematic). The extracted channel's 60 trim seeds ran through in CI
+   * - V5
+     - CI took 1652 s on c74e220, over the 25 minutes the plan set, before the channel
+       and the macro add their extracted runs.
+     - CI time
+     - The serial bench from an operating point with rstb low, and the fixed waits of the
+       trim and startup decks cut to their measured need, with no tolerance loosened.
+     - ``make ci-time`` in every CI run
+     - Open. CI on a clean clone of ff6f57f took about 48 minutes on 8 cores, and
+       ``make ci-time`` read 2939 s of checks and 20,215 s of the channel's bench runs
+   * - V6
+     - make yield draws each DAC bit weight alone with its whole spread, where the
+       weights share a scale, so the carry steps' spread and the worst copy are
+       overstated.
+     - Production margin unknown
+     - The ten weights drawn jointly from the step record's covariance, 5000 copies a
+       corner, and the worst residual with its margin in the README.
+     - ``make yield``
+     - Open; records/yield.py still draws each weight alone
+   * - V7
+     - out_block holds the Miller capacitor's return at AC ground, so the capacitor
+       dominates the load on oa and the output stage's own row cannot see its wiring.
+     - Row that cannot see its cause
+     - Return the capacitor through a copy of the OTA's cascode, as ota_block does, and
+       restate the row.
+     - sadmpd_out's own row
+     - Open; benches/out_block.sp still holds n6 at AC ground
+   * - V8
+     - The rejection rows read 1 MHz only while ripple is named from 1 to 3 MHz, and the
+       low range's rejection falls above 1 MHz toward the loop's crossing; ref is never
+       rippled.
+     - Ripple above 1 MHz unbounded
+     - The psrr bench prints the worst rejection from 1 to 3 MHz with a project row of
+       20 dB; the datasheet states that its figures assume a quiet ref and gives the
+       ref-to-out gain.
+     - The psrr bench
+     - Open; psrr.sp reads 2 MHz but no row holds it
+   * - V9
+     - The documents carried figures from older designs as present ones, a figure that
+       disagrees with its record, a unit error, and provenance before the results.
+     - Misleading documents
+     - Every figure from one named run, results opening with the sign-off state, and the
+       missing operating figures added.
+     - Reading the documents against the records
+     - Partly fixed. The datasheet's untrimmed sigma comes from its own table
+       (ff6f57f), the README's slope reads 20 mV per microampere, and the README and the
+       datasheet open with their sign-off state. The README still quotes serial figures from
+       0d9b882 and opens its results with their provenance
+   * - V10
+     - The flow's gate netlist is read by the project's own Verilog reader where the flow
+       can write CDL; the SDC loads sdo with 20 fF against the bench's 1 pF; the serial
+       bench never checks that a frame changed the output.
+     - Minor
+     - The netlist from the flow's CDL; the SDC's sdo load equal to the bench's; out - ref
+       after the frame must differ from the reading before it by the range change.
+     - The flow's tests and the serial bench
+     - Open in two parts: flow/write_spice.py still reads the gate netlist itself, and
+       flow/sadmpd_reg.sdc still loads sdo with 20 fF. The serial bench as read here
+       (not run for this table) holds word A's range against the pins' low-range
+       reading before the frame, so a frame that changed nothing already fails it

@@ -3,7 +3,7 @@
 sadmpd is a hard macro for SG13G2 optical-link transceivers: a monitor-photodiode
 transimpedance channel. The photodiode current enters a two-stage amplifier whose
 feedback network is a 20 kOhm rppd resistor with a cap_cmim capacitor across it,
-so out sits at the 1.2 V reference with no light and rises by 20 kOhm per ampere,
+so out sits at the 1.2 V reference with no light and rises by 20 mV per microampere,
 to 2.2 V at 50 uA. With the gain pin high a 200 kOhm network takes its place, and the
 same swing reads 0.05 to 5 uA. A 6-bit sign-magnitude current DAC cancels the amplifier's
 offset after a production trim, to 250 uV or less, and the trim procedure that the
@@ -11,7 +11,11 @@ production tester runs is part of the deliverable (trim/). Every device is sg13_
 MOS or a kit passive on a 3.0 to 3.6 V supply. The trim, gain and enable pins are 1.2 V
 logic. An on-chip trim register on the kit's 1.2 V standard cells, written through a
 three-wire serial port (csb, sclk and sdi, with sdo reading back), can hold the range and
-the trim code in place of the pins (section Trim register).
+the trim code in place of the pins (section Trim register). Sign-off state (.ci/run on a
+clean clone of ff6f57f): the channel's `signoff run signoff/sadmpd.toml` ends SIGNOFF OPEN,
+not signed off, with every row of the specification met and one listed miss (section
+Planted faults); each drawn block's own configuration ends SIGNOFF PASS. The channel drawn
+as one cell and the macro drawn are not built yet (signoff/pending).
 
 ```
  ibias ─►[bias]──vbp,vbpc,vbnc,vbn─────────────┬──────────────┬───────────┐
@@ -122,7 +126,10 @@ range). The trim step referred to the input is 436 uV at tt (range bench, the me
 corners, 29.8 to 30.0 dB at tt and ss_hot, and 28.4 dB at ff_hot. Rows and parts that are not done yet are listed with their reasons in
 signoff/pending, which CI prints. It holds one listed miss: the Miller capacitor at a third
 of its size no longer moves the phase margin (section Planted faults), so the run ends
-SIGNOFF OPEN rather than SIGNOFF PASS.
+SIGNOFF OPEN rather than SIGNOFF PASS. It also lists what is not built yet: the channel
+drawn as one cell (sadmpd_core), the macro drawn with the LVS of the whole macro, its LEF
+abstract and the feedthrough row (sadmpd_macro), and the two planted faults that come with
+them (sclk beside pd, and the reset dropped from the register word's lower seven bits).
 
 The startup and serial benches run the whole macro with the register on transistors, whose
 netlist carries each routed net's wiring from the flow (design notes, the serial bench
@@ -504,7 +511,9 @@ whose first lines say that it is a deliberate test bug.
 | the same | the same | phase_margin | listed miss: 65.8 deg or more, since the capacitor returns through the OTA's cascode, whose second pole does not move with Cc (signoff/pending) |
 | Plain Miller's 3.9 kOhm nulling resistor kept in series with the capacitor | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | gain_margin | caught (2.0 to 7.9 dB, every point under 10 dB) |
 | The capacitor back on o1, its plain Miller node | cells/sadmpd_out.spice and layout/core.py, rebuilt by make layout | psrr_1m | caught (8.4 to 15.6 dB, every point under 20 dB) |
-| The register's frame-length check takes seven bits | rtl/sadmpd_reg.sv | register_bench | caught (failures = 13226; on a copy patched by hand the bench printed 13226 failures of 38669 checks) |
+| The register's frame-length check takes seven bits | rtl/sadmpd_reg.sv | register_bench | caught (failures = 13226; on a patched copy run outside signoff the bench printed 13226 failures of 38669 checks) |
+| sclk routed beside pd for 50 um without its shield | the macro's layout script, not written yet | the feedthrough row on the extracted macro | not built yet (signoff/pending) |
+| The reset dropped from the register word's lower seven bits | rtl/sadmpd_reg.sv | register_reset, once it reads the word back through sdo | not built yet (signoff/pending) |
 
 ## Documents
 
